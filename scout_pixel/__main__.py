@@ -1,0 +1,42 @@
+# ==========================================================================
+# __main__.py : command line of the sizing tool
+# ==========================================================================
+
+import argparse
+import sys
+
+from scout_pixel import benches, design, netlist
+
+
+def run_equations(_):
+    from scout_pixel import equations
+    equations.main()
+
+
+def run_layout(_):
+    from scout_pixel import layout
+    layout.main()
+
+
+STEPS = {
+    "equations": run_equations,
+    "netlist":   lambda _: netlist.main(),
+    "benches":   lambda _: benches.main(),
+    "layout":    run_layout,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scout_pixel")
+    parser.add_argument("step", choices=sorted(STEPS))
+    arguments = parser.parse_args(argv)
+    try:
+        STEPS[arguments.step](arguments)
+    except design.DesignError as error:
+        print(f"scout_pixel: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

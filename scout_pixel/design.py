@@ -1,0 +1,62 @@
+# ==========================================================================
+# design.py : design point reading and checks
+# ==========================================================================
+
+import tomllib
+from pathlib import Path
+
+DESIGN = Path("design/led_pixel.toml")
+
+PIXEL_DEVICES = ("t1", "t2", "t3", "t4", "t7", "t5", "t6", "ccomp")
+BIAS_DEVICES  = ("rep1", "rep2", "mn_ref", "mn_out", "mn_casc", "mp_casc",
+                 "dec_source", "dec_casc")
+
+
+class DesignError(Exception):
+    pass
+
+
+def _device(section, name, copies):
+    entry = section.get(name)
+    if not isinstance(entry, dict):
+        raise DesignError(f"design point has no device {name}")
+    keys = ("model", "w", "l", "nf") + (("copies",) if copies else ())
+    for key in keys:
+        if key not in entry:
+            raise DesignError(f"device {name} has no {key}")
+    if not isinstance(entry["model"], str) or not entry["model"].startswith("sky130_fd_pr__"):
+        raise DesignError(f"device {name} has no kit model: {entry['model']!r}")
+    for key in ("w", "l"):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise DesignError(f"device {name}: {key} must be a positive number, not {value!r}")
+    for key in ("nf",) + (("copies",) if copies else ()):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise DesignError(f"device {name}: {key} must be a whole number of at least 1, not {value!r}")
+    return entry
+
+
+def load(path=DESIGN):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no design point at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design point {path} is not TOML: {error}") from error
+    pixel = data.get("pixel")
+    bias = data.get("bias")
+    if not isinstance(pixel, dict) or not isinstance(bias, dict):
+        raise DesignError(f"design point {path} needs [pixel] and [bias]")
+    for name in PIXEL_DEVICES:
+        _device(pixel, name, copies=False)
+    for name in BIAS_DEVICES:
+        _device(bias, name, copies=True)
+    cell = pixel.get("logic", {}).get("cell", "")
+    if not cell.startswith("sky130_fd_sc_hd__a21o_"):
+        raise DesignError(f"pixel logic must be a sky130_fd_sc_hd__a21o cell, not {cell!r}")
+    iref = bias.get("iref_ua")
+    if isinstance(iref, bool) or not isinstance(iref, (int, float)) or iref <= 0:
+        raise DesignError(f"bias iref_ua must be a positive number, not {iref!r}")
+    return data

@@ -1,0 +1,48 @@
+# ==========================================================================
+# Makefile : sizing, drawing and sign-off of led_pixel
+# ==========================================================================
+
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIG     := signoff/led_pixel.toml
+
+.PHONY: all design netlists benches layout build guard-ring signoff test check clean
+
+all: design build signoff
+
+# --------------------------------------------------------------------------
+# Sizing and views
+# --------------------------------------------------------------------------
+
+design:
+	$(PYTHON) -m scout_pixel equations
+
+netlists:
+	$(PYTHON) -m scout_pixel netlist
+
+benches:
+	$(PYTHON) -m scout_pixel benches
+
+layout: netlists
+	$(PYTHON) -m scout_pixel layout
+
+build: netlists benches layout
+
+# --------------------------------------------------------------------------
+# Checks
+# --------------------------------------------------------------------------
+
+guard-ring: layout
+	$(PYTHON_EXE) -m scout_pixel.guard_ring build/gds/led_pixel.gds
+
+signoff: build guard-ring
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+check: test build guard-ring
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

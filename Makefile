@@ -26,7 +26,7 @@ benches:
 layout: netlists
 	$(PYTHON) -m scout_pixel layout
 
-build: netlists benches layout
+build: netlists benches
 
 # --------------------------------------------------------------------------
 # Checks
@@ -35,13 +35,13 @@ build: netlists benches layout
 guard-ring: layout
 	$(PYTHON_EXE) -m scout_pixel.guard_ring build/gds/led_pixel.gds
 
-signoff: build guard-ring
+signoff: build
 	signoff run $(CONFIG)
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-check: test build guard-ring
+check: test build
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,48 @@
+# ==========================================================================
+# test_views.py : committed views against the design point
+# ==========================================================================
+
+from pathlib import Path
+
+import pytest
+
+from scout_pixel import benches, design, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def point():
+    return design.load(ROOT / "design/led_pixel.toml")
+
+
+@pytest.mark.parametrize("cell", netlist.CELLS)
+def test_netlist_matches_design_point(point, cell, tmp_path):
+    netlist.write(point, tmp_path)
+    committed = (ROOT / "cells" / f"{cell}.spice").read_text()
+    assert (tmp_path / f"{cell}.spice").read_text() == committed, f"cells/{cell}.spice is stale: run make netlists"
+
+
+@pytest.mark.parametrize("bench", benches.BENCHES)
+def test_bench_matches_design_point(point, bench, tmp_path):
+    benches.write(point, tmp_path)
+    committed = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert (tmp_path / f"{bench}.sp").read_text() == committed, f"benches/{bench}.sp is stale: run make benches"
+
+
+def test_pixel_ports_in_order(point):
+    text = netlist.render(point, "led_pixel")
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[1:] == ["led_pixel", "VDDA", "VCORE", "VSS", "VOFF", "VSOURCE", "VCASC",
+                                  "ROW", "ROW_PREV", "COL", "ANODE"]
+
+
+def test_no_multiplier_on_devices(point):
+    for cell in netlist.CELLS:
+        for line in netlist.render(point, cell).splitlines():
+            assert " m=" not in line.lower(), line
+
+
+def test_t4_source_on_voff(point):
+    lines = [line.split() for line in netlist.render(point, "led_pixel").splitlines() if line.startswith("Xt4_")]
+    assert lines and all(fields[1:5] == ["ANODE", "CTRL", "VOFF", "VSS"] for fields in lines)

@@ -47,5 +47,15 @@ build time. The guard ring between the anode devices and the logic is checked by
 
 ## 4. Results
 
-The figures of the last sign-off run are given in doc/led_pixel.rst once the datasheet step exists.
-Items not yet met or not yet built are listed in signoff/pending, which CI prints.
+The pixel has no layout in the build yet, so `signoff run signoff/led_pixel.toml` (signoff 1.6c, on
+the equation point) ends in SIGNOFF OPEN and judges the dc rows on the schematic only. That run gave
+the figures below at its worst corner.
+
+| Row         | Figure                      | Limit            |
+|-------------|-----------------------------|------------------|
+| on_current  | 397.11 µA                   | 345.6 to 422.4 µA |
+| off_current | 199.95 nA                   | at most 200 nA   |
+| mismatch    | 1.41 % (30 samples at tt)   | at most 2 %      |
+
+The fault t1_narrowed was caught in the same run at 261 µA to 266 µA, against a hand figure of
+about 270 µA. Items not yet met or not yet built are listed in signoff/pending, which CI prints.

@@ -28,7 +28,7 @@ severity, the fix that the design carries, and the test or run that covers it no
      - A mismatch budget without the replica underestimates the spread of the ON current.
      - high
      - The budget is (2/Vov)·√(σ1² + σrep²) at 1.5 %, with a replica of K ≥ 4 copies of t1.
-     - row mismatch (30 samples at tt), and the budget test in tests/test_equations.py
+     - row mismatch (30 samples at tt), and the budget test in tests/test_budgets.py
    * - 3
      - A t1 narrowed in the design point also narrowed its replica, so the fault could not fail.
      - high
@@ -66,7 +66,7 @@ severity, the fix that the design carries, and the test or run that covers it no
      - The recharge time grows with VCORE.
      - medium
      - The recharge formula is T = Ccomp·VCORE/I1, and clean alternation every 3 ns stays a stretch row.
-     - recharge test in tests/test_equations.py; the alternate bench and the Ccomp sweep are listed in
+     - recharge test in tests/test_budgets.py; the alternate bench and the Ccomp sweep are listed in
        signoff/pending
    * - 10
      - A model load per candidate would make the refinement slow.

@@ -3,10 +3,9 @@
 # ==========================================================================
 
 PYTHON     ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/led_pixel.toml
 
-.PHONY: all design netlists benches layout build guard-ring signoff test check clean
+.PHONY: all design netlists benches layout build signoff test check clean
 
 all: design build signoff
 
@@ -31,9 +30,6 @@ build: netlists benches
 # --------------------------------------------------------------------------
 # Checks
 # --------------------------------------------------------------------------
-
-guard-ring: layout
-	$(PYTHON_EXE) -m scout_pixel.guard_ring build/gds/led_pixel.gds
 
 signoff: build
 	signoff run $(CONFIG)

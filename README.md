@@ -42,8 +42,8 @@ Each step of the tool writes a file that the next one reads.
 
 The design point, the netlists and the benches are generated and committed. The layout is drawn by
 Magic from the Tcl that the tool writes, with the kit's sky130_fd_sc_hd__a21o read from PDK_ROOT at
-build time. The guard ring between the anode devices and the logic is checked by
-`make guard-ring`, because neither the kit's DRC nor LVS notices an open ring.
+build time. The layout step is not yet part of `make build`, because its output has not passed DRC
+or LVS, and the check of the guard ring between the anode devices and the logic is not built yet.
 
 ## 4. Results
 

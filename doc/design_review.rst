@@ -107,7 +107,7 @@ where the case now stands.
      - The far pixel of a column sees its VDDA 5.3 mV below the generator's.
      - Held. A schematic run of the dc bench at tt with the first placeholder sizes gave 375.2 µA next
        to the generator and 357.3 µA at the far end, 4.8 % less. The dc bench now prints both, and
-       ion_ua is the one nearer a limit, chosen with mismatch off so that a Monte Carlo sample keeps
-       one pixel. The equation point centres the ON current between the two (395.6 µA and 374.9 µA
+       ion_ua is the one nearer a limit, chosen from the currents without mismatch so that every Monte
+       Carlo sample reports the same pixel. The choice is made after the run by scout_pixel.figures.dc. The equation point centres the ON current between the two (395.6 µA and 374.9 µA
        at tt on the schematic).
-     - dc bench, row on_current
+     - dc bench, row on_current, and the choice tests in tests/test_figures.py

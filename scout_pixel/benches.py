@@ -16,8 +16,6 @@ def values(point):
         "led_is":     f"{led.saturation_current:.6e}",
         "led_nvt":    f"{led.emission_voltage:.6f}",
         "led_c_ff":   f"{equations.LED_COUNT * equations.LED_CAPACITANCE * 1e15:.1f}",
-        "ion_min_ua": f"{equations.ION_MIN_UA:.1f}",
-        "ion_max_ua": f"{equations.ION_MAX_UA:.1f}",
     }
 
 

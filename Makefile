@@ -5,7 +5,7 @@
 PYTHON     ?= python3
 CONFIG     := signoff/led_pixel.toml
 
-.PHONY: all design netlists benches layout build signoff test check clean
+.PHONY: all design characterise refine sweep benchmark netlists benches layout build signoff test check clean
 
 all: design build signoff
 
@@ -15,6 +15,24 @@ all: design build signoff
 
 design:
 	$(PYTHON) -m scout_pixel equations
+
+# --------------------------------------------------------------------------
+# Sizing study: minutes of ngspice, not part of check
+# --------------------------------------------------------------------------
+
+characterise: design
+	$(PYTHON) -m scout_pixel characterise
+
+refine: characterise
+	$(PYTHON) -m scout_pixel refine
+	$(PYTHON) -m scout_pixel netlist
+	$(PYTHON) -m scout_pixel benches
+
+sweep:
+	$(PYTHON) -m scout_pixel sweep
+
+benchmark:
+	$(PYTHON) -m scout_pixel benchmark
 
 netlists:
 	$(PYTHON) -m scout_pixel netlist

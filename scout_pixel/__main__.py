@@ -18,8 +18,32 @@ def run_layout(_):
     layout.main()
 
 
+def run_characterise(_):
+    from scout_pixel import characterise
+    characterise.main()
+
+
+def run_refine(arguments):
+    from scout_pixel import refine
+    refine.main(runs=arguments.runs)
+
+
+def run_sweep(arguments):
+    from scout_pixel import sweep
+    sweep.main(runs=arguments.runs)
+
+
+def run_benchmark(arguments):
+    from scout_pixel import refine
+    refine.benchmark(runs=arguments.runs)
+
+
 STEPS = {
     "equations": run_equations,
+    "characterise": run_characterise,
+    "refine":    run_refine,
+    "sweep":     run_sweep,
+    "benchmark": run_benchmark,
     "netlist":   lambda _: netlist.main(),
     "benches":   lambda _: benches.main(),
     "layout":    run_layout,
@@ -29,6 +53,8 @@ STEPS = {
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scout_pixel")
     parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("--runs", default=None,
+                        help="folder for the ngspice run folders (refine, sweep, benchmark)")
     arguments = parser.parse_args(argv)
     try:
         STEPS[arguments.step](arguments)

@@ -1,0 +1,503 @@
+# ==========================================================================
+# refine.py : design point from batch ngspice runs
+# ==========================================================================
+
+import json
+import math
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from scout_pixel import batch, characterise, design, equations, spice
+
+RECORD    = Path("design/led_pixel.refine.json")
+BENCHMARK = Path("design/led_pixel.benchmark.json")
+RUNS      = Path("build/refine")
+GENERATOR = "python3 -m scout_pixel refine"
+CORNERS   = ("tt", "ss_cold", "ff_hot")
+
+# Search
+SEED        = 20240611
+POPSIZE     = 3
+GENERATIONS = 80
+NAMES       = ("t1_w", "t1_l", "t2_w", "t2_l", "t3_w", "ccomp_l", "mpcasc_w")
+
+# Bounds in um; Ccomp's length comes from its capacitance range
+BOUNDS = {
+    "t1_w":     (4.0, 12.0),
+    "t1_l":     (0.5, 1.5),
+    "t2_w":     (4.0, 14.0),
+    "t2_l":     (0.5, 1.2),
+    "t3_w":     (4.0, 12.0),
+    "mpcasc_w": (5.0, 25.0),
+}
+CCOMP_RANGE = (0.5, 1.3)
+GRID        = 0.05
+
+# Margins on the rows that the transient judges
+ION_MARGIN_PCT   = 2.0
+SETTLE_MARGIN    = 2.0
+KICK_MARGIN_V    = 0.025
+T2_MARGIN_V      = 0.025
+SETTLE_LIMIT     = 10.0
+FAILED_COST      = 100.0
+
+
+class RefineError(design.DesignError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Rows
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    name:  str
+    about: str
+    scale: float
+
+    def margin(self, figures):
+        return ROW_MARGINS[self.name](figures)
+
+
+def _ion_margin(figures):
+    low = equations.ION_MIN_UA * (1 + ION_MARGIN_PCT / 100)
+    high = equations.ION_MAX_UA * (1 - ION_MARGIN_PCT / 100)
+    currents = (figures["ion_near_ua"], figures["ion_far_ua"])
+    return min(min(current - low, high - current) for current in currents)
+
+
+ROW_MARGINS = {
+    "on_current": _ion_margin,
+    "settling":   lambda f: SETTLE_LIMIT - SETTLE_MARGIN - f["err_3ns_pct"],
+    "overshoot":  lambda f: SETTLE_LIMIT - SETTLE_MARGIN - f["overshoot_pct"],
+    "kick":       lambda f: f["kick_room_v"] - KICK_MARGIN_V,
+    "t2_droop":   lambda f: f["t2_room_droop_v"] - T2_MARGIN_V,
+}
+
+ROWS = (
+    Row("on_current", f"near and far ON current inside 345.6 to 422.4 uA less {ION_MARGIN_PCT} %, uA", 1.0),
+    Row("settling", f"err_3ns_pct under {SETTLE_LIMIT - SETTLE_MARGIN} %, %", 1.0),
+    Row("overshoot", f"overshoot_pct under {SETTLE_LIMIT - SETTLE_MARGIN} %, %", 1.0),
+    Row("kick", f"peak of node A {KICK_MARGIN_V * 1e3:.0f} mV below VDDA - Vdsat(t1), V", 0.01),
+    Row("t2_droop", f"t2 VSD - Vdsat at VDDA {equations.VDDA_DROOP} V and "
+                    f"{equations.ION_MAX_UA} uA at least {T2_MARGIN_V * 1e3:.0f} mV, V", 0.01),
+)
+
+
+def mismatch_margin(tt_figures, t1):
+    # the equations' budget, at the candidate's own overdrive
+    overdrive = tt_figures["t1_vsg"] - tt_figures["t1_vth"]
+    if overdrive <= 0:
+        return -equations.MISMATCH_BUDGET
+    area = t1["w"] * t1["l"] * t1["nf"]
+    return equations.MISMATCH_BUDGET - equations.mismatch_sigma(overdrive, area)
+
+
+# --------------------------------------------------------------------------
+# Cost
+# --------------------------------------------------------------------------
+
+AREA_DEVICES = ("t1", "t2", "t3", "t4", "t7", "t5", "t6", "ccomp")
+
+
+def area(point):
+    return sum(entry["w"] * entry["l"] * entry["nf"]
+               for name, entry in point["pixel"].items() if name in AREA_DEVICES)
+
+
+def margins(point, figures_by_corner):
+    """Margin of every row at every corner, positive when held."""
+    table = {corner: {row.name: row.margin(figures) for row in ROWS}
+             for corner, figures in figures_by_corner.items()}
+    table["tt"]["mismatch"] = mismatch_margin(figures_by_corner["tt"], point["pixel"]["t1"])
+    return table
+
+
+SCALES = {row.name: row.scale for row in ROWS} | {"mismatch": 0.001}
+
+
+def cost(point, figures_by_corner, reference_area):
+    """Area over the starting area, plus one and the scaled shortfall for
+    every row that misses its margin, so that a candidate holding every
+    row always costs less than one that does not."""
+    total = area(point) / reference_area
+    for corner, rows in margins(point, figures_by_corner).items():
+        for name, value in rows.items():
+            if value < 0:
+                total += 1.0 + (-value) / SCALES[name]
+    return total
+
+
+# --------------------------------------------------------------------------
+# Search
+# --------------------------------------------------------------------------
+
+def ccomp_bounds(point, characterised):
+    per_um2 = characterise.accumulation_ff_um2(characterised) * 1e-15
+    ccomp = point["pixel"]["ccomp"]
+    span = ccomp["w"] * ccomp["nf"]
+    low = equations.ccomp0(equations.VCORE_RANGE[2]) * CCOMP_RANGE[0]
+    high = equations.ccomp0(equations.VCORE_RANGE[0]) * CCOMP_RANGE[1]
+    return (round(low / per_um2 / span, 2), round(high / per_um2 / span, 2))
+
+
+def bounds(point, characterised):
+    return {**BOUNDS, "ccomp_l": ccomp_bounds(point, characterised)}
+
+
+def drawable(values):
+    return {name: round(round(value / GRID) * GRID, 2) for name, value in values.items()}
+
+
+class Evaluator:
+    """Batches of candidates, one ngspice run a corner and batch."""
+
+    def __init__(self, point, corners, runs, reference_area):
+        self.point = point
+        self.corners = corners
+        self.runs = Path(runs)
+        self.reference_area = reference_area
+        self.batches = 0
+        self.candidates = 0
+        self.simulations = 0
+        self.loads = 0
+        self.seconds = 0.0
+        self.failures = 0
+        self.best = None
+        self.started = time.monotonic()
+
+    def evaluate(self, candidates, label):
+        runs = batch.evaluate(self.point, self.corners, candidates, self.runs / label, NAMES)
+        self.loads += len(runs)
+        self.seconds += sum(run.seconds for run in runs.values())
+        self.simulations += len(candidates) * len(runs)
+        results = []
+        for index, values in enumerate(candidates):
+            outcomes = {name: run.outcomes[index] for name, run in runs.items()}
+            point = batch.apply(self.point, values)
+            if any(outcome.failure for outcome in outcomes.values()):
+                self.failures += 1
+                results.append((FAILED_COST, False, None))
+                continue
+            figures = {name: outcome.figures for name, outcome in outcomes.items()}
+            value = cost(point, figures, self.reference_area)
+            results.append((value, value < area(point) / self.reference_area + 1e-12, figures))
+        return results
+
+    def __call__(self, _function, population):
+        population = [dict(zip(NAMES, (float(value) for value in member))) for member in population]
+        self.batches += 1
+        results = self.evaluate(population, f"batch_{self.batches:03d}")
+        self.candidates += len(population)
+        for (value, _, figures), values in zip(results, population):
+            if self.best is None or value < self.best[0]:
+                self.best = (value, values, figures)
+        held = sum(1 for _, holds, _ in results if holds)
+        print(f"batch {self.batches:3d}: {len(population)} candidates, {held} hold every row, "
+              f"best cost {self.best[0]:.4f}, {time.monotonic() - self.started:6.1f} s",
+              flush=True)
+        return [value for value, _, _ in results]
+
+
+def search(point, characterised, runs, corners):
+    limits = bounds(point, characterised)
+    start = batch.start_values(point, NAMES)
+    reference_area = area(point)
+    evaluator = Evaluator(point, corners, runs, reference_area)
+    first = np.array([min(max(start[name], limits[name][0]), limits[name][1]) for name in NAMES])
+    result = differential_evolution(
+        lambda _: 0.0, [limits[name] for name in NAMES], seed=SEED, popsize=POPSIZE,
+        maxiter=GENERATIONS, tol=0.0, atol=0.0, polish=False, updating="deferred",
+        workers=evaluator, init="latinhypercube", x0=first)
+    best = dict(zip(NAMES, (float(value) for value in result.x)))
+    return evaluator, limits, start, best
+
+
+# --------------------------------------------------------------------------
+# Checks of a chosen point
+# --------------------------------------------------------------------------
+
+MERGE_TOLERANCE = {"ion_near_ua": 0.05, "ion_far_ua": 0.05, "err_3ns_pct": 0.05,
+                   "overshoot_pct": 0.05, "kick_room_v": 2e-3, "t2_room_droop_v": 2e-3}
+
+
+def check_point(point, values, corners, runs, label):
+    """The chosen values on the merged and the full netlist, every corner."""
+    merged = batch.evaluate(point, corners, [values], Path(runs) / f"{label}_merged", NAMES)
+    full = batch.evaluate(point, corners, [values], Path(runs) / f"{label}_full", NAMES,
+                          merge=False)
+    figures, differences = {}, {}
+    for name in merged:
+        one, other = merged[name].outcomes[0], full[name].outcomes[0]
+        if one.failure or other.failure:
+            raise RefineError(f"{label} at {name}: {one.failure or other.failure}")
+        figures[name] = other.figures
+        differences[name] = {key: abs(one.figures[key] - other.figures[key])
+                             for key in MERGE_TOLERANCE}
+        for key, limit in MERGE_TOLERANCE.items():
+            if differences[name][key] > limit:
+                raise RefineError(f"{label} at {name}: merged and full netlists differ in "
+                                  f"{key} by {differences[name][key]:.4g}, more than {limit}")
+    seconds = sum(run.seconds for run in list(merged.values()) + list(full.values()))
+    return figures, differences, seconds
+
+
+# --------------------------------------------------------------------------
+# Record
+# --------------------------------------------------------------------------
+
+def ccomp_ff(point, characterised):
+    ccomp = point["pixel"]["ccomp"]
+    return ccomp["w"] * ccomp["l"] * ccomp["nf"] * characterise.accumulation_ff_um2(characterised)
+
+
+def _rounded(value, digits=5):
+    if isinstance(value, dict):
+        return {key: _rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_rounded(item, digits) for item in value]
+    if isinstance(value, (float, np.floating)):
+        return float(f"{float(value):.{digits}g}")
+    return value
+
+
+def chosen_sizes(point):
+    return {name: {key: point[group][device][key] for key in ("w", "l", "nf")}
+            for name, (group, device) in
+            {"t1": ("pixel", "t1"), "t2": ("pixel", "t2"), "t3": ("pixel", "t3"),
+             "ccomp": ("pixel", "ccomp"), "rep1": ("bias", "rep1"), "rep2": ("bias", "rep2"),
+             "mp_casc": ("bias", "mp_casc")}.items()}
+
+
+def record(evaluator, limits, start, best, chosen, point, figures, differences,
+           characterised, first_sizes):
+    table = margins(point, figures)
+    chosen_ff = ccomp_ff(point, characterised)
+    core_minutes = evaluator.seconds / 60.0
+    return _rounded({
+        "generated_by": GENERATOR,
+        "first_sizes": str(first_sizes),
+        "optimizer": "scipy.optimize.differential_evolution, latin hypercube start, "
+                     "deferred updating, no polish",
+        "seed": SEED,
+        "popsize": POPSIZE,
+        "generations": GENERATIONS,
+        "batches": evaluator.batches,
+        "candidates": evaluator.candidates,
+        "failed_candidates": evaluator.failures,
+        "model_loads": evaluator.loads,
+        "simulations": evaluator.simulations,
+        "ngspice_seconds": evaluator.seconds,
+        "simulations_per_core_minute": evaluator.simulations / core_minutes,
+        "corners": list(CORNERS),
+        "variables": {name: {"low": limits[name][0], "high": limits[name][1],
+                             "start": start[name], "found": best[name],
+                             "chosen": chosen[name]} for name in NAMES},
+        "rows": {row.name: row.about for row in ROWS}
+                | {"mismatch": "sigma of the ON current by the equations' budget, "
+                               f"under {equations.MISMATCH_BUDGET * 100} %, at tt"},
+        "margins": table,
+        "figures": {corner: {key: value for key, value in values.items()}
+                    for corner, values in figures.items()},
+        "merged_against_full": differences,
+        "area_um2": {"start": evaluator.reference_area, "chosen": area(point)},
+        "ccomp": {
+            "chosen_ff": chosen_ff,
+            "accumulation_ff_um2": characterise.accumulation_ff_um2(characterised),
+            "reference_published_ff": equations.reference_ccomp() * 1e15,
+            "ccomp0_ff": equations.ccomp0() * 1e15,
+            "chosen_over_ccomp0": chosen_ff / (equations.ccomp0() * 1e15),
+            "reference_tuned_ratio": 860.0 / 960.0,
+            "note": "reported only, never a pass mark",
+        },
+        "design_point": chosen_sizes(point),
+    })
+
+
+def load_record(path=RECORD):
+    path = Path(path)
+    if not path.is_file():
+        raise RefineError(f"no refinement record at {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RefineError(f"{path} is not JSON: {error}") from error
+    if not isinstance(data, dict) or data.get("generated_by") != GENERATOR:
+        raise RefineError(f"{path} was not written by {GENERATOR}")
+    for key in ("seed", "candidates", "model_loads", "simulations_per_core_minute",
+                "margins", "ccomp", "design_point", "variables"):
+        if key not in data:
+            raise RefineError(f"{path} has no {key}")
+    for key in ("seed", "candidates", "model_loads"):
+        if isinstance(data[key], bool) or not isinstance(data[key], int) or data[key] < 1:
+            raise RefineError(f"{path}: {key} must be a whole number, not {data[key]!r}")
+    return data
+
+
+def agreement(point, data):
+    """Differences between a design point and the record's chosen sizes."""
+    found = []
+    for name, sizes in data["design_point"].items():
+        group = "bias" if name in ("rep1", "rep2", "mp_casc") else "pixel"
+        entry = point[group].get(name)
+        if entry is None:
+            found.append(f"{name} is missing from the design point")
+            continue
+        for key, value in sizes.items():
+            if entry.get(key) != value:
+                found.append(f"{name}.{key} is {entry.get(key)!r} in the design point "
+                             f"and {value!r} in the record")
+    for corner, rows in data["margins"].items():
+        for row, value in rows.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                found.append(f"margin {row} at {corner} is unreadable")
+    return found
+
+
+# --------------------------------------------------------------------------
+# Command
+# --------------------------------------------------------------------------
+
+def write_point(point, path=design.DESIGN):
+    path = Path(path)
+    path.write_text(equations.render_point(point["pixel"], point["bias"], "led_pixel.toml",
+                                           "design point of led_pixel and led_bias", "refine"))
+    design.load(path)
+    return path
+
+
+def corner_set():
+    corners = spice.corners()
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise RefineError(f"the limits file has no corner {', '.join(missing)}")
+    return [corners[name] for name in CORNERS]
+
+
+def main(first_sizes=equations.FIRST_SIZES, runs=None, path=RECORD, design_path=design.DESIGN):
+    runs = RUNS if runs is None else Path(runs)
+    point = design.load(first_sizes)
+    characterised = characterise.load()
+    if characterised["devices"] != characterise.sizes(point):
+        raise RefineError("design/characterise.json was made for other sizes: run make characterise")
+    corners = corner_set()
+
+    evaluator, limits, start, best = search(point, characterised, runs, corners)
+    chosen = drawable(best)
+    refined = batch.apply(point, chosen)
+    try:
+        figures, differences, seconds = check_point(point, chosen, corners, runs, "chosen")
+    except (batch.BatchError, spice.SpiceError) as error:
+        raise RefineError(str(error)) from error
+    evaluator.loads += 2 * len(corners)
+    evaluator.seconds += seconds
+    evaluator.simulations += 2 * len(corners)
+
+    data = record(evaluator, limits, start, best, chosen, refined, figures, differences,
+                  characterised, first_sizes)
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    write_point(refined, design_path)
+    worst = {corner: min(rows.values()) for corner, rows in data["margins"].items()}
+    print(f"chosen {chosen}")
+    print(f"area {data['area_um2']['start']:.1f} -> {data['area_um2']['chosen']:.1f} um2, "
+          f"least margin per corner {worst}")
+    print(f"wrote {path} and {design_path}")
+    return data
+
+
+# --------------------------------------------------------------------------
+# Benchmark
+# --------------------------------------------------------------------------
+
+BENCHMARK_COUNT = 8
+SPEED_BAR       = 5.0
+BENCHMARK_KEYS  = ("ion_near_ua", "err_3ns_pct", "overshoot_pct", "kick_room_v",
+                   "t2_room_droop_v")
+
+
+def load_benchmark(path=BENCHMARK):
+    path = Path(path)
+    if not path.is_file():
+        raise RefineError(f"no benchmark record at {path}: run make benchmark")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RefineError(f"{path} is not JSON: {error}") from error
+    if not isinstance(data, dict) or data.get("generated_by") != "python3 -m scout_pixel benchmark":
+        raise RefineError(f"{path} was not written by python3 -m scout_pixel benchmark")
+    for key in ("corner", "candidates", "tool_seconds", "naive_seconds", "ratio"):
+        if key not in data:
+            raise RefineError(f"{path} has no {key}")
+    for key in ("tool_seconds", "naive_seconds", "ratio"):
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise RefineError(f"{path}: {key} must be a positive number, not {value!r}")
+    if abs(data["naive_seconds"] / data["tool_seconds"] - data["ratio"]) > 0.01 * data["ratio"]:
+        raise RefineError(f"{path}: ratio does not follow from its times")
+    return data
+
+
+def benchmark_candidates(point, characterised, count=BENCHMARK_COUNT):
+    limits = bounds(point, characterised)
+    generator = np.random.default_rng(SEED)
+    return [{name: float(generator.uniform(*limits[name])) for name in NAMES}
+            for _ in range(count)]
+
+
+def benchmark(first_sizes=equations.FIRST_SIZES, runs=None, path=BENCHMARK):
+    """The same candidates at tt through the tool's batch and through a
+    naive loop of one ngspice a candidate, loading the models by .lib and
+    the full netlist. One thread each, one after the other."""
+    runs = (RUNS / "benchmark") if runs is None else Path(runs)
+    point = design.load(first_sizes)
+    characterised = characterise.load()
+    corner = spice.corners()["tt"]
+    candidates = benchmark_candidates(point, characterised)
+
+    start = time.monotonic()
+    tool = batch.run_corner(point, corner, candidates, runs / "tool", NAMES)
+    tool_seconds = time.monotonic() - start
+    print(f"tool: {len(candidates)} candidates in one ngspice run, {tool_seconds:.1f} s", flush=True)
+
+    naive, naive_seconds = [], 0.0
+    for index, values in enumerate(candidates):
+        start = time.monotonic()
+        run = batch.run_corner(point, corner, [values], runs / f"naive_{index}", NAMES,
+                               merge=False, header=corner.lib_header())
+        naive_seconds += time.monotonic() - start
+        naive.append(run.outcomes[0])
+        print(f"naive: candidate {index}, {time.monotonic() - start:.1f} s", flush=True)
+
+    differences = {}
+    for key in BENCHMARK_KEYS:
+        gaps = []
+        for one, other in zip(tool.outcomes, naive):
+            if one.failure or other.failure:
+                raise RefineError(f"benchmark candidate failed: {one.failure or other.failure}")
+            gaps.append(abs(one.figures[key] - other.figures[key]))
+        differences[key] = max(gaps)
+    ratio = naive_seconds / tool_seconds
+    data = _rounded({
+        "generated_by": "python3 -m scout_pixel benchmark",
+        "corner": corner.name,
+        "candidates": len(candidates),
+        "seed": SEED,
+        "tool": "one ngspice run: models from the expanded section, merged netlist, "
+                "alterparam and reset a candidate",
+        "naive": "one ngspice run a candidate: models through .lib, full netlist",
+        "tool_seconds": tool_seconds,
+        "naive_seconds": naive_seconds,
+        "ratio": ratio,
+        "largest_figure_difference": differences,
+    })
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    print(f"naive {naive_seconds:.1f} s against tool {tool_seconds:.1f} s: {ratio:.1f} times")
+    print(f"wrote {path}")
+    if ratio < SPEED_BAR:
+        raise RefineError(f"the batch is only {ratio:.1f} times faster, less than {SPEED_BAR}")
+    return data

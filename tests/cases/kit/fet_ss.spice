@@ -1,0 +1,1 @@
+* fet_ss

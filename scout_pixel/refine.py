@@ -21,8 +21,8 @@ CORNERS   = ("tt", "ss_cold", "ff_hot")
 
 # Search
 SEED        = 20240611
-POPSIZE     = 3
-GENERATIONS = 80
+POPSIZE     = 4
+GENERATIONS = 150
 NAMES       = ("t1_w", "t1_l", "t2_w", "t2_l", "t3_w", "ccomp_l", "mpcasc_w")
 
 # Bounds in um; Ccomp's length comes from its capacitance range
@@ -464,6 +464,12 @@ def benchmark(first_sizes=equations.FIRST_SIZES, runs=None, path=BENCHMARK):
     tool_seconds = time.monotonic() - start
     print(f"tool: {len(candidates)} candidates in one ngspice run, {tool_seconds:.1f} s", flush=True)
 
+    # the batch alone, without merging the parallel devices
+    start = time.monotonic()
+    unmerged = batch.run_corner(point, corner, candidates, runs / "tool_full", NAMES, merge=False)
+    unmerged_seconds = time.monotonic() - start
+    print(f"tool, full netlist: {unmerged_seconds:.1f} s", flush=True)
+
     naive, naive_seconds = [], 0.0
     for index, values in enumerate(candidates):
         start = time.monotonic()
@@ -476,7 +482,7 @@ def benchmark(first_sizes=equations.FIRST_SIZES, runs=None, path=BENCHMARK):
     differences = {}
     for key in BENCHMARK_KEYS:
         gaps = []
-        for one, other in zip(tool.outcomes, naive):
+        for one, other in zip(tool.outcomes + unmerged.outcomes, naive + naive):
             if one.failure or other.failure:
                 raise RefineError(f"benchmark candidate failed: {one.failure or other.failure}")
             gaps.append(abs(one.figures[key] - other.figures[key]))
@@ -493,6 +499,8 @@ def benchmark(first_sizes=equations.FIRST_SIZES, runs=None, path=BENCHMARK):
         "tool_seconds": tool_seconds,
         "naive_seconds": naive_seconds,
         "ratio": ratio,
+        "tool_full_netlist_seconds": unmerged_seconds,
+        "ratio_without_merge": naive_seconds / unmerged_seconds,
         "largest_figure_difference": differences,
     })
     Path(path).write_text(json.dumps(data, indent=1) + "\n")

@@ -38,6 +38,11 @@ STRAP_MV    = 5.3
 WORKERS     = 2
 MAX_SECONDS_PER_CANDIDATE = 60
 
+# The schematic netlists carry no diffusion areas. The layout writer's
+# extraction gives every finger 0.145 um of diffusion on each side (shared
+# between fingers), and without it the settle figures read far too kind.
+DIFFUSION_UM = 0.145
+
 FIGURES = ("ion_near_ua", "ion_far_ua", "t1_vdsat", "t1_vth", "t1_vsg", "t1_vsd",
            "t2_vsd_nominal", "t2_vdsat_nominal", "ion_droop_ua", "t2_vsd_droop",
            "t2_vdsat_droop")
@@ -117,10 +122,28 @@ def merge_parallel(text):
     return "\n".join(lines) + "\n"
 
 
+DEVICE_WIDTH = re.compile(r"^X\S+ .*\bsky130_fd_pr__\S+ .*\bw=(\S+)")
+
+
+def with_diffusion(text, extension=DIFFUSION_UM):
+    """Kit devices of our own cells with the diffusion areas and perimeters
+    of a finger whose diffusions reach `extension` um from the gate."""
+    lines = []
+    for line in text.splitlines():
+        match = DEVICE_WIDTH.match(line.strip())
+        if match and extension > 0 and " ad=" not in line:
+            width = match.group(1).strip("{}")
+            area = f"{{{width}*{extension:g}}}"
+            perimeter = f"{{{width}+{2 * extension:g}}}"
+            line += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def cells(point, names, merge=True):
     shaped = parametric(point, names)
     logic = shaped["pixel"]["logic"]["cell"]
-    text = netlist.render(shaped, "led_bias") + netlist.render(shaped, "led_pixel")
+    text = with_diffusion(netlist.render(shaped, "led_bias") + netlist.render(shaped, "led_pixel"))
     return spice.cell_subckt(logic) + (merge_parallel(text) if merge else text)
 
 

@@ -2,6 +2,7 @@
 # refine.py : design point from batch ngspice runs
 # ==========================================================================
 
+import itertools
 import json
 import math
 import time
@@ -22,7 +23,7 @@ CORNERS   = ("tt", "ss_cold", "ff_hot")
 # Search
 SEED        = 20240611
 POPSIZE     = 4
-GENERATIONS = 150
+GENERATIONS = 120
 NAMES       = ("t1_w", "t1_l", "t2_w", "t2_l", "t3_w", "ccomp_l", "mpcasc_w")
 
 # Bounds in um; Ccomp's length comes from its capacitance range
@@ -154,6 +155,26 @@ def drawable(values):
     return {name: round(round(value / GRID) * GRID, 2) for name, value in values.items()}
 
 
+def grid_neighbours(values):
+    """Every combination of the grid points below and above each value."""
+    choices = []
+    for name, value in values.items():
+        low = round(math.floor(value / GRID + 1e-9) * GRID, 2)
+        high = round(math.ceil(value / GRID - 1e-9) * GRID, 2)
+        choices.append([(name, low)] if low == high else [(name, low), (name, high)])
+    return [dict(combination) for combination in itertools.product(*choices)]
+
+
+def choose_drawable(evaluator, best):
+    """The cheapest grid neighbour of the best candidate, so that rounding
+    cannot give away a margin that the search held."""
+    neighbours = grid_neighbours(best)
+    results = evaluator.evaluate(neighbours, "rounding")
+    evaluator.rounding = len(neighbours)
+    index = min(range(len(neighbours)), key=lambda item: (results[item][0], item))
+    return neighbours[index]
+
+
 class Evaluator:
     """Batches of candidates, one ngspice run a corner and batch."""
 
@@ -168,6 +189,7 @@ class Evaluator:
         self.loads = 0
         self.seconds = 0.0
         self.failures = 0
+        self.rounding = 0
         self.best = None
         self.started = time.monotonic()
 
@@ -289,6 +311,7 @@ def record(evaluator, limits, start, best, chosen, point, figures, differences,
         "generations": GENERATIONS,
         "batches": evaluator.batches,
         "candidates": evaluator.candidates,
+        "rounding_candidates": evaluator.rounding,
         "failed_candidates": evaluator.failures,
         "model_loads": evaluator.loads,
         "simulations": evaluator.simulations,
@@ -388,7 +411,7 @@ def main(first_sizes=equations.FIRST_SIZES, runs=None, path=RECORD, design_path=
     corners = corner_set()
 
     evaluator, limits, start, best = search(point, characterised, runs, corners)
-    chosen = drawable(best)
+    chosen = choose_drawable(evaluator, best)
     refined = batch.apply(point, chosen)
     try:
         figures, differences, seconds = check_point(point, chosen, corners, runs, "chosen")

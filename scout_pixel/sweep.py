@@ -35,14 +35,20 @@ def lengths(point, characterised):
     return [round(first + STEP * index, 2) for index in range(count)]
 
 
+def run_lengths(point, characterised):
+    # the grid, then the design point's own length for the comparison with the record
+    return lengths(point, characterised) + [point["pixel"]["ccomp"]["l"]]
+
+
 def render(point, characterised):
     shaped = batch.parametric(point, ["ccomp_l"])
     # the replicas follow t1 and t2 of the design point itself
-    cells = netlist.render(shaped, "led_bias") + netlist.render(shaped, "led_pixel")
+    cells = batch.with_diffusion(netlist.render(shaped, "led_bias")
+                                 + netlist.render(shaped, "led_pixel"))
     led = equations.led_fit()
     template = netlist.environment().get_template("ccomp_sweep.sp.j2")
     return template.render(
-        cells=cells, lengths=lengths(point, characterised), iref_ua=point["bias"]["iref_ua"],
+        cells=cells, lengths=run_lengths(point, characterised), iref_ua=point["bias"]["iref_ua"],
         led_is=f"{led.saturation_current:.6e}", led_nvt=f"{led.emission_voltage:.6f}",
         led_c_ff=f"{equations.LED_COUNT * equations.LED_CAPACITANCE * 1e15:.1f}",
         off_ns=batch.OFF_NS, on_ns=batch.ON_NS, edge_ps=batch.EDGE_PS, step_ps=batch.STEP_PS,
@@ -150,7 +156,7 @@ def run(point, characterised, runs, deck=DECK):
     text = deck.read_text()
     if text != render(point, characterised):
         raise SweepError(f"{deck} is stale against the design point: run make sweep")
-    values = lengths(point, characterised)
+    values = run_lengths(point, characterised)
     corners = refine.corner_set()
     logic = spice.cell_subckt(point["pixel"]["logic"]["cell"])
 
@@ -161,8 +167,10 @@ def run(point, characterised, runs, deck=DECK):
         return corner.name, read(result.log, values)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        by_corner = dict(pool.map(one, corners))
-    return values, by_corner
+        found = dict(pool.map(one, corners))
+    by_corner = {name: rows[:-1] for name, rows in found.items()}
+    chosen = {name: rows[-1] for name, rows in found.items()}
+    return values[:-1], by_corner, chosen
 
 
 def main(design_path=design.DESIGN, runs=None, deck=DECK, path=RESULT):
@@ -172,7 +180,7 @@ def main(design_path=design.DESIGN, runs=None, deck=DECK, path=RESULT):
     write(point, characterised, deck)
     print(f"wrote {deck}")
     try:
-        values, by_corner = run(point, characterised, runs, deck)
+        values, by_corner, chosen = run(point, characterised, runs, deck)
     except spice.SpiceError as error:
         raise SweepError(str(error)) from error
     per_um = (characterise.accumulation_ff_um2(characterised)
@@ -192,6 +200,8 @@ def main(design_path=design.DESIGN, runs=None, deck=DECK, path=RESULT):
         "best_um": best_point(values, by_corner),
         "centred_um": centred_point(values, by_corner),
         "chosen_um": point["pixel"]["ccomp"]["l"],
+        "chosen_rows": {name: {key: round(value, 4) for key, value in row.items()}
+                        for name, row in chosen.items()},
     }
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
     load(path)

@@ -186,6 +186,26 @@ def test_merge_keeps_distinct_devices_apart():
         ".ends"]
 
 
+def test_diffusion_against_hand_values():
+    text = "\n".join(["Xt3_0 ANODE VSS D VDDA sky130_fd_pr__pfet_g5v0d10v5 w={t3_w} l=0.5",
+                      "Xt4_0 ANODE CTRL VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.0 l=0.5",
+                      "Xq_0 A B C D sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1",
+                      "XU1 ROW_PREV COL ROW VSS VSS VCORE VCORE CTRL sky130_fd_sc_hd__a21o_2"])
+    assert batch.with_diffusion(text, 0.145).splitlines() == [
+        "Xt3_0 ANODE VSS D VDDA sky130_fd_pr__pfet_g5v0d10v5 w={t3_w} l=0.5"
+        " ad={t3_w*0.145} as={t3_w*0.145} pd={t3_w+0.29} ps={t3_w+0.29}",
+        "Xt4_0 ANODE CTRL VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.0 l=0.5"
+        " ad={5.0*0.145} as={5.0*0.145} pd={5.0+0.29} ps={5.0+0.29}",
+        "Xq_0 A B C D sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1",
+        "XU1 ROW_PREV COL ROW VSS VSS VCORE VCORE CTRL sky130_fd_sc_hd__a21o_2"]
+
+
+def test_diffusion_extension_matches_the_extraction():
+    # a 10 um finger of the layout writer's drawing extracts ad = 1.45 um2, pd = 10.29 um
+    line = batch.with_diffusion("Xt1_0 A G S S sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5")
+    assert "ad={10*0.145}" in line and "pd={10+0.29}" in line
+
+
 def test_merged_pixel_counts_every_finger(point):
     text = batch.cells(point, batch.VARIABLES)
     counts = {}
@@ -302,6 +322,14 @@ def test_mismatch_margin_against_hand_figure(point):
 
 def test_drawable_rounds_to_the_grid():
     assert refine.drawable({"t1_w": 7.3261, "ccomp_l": 11.024}) == {"t1_w": 7.35, "ccomp_l": 11.0}
+
+
+def test_grid_neighbours_cover_floor_and_ceiling():
+    found = refine.grid_neighbours({"t1_w": 6.236, "ccomp_l": 8.8, "t3_w": 4.381})
+    assert len(found) == 4
+    assert {item["t1_w"] for item in found} == {6.2, 6.25}
+    assert {item["t3_w"] for item in found} == {4.35, 4.4}
+    assert {item["ccomp_l"] for item in found} == {8.8}
 
 
 def test_ccomp_bounds_against_hand_figure(point):

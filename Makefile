@@ -5,7 +5,7 @@
 PYTHON     ?= python3
 CONFIG     := signoff/led_pixel.toml
 
-.PHONY: all design netlists benches layout build signoff test check clean
+.PHONY: all design netlists benches layout build signoff test check check-long clean
 
 all: design build signoff
 
@@ -35,10 +35,14 @@ signoff: build
 	signoff run $(CONFIG)
 
 test:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m "not long" tests
 
 check: test build
 	signoff run $(CONFIG)
+
+# The 32-pixel supply deck takes many minutes on one thread.
+check-long:
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m long tests
 
 clean:
 	rm -rf build

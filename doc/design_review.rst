@@ -111,3 +111,85 @@ where the case now stands.
        Carlo sample reports the same pixel. The choice is made after the run by scout_pixel.figures.dc. The equation point centres the ON current between the two (395.6 µA and 374.9 µA
        at tt on the schematic).
      - dc bench, row on_current, and the choice tests in tests/test_figures.py
+
+3. Findings on the matrix around the pixel
+==========================================
+
+The second review of the plan gave the findings below on the pixel among its line neighbours and at
+power-up. Each row gives the case, the fix that the plan carries, and the run or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - A VCORE-good detector has no threshold that passes full current at 1.71 V and none below it.
+     - high
+     - led_bias takes an enable input EN, level-shifted to VDDA, that holds when low or when VCORE is
+       absent. The system raises EN once VCORE is valid and ROW is high.
+     - not covered yet: the enable hold and the powerup bench are listed in signoff/pending
+   * - 12
+     - Holding VSOURCE alone leaves Ccomp free to push VCORE·Ccomp into the LEDs at power-up.
+     - high
+     - VCASC is held at VDDA with VSOURCE. Finding 16 shows that this is not enough on its own.
+     - not covered yet: the powerup bench is listed in signoff/pending
+   * - 13
+     - 31 line neighbours switching together move a steady pixel far past the supply row, while one
+       neighbour moves it by under 2 %.
+     - high
+     - The supply bench carries one real aggressor and 30 copies of its line currents. The pixel must
+       keep its switching charge off the shared lines or cancel it.
+     - supply bench: 35.37 % at tt, 37.97 % at ss_cold, 34.45 % at ff_hot on the schematic of the
+       equation point (`signoff sim ... supply --schematic`), listed in signoff/pending until the
+       bias-line remedy is built; the 32-pixel comparison in tests/test_supply_line.py
+   * - 14
+     - The far pixel of a column sees its VDDA 5.3 mV below the generator's.
+     - medium
+     - The dc bench measures both pixels and reports the one nearer a limit.
+     - dc bench, row on_current (section 2, case 4)
+   * - 15
+     - Per-pixel isolation alone lets the pixel's own node D step hold its current low after turn-on.
+     - medium
+     - Neutralise the step on the local VCASC node, or keep the local time constant short against the
+       symbol.
+     - not covered yet: the bias-line study is listed in signoff/pending
+   * - 16
+     - With ROW low at power-up, node B rises with VCORE and Ccomp lifts node A above VDDA, so holding
+       VCASC does not stop the charge.
+     - high
+     - System rules: ROW high while VCORE is below 1.71 V, EN raised after that and lowered first at
+       power-down, and no VCORE ramp faster than 100 ns.
+     - not covered yet: the powerup bench is listed in signoff/pending
+   * - 17
+     - The droop pushes charge through Ccomp into the LEDs, and a window that starts after the droop
+       hides it.
+     - high
+     - The supply figure is taken over the whole run, the droop and recovery symbols included, with the
+       1 ns edge as a stated worst case.
+     - supply bench, which prints the droop and recovery parts apart: +1.05 % and -1.05 % at tt on the
+       schematic, against a hand estimate of 9.1 % that the run did not reproduce
+   * - 18
+     - At a row edge the whole line switches with the pixel, which then turns ON with VCASC high.
+     - high
+     - settle, alternate and isi run a row-edge case. The supply aggressors are driven through COL and
+       hold each state for 60 ns after toggling.
+     - supply bench for the aggressors; the row-edge cases are not covered yet, listed in
+       signoff/pending with their benches
+   * - 19
+     - Two of the four remedies cannot reach the supply row alone, and the area budget has no room for
+       the other two.
+     - high
+     - Only configurations that a hand estimate shows able to reach 2 % count as attempts, and the study
+       budgets area and headroom together.
+     - not covered yet: the bias-line study is listed in signoff/pending
+   * - 20
+     - The power-up figure was zero by construction in the VCORE-first order and blind at power-down.
+     - medium
+     - junction_max_na is taken whenever EN is low or a supply is outside its range, in both orders up
+       and down.
+     - not covered yet: the powerup bench is listed in signoff/pending

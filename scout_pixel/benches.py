@@ -6,27 +6,75 @@ from pathlib import Path
 
 from scout_pixel import design, equations, netlist
 
-BENCHES = ("dc",)
+BENCHES = ("dc", "supply")
+CASES   = {"supply_32": ("supply", {"real": 31})}
+
+# --------------------------------------------------------------------------
+# Supply bench timing, ns
+# --------------------------------------------------------------------------
+# The droop and recovery edges start 1 ns into a symbol, so that each edge
+# lies inside one symbol of the grid.
+
+SYMBOL    = 3.0
+EDGE      = 0.05
+LINE      = 32
+T_START   = 10.0
+TOGGLES   = 10
+HOLD      = 60.0
+T_DROOP   = T_START + 53 * SYMBOL + 1.0
+T_RECOVER = T_START + 73 * SYMBOL + 1.0
+T_STOP    = T_START + 93 * SYMBOL
+
+
+def aggressor_col():
+    points = [(0.0, "0"), (T_START, "0")]
+    level = "0"
+    for k in range(TOGGLES):
+        new = "{vcore}" if level == "0" else "0"
+        time = T_START + k * SYMBOL
+        points += [(time, level), (time + EDGE, new)] if k else [(time + EDGE, new)]
+        level = new
+    hold = T_START + TOGGLES * SYMBOL
+    if level != "0":
+        raise ValueError("the toggling must end with the aggressors ON")
+    points += [(hold, "0"), (hold + EDGE, "{vcore}"),
+               (hold + HOLD, "{vcore}"), (hold + HOLD + EDGE, "0")]
+    return " ".join(f"{time:g}n {value}" for time, value in points)
 
 
 def values(point):
     led = equations.led_fit()
     return {
-        "iref_ua":    point["bias"]["iref_ua"],
-        "led_is":     f"{led.saturation_current:.6e}",
-        "led_nvt":    f"{led.emission_voltage:.6f}",
-        "led_c_ff":   f"{equations.LED_COUNT * equations.LED_CAPACITANCE * 1e15:.1f}",
+        "iref_ua":       point["bias"]["iref_ua"],
+        "led_is":        f"{led.saturation_current:.6e}",
+        "led_nvt":       f"{led.emission_voltage:.6f}",
+        "led_c_ff":      f"{equations.LED_COUNT * equations.LED_CAPACITANCE * 1e15:.1f}",
+        "aggressors":    LINE - 1,
+        "real":          1,
+        "t_start":       f"{T_START:g}",
+        "t_droop":       f"{T_DROOP:g}",
+        "t_recover":     f"{T_RECOVER:g}",
+        "t_stop":        f"{T_STOP:g}",
+        "aggressor_col": aggressor_col(),
     }
 
 
-def write(point, folder="benches"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def render(point, bench, **overrides):
+    template = netlist.environment().get_template(f"{bench}.sp.j2")
+    return template.render(**(values(point) | overrides))
+
+
+def write(point, folder="benches", cases="tests/cases"):
     written = []
     for bench in BENCHES:
-        template = netlist.environment().get_template(f"{bench}.sp.j2")
-        path = folder / f"{bench}.sp"
-        path.write_text(template.render(**values(point)))
+        path = Path(folder) / f"{bench}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(render(point, bench))
+        written.append(path)
+    for case, (bench, overrides) in CASES.items():
+        path = Path(cases) / f"{case}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(render(point, bench, **overrides))
         written.append(path)
     return written
 

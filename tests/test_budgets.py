@@ -98,13 +98,33 @@ def test_garbled_design_point(tmp_path, point_text, old, new, message):
 # Design-point fault leaves the generator alone
 # --------------------------------------------------------------------------
 
-def test_t1_fault_changes_pixel_only(tmp_path):
+DESIGN_FAULTS = sorted(path.name for path in (ROOT / "tests/faults").glob("*.patch")
+                       if "design/led_pixel.toml" in path.read_text())
+
+
+def patched_point(tmp_path, name):
     shutil.copytree(ROOT / "design", tmp_path / "design")
-    patch = ROOT / "tests/faults/t1_narrowed.patch"
+    patch = ROOT / "tests/faults" / name
     subprocess.run(["patch", "-p1", "--batch", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    return design.load(tmp_path / "design/led_pixel.toml")
+
+
+@pytest.mark.parametrize("name", DESIGN_FAULTS)
+def test_design_fault_leaves_generator_alone(tmp_path, name):
     clean = design.load(ROOT / "design/led_pixel.toml")
-    faulty = design.load(tmp_path / "design/led_pixel.toml")
+    faulty = patched_point(tmp_path, name)
     assert netlist.render(faulty, "led_bias") == netlist.render(clean, "led_bias")
+    assert faulty["bias"] == clean["bias"]
+
+
+def test_t1_fault_narrows_pixel_t1(tmp_path):
+    clean = design.load(ROOT / "design/led_pixel.toml")
+    faulty = patched_point(tmp_path, "t1_narrowed.patch")
     assert netlist.render(faulty, "led_pixel") != netlist.render(clean, "led_pixel")
     ratio = faulty["pixel"]["t1"]["nf"] / clean["pixel"]["t1"]["nf"]
     assert ratio == pytest.approx(0.7, abs=0.02)
+
+
+def test_t2_fault_sets_minimum_length(tmp_path):
+    faulty = patched_point(tmp_path, "t2_min_length.patch")
+    assert faulty["pixel"]["t2"]["l"] == pytest.approx(0.5)

@@ -25,9 +25,16 @@ def test_netlist_matches_design_point(point, cell, tmp_path):
 
 @pytest.mark.parametrize("bench", benches.BENCHES)
 def test_bench_matches_design_point(point, bench, tmp_path):
-    benches.write(point, tmp_path)
+    benches.write(point, tmp_path, tmp_path / "cases")
     committed = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert (tmp_path / f"{bench}.sp").read_text() == committed, f"benches/{bench}.sp is stale: run make benches"
+
+
+@pytest.mark.parametrize("case", benches.CASES)
+def test_case_matches_design_point(point, case, tmp_path):
+    benches.write(point, tmp_path, tmp_path / "cases")
+    committed = (ROOT / "tests/cases" / f"{case}.sp").read_text()
+    assert (tmp_path / "cases" / f"{case}.sp").read_text() == committed, f"tests/cases/{case}.sp is stale: run make benches"
 
 
 def test_pixel_ports_in_order(point):

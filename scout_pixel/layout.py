@@ -41,30 +41,42 @@ def um(value):
 # Rule values
 # --------------------------------------------------------------------------
 
-RING_WIDTH       = 0.50   # p-tap ring, also its li and met1
-TAP_WIDTH        = 0.50   # well tap strips
-CONTACT          = 0.17
-NWELL_MV_ENCLOSE = 0.33   # MV p-diffusion and MV n-tap inside n-well
-NWELL_LV_ENCLOSE = 0.18
-PTAP_TO_MVPDIFF  = 0.76
-PTAP_TO_NWELL    = 0.13
-NDIFF_TO_NWELL   = 0.34
-MV_WELL_SPACE    = 2.00   # MV n-well to any other n-well
-TAP_TO_DIFF      = 0.30
-BAR              = 0.40   # met2 source and drain bars
-LINE_M3          = 0.40   # horizontal buses
-LINE_M4          = 0.40   # vertical buses
-VDDA_WIDTH       = 4.00
-PAD_M3           = 0.50
-ANODE_PAD        = 6.00
-EDGE_MV          = 1.10   # MV n-well to cell edge, half of the well space plus
-EDGE_LV          = 0.65
+RING_WIDTH      = 0.50   # p-tap guard ring, with its li and met1
+RING_INSET      = 0.185  # HVI grows this far beyond an MV tap; keeps it inside the cell
+TAP_WIDTH       = 0.44   # well tap strips
+CONTACT         = 0.17
+WELL_MV         = 0.33   # n-well around MV p-diffusion and MV n-tap
+WELL_LV         = 0.18   # n-well around LV p-diffusion and n-tap
+WELL_PAD        = 0.50   # generator n-well beyond the diffusion on the gate-contact side
+WELL_SPACE      = 2.00   # MV n-well to any n-well of another net
+WELL_EDGE       = 1.00   # n-well to cell edge, half of WELL_SPACE for abutment
+PTAP_MVDIFF     = 0.76   # p-tap to MV diffusion inside an n-well
+PTAP_NWELL      = 0.13
+PTAP_MVNDIFF    = 0.38   # guard ring to MV n-diffusion
+NDIFF_NWELL     = 0.34
+NDIFF_MVWELL    = 0.43
+MV_TAP_DIFF     = 0.27   # MV tap to MV diffusion
+DEVICE_GAP      = 0.40   # diffusion of two devices side by side
+ROW_GAP         = 0.50   # two rows of MV devices, poly ends face each other
+A21O_WELL_GAP   = 0.70   # a21o origin to B well, so its n-well keeps WELL_SPACE
+CELL_GAP        = 0.30   # generator device to kit cell
+BAR             = 0.40   # met2 source and drain bars
+BUS_M3          = 0.30   # horizontal buses
+PAD_M3          = 0.50
+ANODE_PAD       = 6.00   # met5 landing for the bumps
+ANODE_M4        = 1.50
+VDDA_WIDTH      = 16.0
+VCORE_WIDTH     = 0.80
+VSS_WIDTH       = 0.90
+COL_WIDTH       = 0.40
 
-# a21o pins, relative to the cell origin (li shapes of the kit layout)
+# a21o, kit layout in its own frame (um); it is placed turned clockwise
 A21O_WIDTH  = 3.22
 A21O_HEIGHT = 2.72
 A21O_NWELL  = (-0.19, 1.305, 3.41, 2.91)
+A21O_RAIL   = 0.24       # half width of the VGND and VPWR met1 rails
 PIN_X       = (0.67, 1.90)
+PIN_X_SPINE = (0.67, 2.15)   # further along the X spine, clear of the other pins
 PIN_B1      = (1.63, 1.25)
 PIN_A1      = (2.43, 0.55)
 PIN_A2      = (2.97, 1.00)
@@ -106,8 +118,8 @@ class Device:
             raise LayoutError(f"device {self.name}: no generator rule for {self.model}")
         self.spec = MODELS[self.model]
 
-    # one instance per finger for thin devices, whose generator staggers
-    # the gate contacts of short fingers
+    # Thin devices get one instance per finger, because the generator
+    # staggers the gate contacts of short fingers.
     @property
     def split(self):
         return not self.spec["thick"] and self.nf > 1 and self.l < MIN_ALLC
@@ -147,7 +159,6 @@ class Device:
         return self.x + index * (self.instance_width + SPLIT_GAP)
 
     def stripes(self, parity):
-        # Stripe 0 of each instance is the generator's drain side.
         found = []
         for index in range(self.instances):
             x0 = self.instance_x(index) + CONTACT_EDGE
@@ -240,10 +251,10 @@ class Tcl:
                   x + hx + upper[0], y + hy + upper[1])
         self.rect(kind, x - hx, y - hy, x + hx, y + hy)
 
-    def stack(self, x, y, low, high, pad=True):
+    def stack(self, x, y, low, high):
         for level in range(low, high):
             self.via(level, x, y)
-            if pad and level + 1 == 3 and high > 3:
+            if level + 1 == 3 and high > 3:
                 self.rect("m3", x - PAD_M3 / 2, y - PAD_M3 / 2, x + PAD_M3 / 2, y + PAD_M3 / 2)
 
     def label(self, name, layer, x0, y0, x1, y1, port=None):
@@ -281,9 +292,9 @@ proc device {{name model x y args}} {{
     select clear
 }}
 
-proc place {{cell name x y}} {{
+proc place {{cell name orient x y}} {{
     box ${{x}}um ${{y}}um ${{x}}um ${{y}}um
-    getcell $cell child 0 0 parent ${{x}}um ${{y}}um
+    getcell $cell $orient child 0 0 parent ${{x}}um ${{y}}um
     identify $name
     select clear
 }}
@@ -309,12 +320,14 @@ quit -noprompt
 # Floorplan
 # --------------------------------------------------------------------------
 
+GATES = {"t1": "top", "t2": "bottom", "t3": "bottom", "t4": "top", "t7": "top",
+         "t5": "bottom", "t6": "top", "ccomp": "bottom"}
+
+
 def devices(point):
     pixel = point["pixel"]
     found = {}
-    for name, gate in (("t1", "top"), ("t2", "bottom"), ("t3", "bottom"),
-                       ("t4", "top"), ("t7", "top"), ("t5", "bottom"),
-                       ("t6", "bottom"), ("ccomp", "bottom")):
+    for name, gate in GATES.items():
         entry = pixel[name]
         found[name] = Device(name, entry["model"], float(entry["w"]),
                              float(entry["l"]), int(entry["nf"]), gate)
@@ -331,7 +344,25 @@ def devices(point):
     return found
 
 
+@dataclass
+class Box:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+
 class Pixel:
+    """Floorplan and drawing of one pixel.
+
+    The ring band at the bottom holds the anode devices inside the p-tap
+    ring: t2 and t3 in the lower row, t1 with t4 and t7 in the upper row,
+    all p-devices in one n-well on VDDA. Above the ring, Ccomp sits in its
+    own n-well on node B, and the logic strip at its right holds the a21o
+    (turned clockwise, n-well away from Ccomp), t5 in the a21o n-well and
+    t6 in the gap between the wells.
+    """
+
     def __init__(self, point):
         self.point = point
         self.logic = point["pixel"]["logic"]["cell"]
@@ -344,79 +375,114 @@ class Pixel:
     # ----------------------------------------------------------------------
 
     def plan(self):
+        self.plan_ring_band()
+        self.plan_top_band()
+        self.plan_outline()
+        self.plan_buses()
+
+    def plan_ring_band(self):
         t1, t2, t3 = self.dev["t1"], self.dev["t2"], self.dev["t3"]
         t4, t7 = self.dev["t4"], self.dev["t7"]
-        t5, t6, cc = self.dev["t5"], self.dev["t6"], self.dev["ccomp"]
 
-        # rows inside the ring
-        self.nwell_x0 = RING_WIDTH + PTAP_TO_NWELL
-        self.vdda_tap_x0 = self.nwell_x0 + NWELL_MV_ENCLOSE
-        x0 = self.vdda_tap_x0 + TAP_WIDTH + TAP_TO_DIFF
-        low = RING_WIDTH + PTAP_TO_MVPDIFF
+        # left n-tap strip shared by both rows
+        ring = RING_INSET + RING_WIDTH
+        first = snap(max(ring + PTAP_MVDIFF, WELL_EDGE + WELL_MV))
+        self.tap_left = Box(first, 0, snap(first + TAP_WIDTH), 0)
+        x0 = snap(self.tap_left.x1 + MV_TAP_DIFF)
+
+        # lower row: t2, t3, n-tap
+        low = snap(max(ring + PTAP_MVDIFF, WELL_EDGE + WELL_PAD))
         t2.x, t2.y = x0, low
-        t3.x, t3.y = snap(t2.right + 1.0), low
-        self.row_c_top = max(t2.top, t3.top)
-        nfet_w = max(t4.w, t7.w)
+        t3.x, t3.y = snap(t2.right + DEVICE_GAP), low
+        tap = snap(t3.right + MV_TAP_DIFF)
+        self.tap_lower = Box(tap, low, snap(tap + TAP_WIDTH), snap(low + max(t2.w, t3.w)))
+        self.row1_top = snap(low + max(t2.w, t3.w))
+
+        # upper row: t1, n-tap, then t4 and t7 outside the well
         t1.x = x0
-        t1.y = snap(max(self.row_c_top + 0.6,
-                        self.row_c_top + NWELL_MV_ENCLOSE + NDIFF_TO_NWELL + nfet_w - t1.w))
-        self.ring_top = snap(t1.top + PTAP_TO_MVPDIFF)
-        self.alink_x = snap(t1.right + 0.45)
-
-        # band above the ring
-        self.vdda_well_top = max(t1.top, t3.top) + NWELL_MV_ENCLOSE
-        self.cc_well_y0 = snap(max(self.vdda_well_top + MV_WELL_SPACE,
-                                   self.ring_top + RING_WIDTH + PTAP_TO_NWELL))
-        self.cc_well_x0 = EDGE_MV
-        cc.x = self.cc_well_x0 + NWELL_MV_ENCLOSE
-        cc.y = self.cc_well_y0 + NWELL_MV_ENCLOSE
-        self.cc_tap_x0 = snap(cc.right + TAP_TO_DIFF)
-        self.cc_well_x1 = self.cc_tap_x0 + TAP_WIDTH + NWELL_MV_ENCLOSE
-        self.cc_well_y1 = cc.top + NWELL_MV_ENCLOSE
-
-        # logic column; VOFF runs in the well gap beside it
-        ax = snap(self.cc_well_x1 + MV_WELL_SPACE - A21O_NWELL[0])
-        t4.x = snap(max(t1.right + NWELL_MV_ENCLOSE + NDIFF_TO_NWELL,
-                        self.alink_x + 0.15 + 0.14 + 0.02))
-        voff = snap(t4.x + CONTACT_EDGE + t4.pitch * (1 if t4.nf > 1 else 0))
-        if voff > ax - 0.8:
-            ax = snap(voff + 0.8)
-        self.ax = ax
-        self.ay = snap(self.ring_top + RING_WIDTH + 0.06)
-        self.voff_x = voff
+        t1.y = snap(self.row1_top + ROW_GAP)
+        tap = snap(t1.right + MV_TAP_DIFF)
+        self.tap_upper = Box(tap, t1.y, snap(tap + TAP_WIDTH), t1.top)
+        self.tap_left.y0, self.tap_left.y1 = low, t1.top
+        self.well_upper_x1 = snap(self.tap_upper.x1 + WELL_MV)
+        t4.x = snap(self.well_upper_x1 + NDIFF_NWELL)
+        t7.x = snap(t4.right + DEVICE_GAP)
         t4.y = snap(t1.top - t4.w)
-        t7.x = snap(t4.right + 0.45)
         t7.y = snap(t1.top - t7.w)
 
-        # thin devices above the a21o, sharing its n-well
-        t5.x = ax
-        t5.y = snap(self.ay + A21O_HEIGHT + 0.24 + 0.14 + t5.contact_reach + 0.02)
-        self.lv_well_x1 = snap(t5.right + NWELL_LV_ENCLOSE)
-        t6.x = snap(max(self.lv_well_x1 + NDIFF_TO_NWELL, ax + 0.0))
-        t6.y = t5.y
-        if t6.y < self.ay + A21O_NWELL[3] + NDIFF_TO_NWELL:
-            raise LayoutError("t6 overlaps the a21o n-well")
-        self.lv_tap_y0 = snap(t5.top + TAP_TO_DIFF)
-        self.lv_well_y1 = self.lv_tap_y0 + TAP_WIDTH + NWELL_LV_ENCLOSE
+        # VDDA n-well and the ring top
+        well_x0 = snap(self.tap_left.x0 - WELL_MV)
+        self.well_vdda = [
+            Box(well_x0, snap(low - WELL_PAD), snap(self.tap_lower.x1 + WELL_MV),
+                snap(self.row1_top + WELL_MV)),
+            Box(well_x0, snap(low - WELL_PAD), self.well_upper_x1,
+                snap(t1.top + WELL_PAD)),
+        ]
+        self.well_vdda_top = snap(t1.top + WELL_PAD)
+        self.ring_inner_top = snap(max(t1.top + PTAP_MVDIFF,
+                                       self.well_vdda_top + PTAP_NWELL,
+                                       t4.top + PTAP_MVNDIFF))
+        self.ring_top = snap(self.ring_inner_top + RING_WIDTH)
+        self.ring_min_right = snap(max(self.tap_lower.x1 + PTAP_MVDIFF,
+                                       t7.right + PTAP_MVNDIFF) + ring)
+        self.ring_min_width = snap(self.tap_lower.x1 + WELL_MV + WELL_EDGE)
 
-        # vertical buses
-        self.vcore_x = snap(ax + 1.0)
-        self.col_x = snap(ax + 2.16)
-        stripe = t6.stripes(1)[-1]
-        self.vss_x = stripe
-        if self.vss_x - self.col_x < LINE_M4 + 0.3:
-            self.col_x = snap(self.vss_x - LINE_M4 - 0.32)
-        self.vdda_x0 = snap(t1.x + 0.2)
-        self.vdda_x1 = snap(self.vdda_x0 + VDDA_WIDTH)
+    def plan_top_band(self):
+        cc, t5, t6 = self.dev["ccomp"], self.dev["t5"], self.dev["t6"]
 
-        # cell outline
-        inner_right = max(t3.right + PTAP_TO_MVPDIFF, t7.right + 0.45,
-                          t1.right + NWELL_MV_ENCLOSE + PTAP_TO_NWELL)
-        self.ring_right = snap(inner_right + RING_WIDTH)
-        band_right = max(ax + A21O_NWELL[2] + EDGE_LV, t6.right + 0.5, self.vss_x + 0.6)
-        self.width = snap(max(self.ring_right, band_right))
-        top = max(self.cc_well_y1 + EDGE_MV, self.lv_well_y1 + EDGE_LV)
-        self.height = snap(top)
+        # Ccomp in the B well, gate contacts below, n-tap strip above
+        self.well_b_y0 = snap(max(self.well_vdda_top + WELL_SPACE, self.ring_top + PTAP_NWELL))
+        cc.x = snap(WELL_EDGE + WELL_MV)
+        cc.y = snap(self.well_b_y0 + WELL_PAD)
+        self.tap_b = Box(cc.x, snap(cc.top + MV_TAP_DIFF), cc.right,
+                         snap(cc.top + MV_TAP_DIFF + TAP_WIDTH))
+        self.well_b = Box(WELL_EDGE, self.well_b_y0, snap(cc.right + WELL_MV),
+                          snap(self.tap_b.y1 + WELL_MV))
+
+        # a21o turned clockwise: its VGND side faces the B well and its
+        # n-well starts WELL_SPACE from it
+        xb = self.well_b.x1
+        self.ax = snap(xb + A21O_WELL_GAP)
+        self.ay = snap(self.well_b_y0 + A21O_NWELL[2])
+        self.lv_x0 = snap(self.ax + A21O_NWELL[1])
+        if self.lv_x0 - xb < WELL_SPACE - 1e-6:
+            raise LayoutError("a21o n-well is closer than 2 um to the B well")
+
+        # t5 in the a21o n-well above the cell, VCORE tap above t5
+        t5.x = snap(self.lv_x0 + WELL_LV)
+        t5.y = snap(self.ay + CELL_GAP + t5.contact_reach + 0.02)
+        self.tap_core = Box(t5.x, snap(t5.top + MV_TAP_DIFF), t5.right,
+                            snap(t5.top + MV_TAP_DIFF + TAP_WIDTH))
+        self.well_lv = Box(self.lv_x0, self.well_b_y0, snap(t5.right + WELL_LV),
+                           snap(self.tap_core.y1 + WELL_LV))
+
+        # t6 between the wells, gate contacts above
+        t6.x = snap(self.ax - A21O_RAIL + 0.11)
+        t6.y = snap(self.ay + CELL_GAP + GATE_EXTENSION + 0.16)
+        if t6.x < xb + NDIFF_MVWELL or t6.right > self.lv_x0 - NDIFF_NWELL:
+            raise LayoutError("t6 does not fit between the B well and the a21o n-well")
+
+    def plan_outline(self):
+        self.width = snap(max(self.well_lv.x1 + WELL_EDGE, self.ring_min_right,
+                              self.ring_min_width))
+        self.height = snap(max(self.well_b.y1, self.well_lv.y1) + WELL_EDGE)
+
+    def plan_buses(self):
+        t1, t4 = self.dev["t1"], self.dev["t4"]
+        w = self.width
+        self.vdda_x = (snap(t1.x - 0.5), snap(t1.x - 0.5 + VDDA_WIDTH))
+        self.voff_x = (snap(t4.x - 0.05), snap(t4.right + 0.05))
+        self.col_cx = snap(self.ax + PIN_A2[1])
+        self.vcore_cx = snap(self.ax + A21O_HEIGHT)
+        self.vss_x = (snap(w - VSS_WIDTH - 0.06), snap(w - 0.06))
+
+    # ----------------------------------------------------------------------
+    # a21o frame
+    # ----------------------------------------------------------------------
+
+    def a21o(self, x, y):
+        # clockwise turn: kit (x, y) lands at (ax + y, ay - x)
+        return snap(self.ax + y), snap(self.ay - x)
 
     # ----------------------------------------------------------------------
     # drawing helpers
@@ -445,8 +511,9 @@ class Pixel:
         self.tcl.rect("m1", x0, y - 0.115, x1, y + 0.115)
         return y
 
-    def tap(self, diff, contact, x0, y0, x1, y1, nwell=None):
+    def tap(self, diff, contact, box):
         t = self.tcl
+        x0, y0, x1, y1 = box.x0, box.y0, box.x1, box.y1
         t.rect(diff, x0, y0, x1, y1)
         t.rect("li", x0, y0, x1, y1)
         t.rect("m1", x0, y0, x1, y1)
@@ -459,6 +526,24 @@ class Pixel:
             t.rect(contact, cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
             t.rect("mcon", cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
 
+    def strap(self, device, parity, margin=0.6):
+        # met1 to met4 on the whole length of each stripe, for the VOFF path
+        length = device.w - 2 * margin
+        yc = device.y + device.w / 2
+        for x in device.stripes(parity):
+            for level in (1, 2, 3):
+                self.tcl.via(level, x, yc, sy=length)
+
+    def link_m3(self, x, y0, y1):
+        t = self.tcl
+        t.via(2, x, y0)
+        t.via(2, x, y1)
+        t.rect("m3", x - PAD_M3 / 2, min(y0, y1) - PAD_M3 / 2, x + PAD_M3 / 2, max(y0, y1) + PAD_M3 / 2)
+
+    @staticmethod
+    def spread(lo, hi, count):
+        return [snap(lo + (hi - lo) * (i + 0.5) / count) for i in range(count)]
+
     # ----------------------------------------------------------------------
     # drawing
     # ----------------------------------------------------------------------
@@ -469,9 +554,12 @@ class Pixel:
         self.draw_devices()
         self.draw_wells()
         self.draw_ring()
-        self.draw_anode_devices()
-        self.draw_band()
+        self.draw_lower_row()
+        self.draw_upper_row()
+        self.draw_ccomp()
+        self.draw_logic()
         self.draw_buses()
+        self.draw_anode()
         t.add(EPILOGUE.format(gds="$gds_path"))
         return t.text()
 
@@ -481,209 +569,246 @@ class Pixel:
         for device in self.dev.values():
             for line in device.gencell():
                 t.add(line)
-        t.comment(f"logic cell {self.logic} from PDK_ROOT")
-        t.add(f"place {self.logic} U1 {um(self.ax)} {um(self.ay)}")
+        t.comment(f"logic cell {self.logic} from PDK_ROOT, turned clockwise")
+        t.add(f"place {self.logic} U1 90 {um(self.ax)} {um(self.ay)}")
 
     def draw_wells(self):
         t = self.tcl
-        t1, t2, t3, cc, t5 = (self.dev[n] for n in ("t1", "t2", "t3", "ccomp", "t5"))
-        t.comment("n-well of t1 t2 t3 on VDDA, with its tap")
-        bottom = min(t2.y, t3.y) - NWELL_MV_ENCLOSE
-        t.rect("nwell", self.nwell_x0, bottom, t3.right + NWELL_MV_ENCLOSE,
-               self.row_c_top + NWELL_MV_ENCLOSE)
-        t.rect("nwell", self.nwell_x0, bottom, t1.right + NWELL_MV_ENCLOSE,
-               t1.top + NWELL_MV_ENCLOSE)
-        self.tap("mvnsd", "mvnsc", self.vdda_tap_x0, t2.y,
-                 self.vdda_tap_x0 + TAP_WIDTH, t1.top)
+        t.comment("n-well of t1 t2 t3 on VDDA, with its taps")
+        for box in self.well_vdda:
+            t.rect("nwell", box.x0, box.y0, box.x1, box.y1)
+        for box in (self.tap_left, self.tap_lower, self.tap_upper):
+            self.tap("mvnsd", "mvnsc", box)
 
         t.comment("n-well of Ccomp on node B, with its tap")
-        t.rect("nwell", self.cc_well_x0, self.cc_well_y0, self.cc_well_x1, self.cc_well_y1)
-        self.tap("mvnsd", "mvnsc", self.cc_tap_x0, cc.y, self.cc_tap_x0 + TAP_WIDTH, cc.top)
+        b = self.well_b
+        t.rect("nwell", b.x0, b.y0, b.x1, b.y1)
+        self.tap("mvnsd", "mvnsc", self.tap_b)
 
         t.comment("n-well of t5 joined to the a21o n-well, tap on VCORE")
-        t.rect("nwell", self.ax + A21O_NWELL[0], self.ay + A21O_NWELL[1],
-               self.lv_well_x1, self.lv_well_y1)
-        self.tap("nsd", "nsc", self.ax - 0.45, self.lv_tap_y0, t5.right,
-                 self.lv_tap_y0 + TAP_WIDTH)
+        lv = self.well_lv
+        t.rect("nwell", lv.x0, lv.y0, lv.x1, lv.y1)
+        self.tap("nsd", "nsc", self.tap_core)
+
+    def ring_sides(self):
+        x0, y0 = RING_INSET, RING_INSET
+        x1, y1 = self.width - RING_INSET, self.ring_top
+        return {
+            "bottom": Box(x0, y0, x1, y0 + RING_WIDTH),
+            "top":    Box(x0, y1 - RING_WIDTH, x1, y1),
+            "left":   Box(x0, y0, x0 + RING_WIDTH, y1),
+            "right":  Box(x1 - RING_WIDTH, y0, x1, y1),
+        }
 
     def draw_ring(self):
-        t = self.tcl
-        t.comment("guard ring, p-tap on VSS")
-        x0, y0, x1, y1 = 0.0, 0.0, self.ring_right, self.ring_top + RING_WIDTH
-        for side in ((x0, y0, x1, y0 + RING_WIDTH), (x0, y1 - RING_WIDTH, x1, y1),
-                     (x0, y0, x0 + RING_WIDTH, y1), (x1 - RING_WIDTH, y0, x1, y1)):
-            self.tap("psd", "psc", *side)
+        self.tcl.comment("guard ring, p-tap on VSS")
+        for side in self.ring_sides().values():
+            self.tap("mvpsd", "mvpsc", side)
 
-    def draw_anode_devices(self):
+    def draw_lower_row(self):
+        t = self.tcl
+        t2, t3, t7 = self.dev["t2"], self.dev["t3"], self.dev["t7"]
+        low, w = t2.y, max(t2.w, t3.w)
+
+        # t2: even stripes D, odd stripes A; t3: even stripes D, odd ANODE
+        t.comment("lower row bars: D, VDDA, then A and ANODE")
+        self.d_y = snap(low + 0.3 * w)
+        self.vdda_low_y = snap(low + 0.5 * w)
+        self.a_low_y = snap(low + 0.7 * w)
+        d_stripes = t2.stripes(0) + t3.stripes(0)
+        self.d_link_x = t7.stripes(1)[0]
+        t.rect("m2", min(d_stripes) - 0.16, self.d_y - BAR / 2,
+               max(max(d_stripes) + 0.16, self.d_link_x + 0.25), self.d_y + BAR / 2)
+        for x in d_stripes:
+            t.via(1, x, self.d_y, sy=BAR)
+        left = (self.tap_left.x0 + self.tap_left.x1) / 2
+        right = (self.tap_lower.x0 + self.tap_lower.x1) / 2
+        t.rect("m2", left - 0.16, self.vdda_low_y - BAR / 2, right + 0.16, self.vdda_low_y + BAR / 2)
+        t.via(1, left, self.vdda_low_y, sy=BAR)
+        t.via(1, right, self.vdda_low_y, sy=BAR)
+        self.bar(t2, 1, self.a_low_y)
+        self.bar(t3, 1, self.a_low_y)
+
+        t.comment("t2 gate on VCASC, t3 gate on the ring")
+        self.vcasc_y = self.gate_bar(t2)
+        self.gate_bar(t3)
+        g0, g1 = t3.gate_span
+        t.rect("m1", g0, RING_INSET + RING_WIDTH - 0.01, g1, t3.gate_y)
+
+    def draw_upper_row(self):
         t = self.tcl
         t1, t2, t3, t4, t7 = (self.dev[n] for n in ("t1", "t2", "t3", "t4", "t7"))
 
-        # t1: even stripes A, odd stripes VDDA
-        t.comment("t1 bars: A low, VDDA high")
-        self.t1_a = snap(t1.y + 0.3 * t1.w)
-        self.t1_vdda = snap(t1.y + 0.7 * t1.w)
-        self.bar(t1, 0, self.t1_a, reach=(None, self.alink_x + 0.15))
-        self.bar(t1, 1, self.t1_vdda, reach=(self.vdda_tap_x0, None))
-        t.via(1, self.vdda_tap_x0 + TAP_WIDTH / 2, self.t1_vdda, sy=BAR)
-        self.t1_gate = self.gate_bar(t1)
+        # t1: even stripes VDDA, odd stripes A
+        t.comment("t1 bars: VDDA low, A high")
+        self.vdda_up_y = snap(t1.y + 0.3 * t1.w)
+        self.a_up_y = snap(t1.y + 0.7 * t1.w)
+        left = (self.tap_left.x0 + self.tap_left.x1) / 2
+        right = (self.tap_upper.x0 + self.tap_upper.x1) / 2
+        self.bar(t1, 0, self.vdda_up_y, reach=(left - 0.16, right + 0.16))
+        t.via(1, left, self.vdda_up_y, sy=BAR)
+        t.via(1, right, self.vdda_up_y, sy=BAR)
+        self.bar(t1, 1, self.a_up_y)
+        self.vsource_y = self.gate_bar(t1)
 
-        # t2: odd stripes A, even stripes D; t3: even stripes D, odd ANODE
-        t.comment("t2 and t3 bars: D shared low, A and ANODE high")
-        self.row_c_d = snap(min(t2.y, t3.y) + 0.3 * min(t2.w, t3.w))
-        self.t2_a = snap(t2.y + 0.7 * t2.w)
-        self.t3_anode = snap(t3.y + 0.7 * t3.w)
-        d_stripes = t2.stripes(0) + t3.stripes(0)
-        t7_link = t7.stripes(0)[0]
-        t4_link = t4.stripes(0)[0]
-        t.rect("m2", min(d_stripes) - 0.16, self.row_c_d - BAR / 2,
-               max(max(d_stripes) + 0.16, t7_link + 0.25), self.row_c_d + BAR / 2)
-        for x in d_stripes:
-            t.via(1, x, self.row_c_d, sy=BAR)
-        self.bar(t2, 1, self.t2_a)
-        self.bar(t3, 1, self.t3_anode, reach=(None, t4_link + 0.25))
-        self.t2_gate = self.gate_bar(t2)
-        self.t3_gate = self.gate_bar(t3)
-
-        t.comment("node A from t1 to t2")
+        t.comment("node A from t2 to t1")
         lo = max(t1.x, t2.x) + 1.0
         hi = min(t1.right, t2.right) - 1.0
-        count = 3 if hi - lo > 3 else 1
-        for i in range(count):
-            x = snap(lo + (hi - lo) * (i + 0.5) / count)
-            t.via(2, x, self.t1_a)
-            t.via(2, x, self.t2_a)
-            t.rect("m3", x - PAD_M3 / 2, self.t2_a - PAD_M3 / 2, x + PAD_M3 / 2, self.t1_a + PAD_M3 / 2)
+        self.a_links = self.spread(lo, hi, 3)
+        for x in self.a_links:
+            self.link_m3(x, self.a_low_y, self.a_up_y)
 
-        t.comment("t3 gate to the ring")
-        g0, g1 = t3.gate_span
-        t.rect("m1", g0, RING_WIDTH - 0.01, g1, self.t3_gate)
-
-        # t4: even ANODE, odd VOFF; t7: even D, odd VSS
+        # t4: even stripes VOFF, odd ANODE; t7: even stripes VSS, odd D
         t.comment("t4 and t7 bars")
-        self.t4_anode = snap(t4.y + 0.3 * t4.w)
-        self.t4_voff = snap(t4.y + 0.75 * t4.w)
-        self.t7_d = snap(t7.y + 0.3 * t7.w)
-        self.t7_vss = snap(t7.y + 0.75 * t7.w)
-        self.bar(t4, 0, self.t4_anode)
-        self.bar(t4, 1, self.t4_voff)
-        self.bar(t7, 0, self.t7_d)
-        self.bar(t7, 1, self.t7_vss, reach=(None, self.ring_right - RING_WIDTH / 2 + 0.15))
-        t.via(1, self.ring_right - RING_WIDTH / 2, self.t7_vss, sy=BAR)
-        for x, y_top, y_bottom in ((t4_link, self.t4_anode, self.t3_anode),
-                                   (t7_link, self.t7_d, self.row_c_d)):
-            t.via(2, x, y_top)
-            t.via(2, x, y_bottom)
-            t.rect("m3", x - PAD_M3 / 2, y_bottom - PAD_M3 / 2, x + PAD_M3 / 2, y_top + PAD_M3 / 2)
+        self.t4_anode_y = snap(t4.y + 0.3 * t4.w)
+        self.t7_d_y = snap(t7.y + 0.3 * t7.w)
+        self.t7_vss_y = snap(t7.y + 0.75 * t7.w)
+        self.bar(t4, 1, self.t4_anode_y)
+        self.strap(t4, 0)
+        self.bar(t7, 1, self.t7_d_y)
+        ring_x = self.width - RING_INSET - RING_WIDTH / 2
+        self.bar(t7, 0, self.t7_vss_y, reach=(None, ring_x + 0.16))
+        t.via(1, ring_x, self.t7_vss_y, sy=BAR)
+
+        t.comment("D to t7 and ANODE to t4 on met3")
+        self.anode_link_x = t4.stripes(1)[0]
+        self.link_m3(self.d_link_x, self.d_y, self.t7_d_y)
+        self.link_m3(self.anode_link_x, self.a_low_y, self.t4_anode_y)
 
         t.comment("CTRL gate bar of t4 and t7")
-        ctrl = self.ax + PIN_X[0]
-        self.t47_gate = self.gate_bar(t4, reach=(None, max(t7.gate_span[1], ctrl + 0.2)))
+        self.t47_gate_y = self.gate_bar(t4, reach=(None, t7.gate_span[1]))
         self.gate_bar(t7)
 
-    def draw_band(self):
+    def draw_ccomp(self):
+        t = self.tcl
+        t1, cc = self.dev["t1"], self.dev["ccomp"]
+
+        t.comment("node A from t1 up to the Ccomp gate")
+        self.cc_gate_y = self.gate_bar(cc)
+        self.a_rise_x = snap(t1.x + 0.62 * t1.width)
+        t.rect("m2", self.a_rise_x - 0.15, self.a_up_y, self.a_rise_x + 0.15, self.cc_gate_y + 0.13)
+        t.via(1, self.a_rise_x, self.cc_gate_y)
+
+        t.comment("node B: Ccomp stripes to their tap")
+        for x in cc.stripes(0) + cc.stripes(1):
+            t.rect("m1", x - 0.115, cc.top - 0.05, x + 0.115, self.tap_b.y0 + 0.05)
+
+    def draw_logic(self):
         t = self.tcl
         cc, t5, t6 = self.dev["ccomp"], self.dev["t5"], self.dev["t6"]
-        ax, ay = self.ax, self.ay
 
-        t.comment("node A up to the Ccomp gate")
-        self.cc_gate = self.gate_bar(cc, reach=(None, self.alink_x + 0.2))
-        t.rect("m2", self.alink_x - 0.15, self.t1_a - BAR / 2, self.alink_x + 0.15, self.cc_gate + 0.13)
-        t.via(1, self.alink_x, self.cc_gate)
-
-        t.comment("node B: Ccomp, its tap, t5 and t6")
-        self.b_y = snap(t6.y + 0.35 * t6.w)
-        if not cc.y + 0.3 < self.b_y < cc.top - 0.3:
-            raise LayoutError("node B bar falls outside Ccomp")
-        b_stripes = cc.stripes(0) + cc.stripes(1) + t5.stripes(0) + t6.stripes(0)
+        t.comment("node B bar: Ccomp, t6 and t5")
+        self.b_y = snap(t6.y + 0.65 * t6.w)
+        if not (cc.y + 0.3 < self.b_y < cc.top - 0.3 and t5.y + 0.3 < self.b_y < t5.top - 0.3):
+            raise LayoutError("node B bar falls outside Ccomp or t5")
+        b_stripes = cc.stripes(0) + cc.stripes(1) + t6.stripes(1) + t5.stripes(0)
         t.rect("m2", min(b_stripes) - 0.16, self.b_y - BAR / 2, max(b_stripes) + 0.16,
                self.b_y + BAR / 2)
-        for x in b_stripes + [self.cc_tap_x0 + TAP_WIDTH / 2]:
+        for x in b_stripes:
             t.via(1, x, self.b_y, sy=BAR)
 
-        t.comment("VCORE: t5 sources, n-tap and a21o VPWR")
-        tap_y = self.lv_tap_y0 + TAP_WIDTH / 2
+        t.comment("VCORE: t5 sources to the n-tap")
         for x in t5.stripes(1):
-            t.rect("m1", x - 0.115, t5.top - 0.05, x + 0.115, self.lv_tap_y0 + 0.05)
-        t.rect("m1", ax - 0.45, ay + A21O_HEIGHT - 0.24, ax + 0.05, ay + A21O_HEIGHT + 0.24)
-        t.rect("m1", ax - 0.45, ay + A21O_HEIGHT - 0.24, ax - 0.15, self.lv_tap_y0 + TAP_WIDTH)
-        t.stack(self.vcore_x, tap_y, 1, 4)
+            t.rect("m1", x - 0.115, t5.top - 0.05, x + 0.115, self.tap_core.y0 + 0.05)
 
-        t.comment("VSS: t6 source and a21o VGND")
-        vss_y = snap(t6.y + 0.8 * t6.w)
-        t.stack(self.vss_x, vss_y, 1, 4)
-        t.rect("m1", ax, self.ring_top + RING_WIDTH - 0.05, ax + A21O_WIDTH, ay)
+        t.comment("VSS: a21o VGND down to the ring, up to t6")
+        rail0, rail1 = self.ax - A21O_RAIL, self.ax + A21O_RAIL
+        bottom = self.ay - A21O_WIDTH
+        t.rect("m1", rail0, self.ring_top - 0.1, rail1, bottom + 0.05)
+        x = t6.stripes(0)[0]
+        t.rect("m1", x - 0.115, self.ay - 0.05, x + 0.115, t6.y + 0.05)
+        t.rect("m1", min(rail0, x - 0.115), self.ay - 0.3, max(rail1, x + 0.115), self.ay)
 
-        t.comment("CTRL: a21o X to every gate")
-        cx, cy = ax + PIN_X[0], ay + PIN_X[1]
+        t.comment("CTRL: a21o X to t5, t6, t4 and t7")
+        cx, cy = self.a21o(*PIN_X_SPINE)
+        self.ctrl_x = cx
         t.via(0, cx, cy)
+        gate5 = self.gate_bar(t5)
+        riser = snap(t6.right + 0.42)
+        t.rect("m1", riser - 0.115, gate5 - 0.115, t5.gate_span[0], gate5 + 0.115)
+        t.rect("m1", cx - 0.115, cy, cx + 0.115, gate5)
+        gate6 = self.gate_bar(t6, reach=(None, riser + 0.115))
+        t.rect("m1", riser - 0.115, gate5 - 0.115, riser + 0.115, gate6 + 0.115)
         t.via(1, cx, cy)
-        gate = self.gate_bar(t5, reach=(cx - 0.2, t6.gate_span[1]))
-        self.gate_bar(t6)
-        t.via(1, cx, gate)
-        t.via(1, cx, self.t47_gate)
-        t.rect("m2", cx - 0.15, self.t47_gate - 0.13, cx + 0.15, gate + 0.13)
-        t.label("CTRL", "m2", cx - 0.15, self.ring_top - 0.3, cx + 0.15, self.ring_top)
+        jog = snap(self.ring_top + 0.35)
+        drop = self.dev["t7"].fingers_x()[-1]
+        t.rect("m2", cx - 0.15, jog - 0.15, cx + 0.15, cy + 0.13)
+        t.rect("m2", drop - 0.15, jog - 0.15, cx + 0.15, jog + 0.15)
+        t.rect("m2", drop - 0.15, self.t47_gate_y - 0.13, drop + 0.15, jog + 0.15)
+        t.via(1, drop, self.t47_gate_y)
+        t.label("CTRL", "m2", drop - 0.15, jog - 0.15, cx + 0.15, jog + 0.15)
 
         t.comment("ROW, ROW_PREV and COL pins")
+        self.row_y = self.a21o(*PIN_B1)[1]
+        self.row_prev_y = self.a21o(*PIN_A1)[1]
         for pin in (PIN_B1, PIN_A1):
-            x, y = ax + pin[0], ay + pin[1]
+            x, y = self.a21o(*pin)
             t.via(0, x, y)
-            t.stack(x, y, 1, 3)
-        x, y = ax + PIN_A2[0], ay + PIN_A2[1]
-        jog = ay + 2.0
+            t.via(1, x, y)
+            t.via(2, x, y)
+        x, y = self.a21o(*PIN_A2)
+        self.col_y = snap(self.ring_top + 1.0)
         t.via(0, x, y)
         t.via(1, x, y)
-        t.rect("m2", x - 0.15, y - 0.13, x + 0.15, jog + 0.15)
-        t.rect("m2", self.col_x - 0.15, jog - 0.15, x + 0.15, jog + 0.15)
-        t.stack(self.col_x, jog, 2, 4)
-        self.row_y = ay + PIN_B1[1]
-        self.row_prev_y = ay + PIN_A1[1]
+        t.rect("m2", x - 0.16, self.col_y, x + 0.16, y)
+        t.stack(x, self.col_y, 2, 4)
 
     def draw_buses(self):
         t = self.tcl
-        t1, t2, t3, t4 = (self.dev[n] for n in ("t1", "t2", "t3", "t4"))
+        t1, t2, t4 = self.dev["t1"], self.dev["t2"], self.dev["t4"]
         w, h = self.width, self.height
 
         t.comment("horizontal buses on met3")
-        self.vsource_y = snap(t1.top + 0.2)
-        for name, y in (("VSOURCE", self.vsource_y), ("VCASC", self.t2_gate),
+        for name, y in (("VSOURCE", self.vsource_y), ("VCASC", self.vcasc_y),
                         ("ROW", self.row_y), ("ROW_PREV", self.row_prev_y)):
-            t.rect("m3", 0, y - 0.165, w, y + 0.165)
-            t.label(name, "m3", 0, y - 0.165, 0.4, y + 0.165, PORTS.index(name) + 1)
-        for x in (t1.x + 0.5, t1.x + 2.0):
-            t.via(1, x, self.t1_gate)
-            t.rect("m2", x - 0.19, self.vsource_y - 0.19, x + 0.19, self.t1_gate + 0.13)
+            t.rect("m3", 0, y - BUS_M3 / 2, w, y + BUS_M3 / 2)
+            t.label(name, "m3", 0, y - BUS_M3 / 2, 0.4, y + BUS_M3 / 2, PORTS.index(name) + 1)
+        vdda = [x for x in self.spread(t1.x, min(self.vdda_x[1], t1.right), 6)]
+        busy = self.a_links + [self.a_rise_x]
+        gates = [x for x in self.spread(t1.x + 0.5, t1.right - 0.5, 6)
+                 if all(abs(x - b) > 0.8 for b in busy)]
+        for x in gates:
+            t.via(1, x, self.vsource_y)
             t.via(2, x, self.vsource_y)
-        for x in (t2.x + 0.5, t2.x + 2.0):
-            t.via(1, x, self.t2_gate)
-            t.via(2, x, self.t2_gate)
+        for x in self.spread(t2.x + 0.5, t2.right - 0.5, 4):
+            t.via(1, x, self.vcasc_y)
+            t.via(2, x, self.vcasc_y)
 
         t.comment("vertical buses on met4")
-        t.rect("m4", self.vdda_x0, 0, self.vdda_x1, h)
-        t.label("VDDA", "m4", self.vdda_x0, h - 0.5, self.vdda_x1, h, PORTS.index("VDDA") + 1)
-        for i in range(3):
-            x = snap(self.vdda_x0 + 0.5 + i * (VDDA_WIDTH - 1.0) / 2)
-            t.stack(x, self.t1_vdda, 2, 4)
-        for name, x in (("VCORE", self.vcore_x), ("VSS", self.vss_x),
-                        ("VOFF", self.voff_x), ("COL", self.col_x)):
-            t.rect("m4", x - LINE_M4 / 2, 0, x + LINE_M4 / 2, h)
-            t.label(name, "m4", x - LINE_M4 / 2, h - 0.5, x + LINE_M4 / 2, h, PORTS.index(name) + 1)
-        t.stack(self.vss_x, self.ring_top + RING_WIDTH / 2, 1, 4)
-        t.stack(self.voff_x, self.t4_voff, 2, 4)
+        t.rect("m4", self.vdda_x[0], 0, self.vdda_x[1], h)
+        t.label("VDDA", "m4", self.vdda_x[0], h - 0.5, self.vdda_x[1], h, PORTS.index("VDDA") + 1)
+        for x in vdda:
+            if all(abs(x - b) > 0.8 for b in self.a_links):
+                t.stack(x, self.vdda_up_y, 2, 4)
+                t.stack(x, self.vdda_low_y, 2, 4)
+        t.rect("m4", self.voff_x[0], 0, self.voff_x[1], h)
+        t.label("VOFF", "m4", self.voff_x[0], h - 0.5, self.voff_x[1], h, PORTS.index("VOFF") + 1)
+        for name, cx, width in (("COL", self.col_cx, COL_WIDTH), ("VCORE", self.vcore_cx, VCORE_WIDTH)):
+            t.rect("m4", cx - width / 2, 0, cx + width / 2, h)
+            t.label(name, "m4", cx - width / 2, h - 0.5, cx + width / 2, h, PORTS.index(name) + 1)
+        t.rect("m4", self.vss_x[0], 0, self.vss_x[1], h)
+        t.label("VSS", "m4", self.vss_x[0], h - 0.5, self.vss_x[1], h, PORTS.index("VSS") + 1)
 
+        t.comment("VCORE and VSS stacks")
+        t.stack(self.vcore_cx, (self.tap_core.y0 + self.tap_core.y1) / 2, 1, 4)
+        t.stack(self.vcore_cx, snap(self.row_y + 1.0), 1, 4)
+        ring_x = self.width - RING_INSET - RING_WIDTH / 2
+        for y in (RING_INSET + RING_WIDTH / 2, self.vdda_low_y, self.vdda_up_y):
+            t.stack(ring_x, y, 1, 4)
+
+    def draw_anode(self):
+        t = self.tcl
         t.comment("ANODE landing on met5")
-        x = snap(t3.x + 1.5)
-        y = self.t3_anode
+        x = snap((self.vdda_x[1] + self.voff_x[0]) / 2)
+        y = self.a_low_y
         t.stack(x, y, 2, 4)
-        t.rect("m4", x - 0.75, y - 0.75, x + 0.75, y + 0.75)
+        t.rect("m4", x - ANODE_M4 / 2, y - ANODE_M4 / 2, x + ANODE_M4 / 2, y + ANODE_M4 / 2)
         t.via(4, x, y)
         half = ANODE_PAD / 2
-        cx = min(max(x, half + 0.8), w - half - 0.8)
-        cy = min(max(y, half + 0.8), h - half - 0.8)
+        cx = min(max(x, half + 0.8), self.width - half - 0.8)
+        cy = min(max(y, half + 0.8), self.height - half - 0.8)
         t.rect("m5", cx - half, cy - half, cx + half, cy + half)
-        t.rect("m5", x - 0.71, y - 0.71, x + 0.71, y + 0.71)
         t.label("ANODE", "m5", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5, PORTS.index("ANODE") + 1)
-
 
 
 # --------------------------------------------------------------------------

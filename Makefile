@@ -3,9 +3,11 @@
 # ==========================================================================
 
 PYTHON     ?= python3
+KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG     := signoff/led_pixel.toml
+PIXEL_GDS  := build/gds/led_pixel.gds
 
-.PHONY: all design netlists benches layout build signoff test check clean
+.PHONY: all design netlists benches layout build guard-ring signoff test check clean
 
 all: design build signoff
 
@@ -25,11 +27,14 @@ benches:
 layout: netlists
 	$(PYTHON) -m scout_pixel layout
 
-build: netlists benches
+build: netlists benches layout
 
 # --------------------------------------------------------------------------
 # Checks
 # --------------------------------------------------------------------------
+
+guard-ring: layout
+	$(KLAYOUT_PY) scout_pixel/guard_ring.py $(PIXEL_GDS)
 
 signoff: build
 	signoff run $(CONFIG)
@@ -37,7 +42,7 @@ signoff: build
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-check: test build
+check: test build guard-ring
 	signoff run $(CONFIG)
 
 clean:

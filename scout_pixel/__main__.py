@@ -15,7 +15,10 @@ def run_equations(_):
 
 def run_layout(_):
     from scout_pixel import layout
-    layout.main()
+    try:
+        layout.main()
+    except layout.LayoutError as error:
+        raise design.DesignError(f"layout: {error}") from error
 
 
 STEPS = {

@@ -1,0 +1,180 @@
+# ==========================================================================
+# test_guard_ring.py : guard-ring check on small generated layouts
+# ==========================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from scout_pixel import guard_ring
+
+ROOT = Path(__file__).resolve().parent.parent
+
+DIFF, TAP, POLY, LICON, LI, HVI, PSDM = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (75, 20), (94, 20)
+LI_LABEL = (67, 5)
+
+
+# --------------------------------------------------------------------------
+# Case builder
+# --------------------------------------------------------------------------
+
+class Case:
+    """A 7 um by 9 um ring of p-tap on VSS around one thick nfet on ANODE."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("case")
+
+    def box(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+
+    def text(self, layer, name, x, y):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DText(name, x, y))
+
+    def contact(self, x, y, net=None):
+        self.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(LI, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        if net:
+            self.text(LI_LABEL, net, x, y)
+
+    def device(self, x, thick=True, net="ANODE"):
+        self.box(DIFF, x, 2.0, x + 2.0, 6.0)
+        self.box(POLY, x + 0.8, 1.5, x + 1.2, 6.5)
+        self.contact(x + 0.4, 4.0, net)
+        self.contact(x + 1.6, 4.0)
+        if thick:
+            self.box(HVI, x - 0.5, 1.0, x + 2.5, 7.0)
+
+    def ring(self, sides=("bottom", "top", "left", "right"), gap=0.0, net="VSS", psdm=True):
+        boxes = {"bottom": (0, 0, 7, 0.5), "top": (0, 8.5, 7, 9),
+                 "left": (0, 0, 0.5, 9), "right": (6.5 + gap, 0, 7, 9)}
+        for side in sides:
+            self.box(TAP, *boxes[side])
+            if psdm:
+                self.box(PSDM, *boxes[side])
+        self.contact(0.25, 4.5, net)
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def pixel_like(tmp_path, **ring):
+    case = Case()
+    case.device(2.0)
+    case.ring(**ring)
+    case.device(9.0, thick=False, net=None)
+    return case
+
+
+def run(path, capsys):
+    code = guard_ring.main([str(path)])
+    out = capsys.readouterr()
+    return code, out.out + out.err
+
+
+# --------------------------------------------------------------------------
+# Cases
+# --------------------------------------------------------------------------
+
+def test_closed_ring_passes(tmp_path, capsys):
+    path = pixel_like(tmp_path).write(tmp_path / "closed.gds")
+    code, text = run(path, capsys)
+    assert code == 0, text
+    assert "pass" in text and "around 1 anode gate" in text
+
+
+@pytest.mark.parametrize("missing", ["bottom", "top", "left", "right"])
+def test_ring_open_by_one_segment_fails(tmp_path, capsys, missing):
+    sides = [side for side in ("bottom", "top", "left", "right") if side != missing]
+    path = pixel_like(tmp_path, sides=sides).write(tmp_path / "open.gds")
+    code, text = run(path, capsys)
+    assert code == 1
+    assert "ring open" in text
+
+
+def test_ring_open_by_a_hair_fails(tmp_path, capsys):
+    # the right side stops 5 nm short of the corners
+    case = Case()
+    case.device(2.0)
+    case.ring(sides=("bottom", "top", "left"))
+    case.box(TAP, 6.5, 0.505, 7.0, 8.495)
+    case.box(PSDM, 6.5, 0.505, 7.0, 8.495)
+    code, text = run(case.write(tmp_path / "hair.gds"), capsys)
+    assert code == 1 and "ring open" in text
+
+
+def test_thin_device_inside_fails(tmp_path, capsys):
+    case = pixel_like(tmp_path)
+    case.box(DIFF, 4.6, 2.0, 5.6, 6.0)
+    case.box(POLY, 5.0, 1.5, 5.2, 6.5)
+    code, text = run(case.write(tmp_path / "thin.gds"), capsys)
+    assert code == 1
+    assert "logic device inside the ring" in text
+
+
+def test_thin_device_just_outside_passes(tmp_path, capsys):
+    case = pixel_like(tmp_path)
+    case.box(DIFF, 7.3, 2.0, 8.3, 6.0)
+    case.box(POLY, 7.7, 1.5, 7.9, 6.5)
+    code, text = run(case.write(tmp_path / "outside.gds"), capsys)
+    assert code == 0, text
+
+
+def test_anode_device_outside_every_ring_fails(tmp_path, capsys):
+    case = Case()
+    case.ring()
+    case.device(9.0)
+    code, text = run(case.write(tmp_path / "outside.gds"), capsys)
+    assert code == 1 and "ring open" in text
+
+
+def test_ring_on_another_net_fails(tmp_path, capsys):
+    path = pixel_like(tmp_path, net="VDDA").write(tmp_path / "vdda.gds")
+    code, text = run(path, capsys)
+    assert code == 1 and "ring not on VSS" in text
+
+
+def test_missing_layer_fails(tmp_path, capsys):
+    path = pixel_like(tmp_path, psdm=False).write(tmp_path / "nopsdm.gds")
+    code, text = run(path, capsys)
+    assert code == 2
+    assert "layer psdm (94/20) is missing" in text
+
+
+def test_missing_anode_label_fails(tmp_path, capsys):
+    case = Case()
+    case.device(2.0, net=None)
+    case.ring()
+    code, text = run(case.write(tmp_path / "nolabel.gds"), capsys)
+    assert code == 2 and "labelled ANODE" in text
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    code, text = run(tmp_path / "absent.gds", capsys)
+    assert code == 2
+    assert "no layout file" in text
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"this is not a stream file\n")
+    code, text = run(path, capsys)
+    assert code == 2
+    assert "cannot read" in text
+
+
+def test_script_runs_standalone(tmp_path):
+    path = pixel_like(tmp_path, sides=("bottom", "left", "right")).write(tmp_path / "open.gds")
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    done = subprocess.run([python, str(ROOT / "scout_pixel/guard_ring.py"), str(path)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert "ring open" in done.stdout

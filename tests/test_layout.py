@@ -1,0 +1,96 @@
+# ==========================================================================
+# test_layout.py : pixel layout writer against the design point
+# ==========================================================================
+
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from scout_pixel import design, layout
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def point():
+    return design.load(ROOT / "design/led_pixel.toml")
+
+
+def test_tcl_is_deterministic(point, tmp_path):
+    first = layout.write_tcl(point, tmp_path / "a.tcl", gds=tmp_path / "out.gds")
+    second = layout.write_tcl(copy.deepcopy(point), tmp_path / "b.tcl", gds=tmp_path / "out.gds")
+    assert (tmp_path / "a.tcl").read_text() == (tmp_path / "b.tcl").read_text()
+    assert (first.width, first.height) == (second.width, second.height)
+
+
+def test_outline_within_area_budget(point):
+    pixel = layout.Pixel(point)
+    assert pixel.width * pixel.height <= 1200
+
+
+def test_every_port_labelled_with_its_index(point, tmp_path):
+    layout.write_tcl(point, tmp_path / "a.tcl", gds=tmp_path / "out.gds")
+    text = (tmp_path / "a.tcl").read_text()
+    for index, name in enumerate(layout.PORTS, start=1):
+        assert re.search(rf"^pin {name} m\d( \S+){{4}} {index}$", text, re.M), name
+    assert re.search(r"^pin CTRL m2( \S+){4}$", text, re.M)
+
+
+def test_logic_cell_is_placed_from_the_kit(point, tmp_path):
+    layout.write_tcl(point, tmp_path / "a.tcl", gds=tmp_path / "out.gds")
+    text = (tmp_path / "a.tcl").read_text()
+    assert "addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag" in text
+    assert re.search(r"^place sky130_fd_sc_hd__a21o_2 U1 ", text, re.M)
+
+
+def test_ring_sides_close(point):
+    sides = layout.Pixel(point).ring_sides()
+    bottom, top, left, right = (sides[name] for name in ("bottom", "top", "left", "right"))
+    for side in (left, right):
+        assert side.y0 <= bottom.y0 and side.y1 >= top.y1
+    assert left.x0 <= bottom.x0 and right.x1 >= bottom.x1
+
+
+def test_anode_devices_inside_logic_outside_the_ring(point):
+    pixel = layout.Pixel(point)
+    sides = pixel.ring_sides()
+    inner = (sides["left"].x1, sides["bottom"].y1, sides["right"].x0, sides["top"].y0)
+    for name in ("t2", "t3", "t4", "t7"):
+        device = pixel.dev[name]
+        assert inner[0] < device.x and device.right < inner[2], name
+        assert inner[1] < device.y and device.top < inner[3], name
+    for name in ("t5", "t6"):
+        assert pixel.dev[name].y > inner[3], name
+    assert pixel.ay - layout.A21O_WIDTH > inner[3]
+
+
+@pytest.mark.parametrize("name, model", [("t5", "sky130_fd_pr__nfet_01v8"),
+                                         ("t6", "sky130_fd_pr__pfet_01v8"),
+                                         ("t4", "sky130_fd_pr__nfet_01v8"),
+                                         ("t1", "sky130_fd_pr__nfet_g5v0d10v5")])
+def test_wrong_device_type_refused(point, name, model):
+    changed = copy.deepcopy(point)
+    changed["pixel"][name]["model"] = model
+    with pytest.raises(layout.LayoutError, match=name):
+        layout.Pixel(changed)
+
+
+def test_unknown_model_refused(point):
+    changed = copy.deepcopy(point)
+    changed["pixel"]["t2"]["model"] = "sky130_fd_pr__pfet_01v8_lvt"
+    with pytest.raises(layout.LayoutError, match="no generator rule"):
+        layout.Pixel(changed)
+
+
+def test_a21o_well_spacing_guarded(point, monkeypatch):
+    monkeypatch.setattr(layout, "A21O_WELL_GAP", 0.69)
+    with pytest.raises(layout.LayoutError, match="2 um"):
+        layout.Pixel(point)
+
+
+def test_magic_needs_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(layout.LayoutError, match="PDK_ROOT"):
+        layout.run_magic(tmp_path / "a.tcl", tmp_path / "a.gds")

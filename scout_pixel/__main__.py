@@ -14,9 +14,10 @@ def run_equations(_):
 
 
 def run_layout(_):
-    from scout_pixel import layout
+    from scout_pixel import layout, layout_bias
     try:
         layout.main()
+        layout_bias.main()
     except layout.LayoutError as error:
         raise design.DesignError(f"layout: {error}") from error
 

@@ -267,7 +267,7 @@ class Tcl:
 
 PROLOGUE = """\
 # ==========================================================================
-# led_pixel.tcl : Magic build of led_pixel, written by scout_pixel layout
+# {top}.tcl : Magic build of {top}, written by scout_pixel layout
 # ==========================================================================
 
 drc off

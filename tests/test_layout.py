@@ -94,3 +94,30 @@ def test_magic_needs_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(layout.LayoutError, match="PDK_ROOT"):
         layout.run_magic(tmp_path / "a.tcl", tmp_path / "a.gds")
+
+
+# --------------------------------------------------------------------------
+# led_bias
+# --------------------------------------------------------------------------
+
+def test_bias_tcl_is_deterministic_and_labelled(point, tmp_path):
+    from scout_pixel import layout_bias
+    layout_bias.write_tcl(point, tmp_path / "a.tcl", gds=tmp_path / "out.gds")
+    layout_bias.write_tcl(copy.deepcopy(point), tmp_path / "b.tcl", gds=tmp_path / "out.gds")
+    text = (tmp_path / "a.tcl").read_text()
+    assert text == (tmp_path / "b.tcl").read_text()
+    for index, name in enumerate(layout_bias.PORTS, start=1):
+        assert re.search(rf"^pin {name} m3( \S+){{4}} {index}$", text, re.M), name
+
+
+def test_bias_draws_every_finger(point):
+    from scout_pixel import layout_bias
+    bias = layout_bias.Bias(point)
+    drawn = {}
+    for row in bias.rows:
+        for device, _, _ in row["parts"]:
+            name = device.name.rsplit("_", 1)[0]
+            drawn[name] = drawn.get(name, 0) + device.nf
+    for name in design.BIAS_DEVICES:
+        entry = point["bias"][name]
+        assert drawn[name] == entry["copies"] * entry["nf"], name

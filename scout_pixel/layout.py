@@ -65,7 +65,10 @@ BUS_M3          = 0.30   # horizontal buses
 PAD_M3          = 0.50
 ANODE_PAD       = 6.00   # met5 landing for the bumps
 ANODE_M4        = 1.50
-VDDA_WIDTH      = 16.0
+M4_SPACE        = 0.40   # met4 wider than 3 um keeps 0.4 um
+VDDA_STACK      = (1.0, 0.6)   # via2 and via3 arrays from the VDDA bars
+VDDA_BAR        = 0.80
+VDDA_STACK_PITCH = 1.60
 VCORE_WIDTH     = 0.80
 VSS_WIDTH       = 0.90
 COL_WIDTH       = 0.40
@@ -251,11 +254,13 @@ class Tcl:
                   x + hx + upper[0], y + hy + upper[1])
         self.rect(kind, x - hx, y - hy, x + hx, y + hy)
 
-    def stack(self, x, y, low, high):
+    def stack(self, x, y, low, high, size=(None, None)):
         for level in range(low, high):
-            self.via(level, x, y)
+            self.via(level, x, y, *size)
             if level + 1 == 3 and high > 3:
-                self.rect("m3", x - PAD_M3 / 2, y - PAD_M3 / 2, x + PAD_M3 / 2, y + PAD_M3 / 2)
+                hx = max(PAD_M3, size[0] or 0) / 2
+                hy = max(PAD_M3, size[1] or 0) / 2
+                self.rect("m3", x - hx, y - hy, x + hx, y + hy)
 
     def label(self, name, layer, x0, y0, x1, y1, port=None):
         self.add(f"pin {name} {layer} {um(x0)} {um(y0)} {um(x1)} {um(y1)} "
@@ -405,7 +410,9 @@ class Pixel:
         self.tap_upper = Box(tap, t1.y, snap(tap + TAP_WIDTH), t1.top)
         self.tap_left.y0, self.tap_left.y1 = low, t1.top
         self.well_upper_x1 = snap(self.tap_upper.x1 + WELL_MV)
-        t4.x = snap(self.well_upper_x1 + NDIFF_NWELL)
+        # t4's ANODE stripe must stand over t3, whose bar it drops to
+        t4.x = snap(max(self.well_upper_x1 + NDIFF_NWELL,
+                        t3.stripes(1)[0] - CONTACT_EDGE - t4.pitch))
         t7.x = snap(t4.right + DEVICE_GAP)
         t4.y = snap(t1.top - t4.w)
         t7.y = snap(t1.top - t7.w)
@@ -440,8 +447,10 @@ class Pixel:
                           snap(self.tap_b.y1 + WELL_MV))
 
         # a21o turned clockwise: its VGND side faces the B well and its
-        # n-well starts WELL_SPACE from it
-        xb = self.well_b.x1
+        # n-well starts WELL_SPACE from it. The strip keeps to the right
+        # edge, above t4 and t7, when Ccomp is narrower than the ring band.
+        strip = A21O_WELL_GAP + A21O_NWELL[1] + 2 * WELL_LV + t5.width + WELL_EDGE
+        xb = snap(max(self.well_b.x1, max(self.ring_min_right, self.ring_min_width) - strip))
         self.ax = snap(xb + A21O_WELL_GAP)
         self.ay = snap(self.well_b_y0 + A21O_NWELL[2])
         self.lv_x0 = snap(self.ax + A21O_NWELL[1])
@@ -470,11 +479,65 @@ class Pixel:
     def plan_buses(self):
         t1, t4 = self.dev["t1"], self.dev["t4"]
         w = self.width
-        self.vdda_x = (snap(t1.x - 0.5), snap(t1.x - 0.5 + VDDA_WIDTH))
         self.voff_x = (snap(t4.x - 0.05), snap(t4.right + 0.05))
-        self.col_cx = snap(self.ax + PIN_A2[1])
+
+        # node A rises on met2 from t1 to the Ccomp gate
+        cc = self.dev["ccomp"]
+        lo = max(t1.x, cc.gate_span[0]) + 0.3
+        hi = min(t1.right, cc.gate_span[1]) - 0.3
+        if hi < lo:
+            raise LayoutError("t1 and Ccomp do not overlap, so node A has no straight riser")
+        self.a_rise_x = snap(min(t1.x + 0.62 * t1.width, hi))
         self.vcore_cx = snap(self.ax + A21O_HEIGHT)
         self.vss_x = (snap(w - VSS_WIDTH - 0.06), snap(w - 0.06))
+        m4 = M4_SPACE
+
+        # COL at the a21o A2 pin, or the nearest free place left of the
+        # CTRL riser and right of the node A riser
+        self.col_y = snap(self.ring_top + 1.0)
+        half = COL_WIDTH / 2 + m4
+        blocked = [(self.voff_x[0] - half, self.voff_x[1] + half),
+                   (self.vcore_cx - VCORE_WIDTH / 2 - half, w)]
+        pin = self.a21o(*PIN_A2)[0]
+        self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*PIN_X_SPINE)[0] - 0.5,
+                                  blocked, prefer=pin, what="COL bus")
+
+        # ANODE landing over the t3 bar, clear of the met4 buses and of the
+        # met3 link of node D; VDDA ends before it and before VOFF
+        stripes = self.dev["t3"].stripes(1)
+        lo, hi = min(stripes) + ANODE_M4 / 2, max(stripes) - ANODE_M4 / 2
+        m4 = ANODE_M4 / 2 + M4_SPACE
+        m3 = PAD_M3 / 2 + 0.3 + PAD_M3 / 2
+        d_link = self.dev["t7"].stripes(1)[0]
+        blocked = [(self.voff_x[0] - m4, self.voff_x[1] + m4),
+                   (self.col_cx - COL_WIDTH / 2 - m4, self.col_cx + COL_WIDTH / 2 + m4),
+                   (self.vcore_cx - VCORE_WIDTH / 2 - m4, self.vcore_cx + VCORE_WIDTH / 2 + m4),
+                   (self.vss_x[0] - m4, w),
+                   (d_link - m3, d_link + m3)]
+        self.anode_x = self.free_x(lo, hi, blocked, prefer=self.voff_x[0] - m4,
+                                   what="ANODE landing over t3")
+        self.vdda_x = (snap(t1.x - 0.5), snap(min(self.anode_x - m4, self.voff_x[0] - M4_SPACE)))
+
+        # met4 buses, in order across the cell
+        buses = sorted([("VDDA", *self.vdda_x), ("ANODE", self.anode_x - ANODE_M4 / 2,
+                                                   self.anode_x + ANODE_M4 / 2),
+                        ("VOFF", *self.voff_x),
+                        ("COL", self.col_cx - COL_WIDTH / 2, self.col_cx + COL_WIDTH / 2),
+                        ("VCORE", self.vcore_cx - VCORE_WIDTH / 2, self.vcore_cx + VCORE_WIDTH / 2),
+                        ("VSS", *self.vss_x)], key=lambda bus: bus[1])
+        for (name0, left0, right), (name1, left, right1) in zip(buses, buses[1:]):
+            space = M4_SPACE if max(right - left0, right1 - left) > 3.0 else 0.3
+            if left - right < space - 1e-6:
+                raise LayoutError(f"met4 {name0} and {name1} are {left - right:.2f} um apart")
+
+    @staticmethod
+    def free_x(lo, hi, blocked, prefer, what):
+        steps = int((hi - lo) / GRID)
+        free = [snap(lo + k * GRID) for k in range(steps + 1)]
+        free = [x for x in free if all(x <= a or x >= b for a, b in blocked)]
+        if not free:
+            raise LayoutError(f"no room for the {what}")
+        return min(free, key=lambda x: (abs(x - prefer), x))
 
     # ----------------------------------------------------------------------
     # a21o frame
@@ -526,13 +589,11 @@ class Pixel:
             t.rect(contact, cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
             t.rect("mcon", cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
 
-    def strap(self, device, parity, margin=0.6):
-        # met1 to met4 on the whole length of each stripe, for the VOFF path
-        length = device.w - 2 * margin
-        yc = device.y + device.w / 2
+    def strap(self, device, parity, y0, y1):
+        # met1 to met4 along each stripe, for the VOFF path
         for x in device.stripes(parity):
             for level in (1, 2, 3):
-                self.tcl.via(level, x, yc, sy=length)
+                self.tcl.via(level, x, (y0 + y1) / 2, sy=y1 - y0)
 
     def link_m3(self, x, y0, y1):
         t = self.tcl
@@ -627,7 +688,7 @@ class Pixel:
         t.via(1, left, self.vdda_low_y, sy=BAR)
         t.via(1, right, self.vdda_low_y, sy=BAR)
         self.bar(t2, 1, self.a_low_y)
-        self.bar(t3, 1, self.a_low_y)
+        self.bar(t3, 1, self.a_low_y, reach=(None, self.dev["t4"].stripes(1)[0] + 0.25))
 
         t.comment("t2 gate on VCASC, t3 gate on the ring")
         self.vcasc_y = self.gate_bar(t2)
@@ -645,9 +706,9 @@ class Pixel:
         self.a_up_y = snap(t1.y + 0.7 * t1.w)
         left = (self.tap_left.x0 + self.tap_left.x1) / 2
         right = (self.tap_upper.x0 + self.tap_upper.x1) / 2
-        self.bar(t1, 0, self.vdda_up_y, reach=(left - 0.16, right + 0.16))
-        t.via(1, left, self.vdda_up_y, sy=BAR)
-        t.via(1, right, self.vdda_up_y, sy=BAR)
+        self.bar(t1, 0, self.vdda_up_y, reach=(left - 0.16, right + 0.16), height=VDDA_BAR)
+        t.via(1, left, self.vdda_up_y, sy=VDDA_BAR)
+        t.via(1, right, self.vdda_up_y, sy=VDDA_BAR)
         self.bar(t1, 1, self.a_up_y)
         self.vsource_y = self.gate_bar(t1)
 
@@ -660,11 +721,11 @@ class Pixel:
 
         # t4: even stripes VOFF, odd ANODE; t7: even stripes VSS, odd D
         t.comment("t4 and t7 bars")
-        self.t4_anode_y = snap(t4.y + 0.3 * t4.w)
+        self.t4_anode_y = snap(t4.y + 0.2 * t4.w)
         self.t7_d_y = snap(t7.y + 0.3 * t7.w)
         self.t7_vss_y = snap(t7.y + 0.75 * t7.w)
         self.bar(t4, 1, self.t4_anode_y)
-        self.strap(t4, 0)
+        self.strap(t4, 0, snap(t4.y + 0.4 * t4.w), snap(t4.top - 0.35))
         self.bar(t7, 1, self.t7_d_y)
         ring_x = self.width - RING_INSET - RING_WIDTH / 2
         self.bar(t7, 0, self.t7_vss_y, reach=(None, ring_x + 0.16))
@@ -685,7 +746,6 @@ class Pixel:
 
         t.comment("node A from t1 up to the Ccomp gate")
         self.cc_gate_y = self.gate_bar(cc)
-        self.a_rise_x = snap(t1.x + 0.62 * t1.width)
         t.rect("m2", self.a_rise_x - 0.15, self.a_up_y, self.a_rise_x + 0.15, self.cc_gate_y + 0.13)
         t.via(1, self.a_rise_x, self.cc_gate_y)
 
@@ -747,11 +807,12 @@ class Pixel:
             t.via(1, x, y)
             t.via(2, x, y)
         x, y = self.a21o(*PIN_A2)
-        self.col_y = snap(self.ring_top + 1.0)
         t.via(0, x, y)
         t.via(1, x, y)
-        t.rect("m2", x - 0.16, self.col_y, x + 0.16, y)
-        t.stack(x, self.col_y, 2, 4)
+        t.rect("m2", x - 0.16, self.col_y - 0.16, x + 0.16, y)
+        t.rect("m2", min(x, self.col_cx) - 0.16, self.col_y - 0.16, max(x, self.col_cx) + 0.16,
+               self.col_y + 0.16)
+        t.stack(self.col_cx, self.col_y, 2, 4)
 
     def draw_buses(self):
         t = self.tcl
@@ -763,7 +824,8 @@ class Pixel:
                         ("ROW", self.row_y), ("ROW_PREV", self.row_prev_y)):
             t.rect("m3", 0, y - BUS_M3 / 2, w, y + BUS_M3 / 2)
             t.label(name, "m3", 0, y - BUS_M3 / 2, 0.4, y + BUS_M3 / 2, PORTS.index(name) + 1)
-        vdda = [x for x in self.spread(t1.x, min(self.vdda_x[1], t1.right), 6)]
+        lo, hi = t1.x + 0.6, min(self.vdda_x[1], t1.right) - 0.6
+        vdda = self.spread(lo, hi, max(1, int((hi - lo) / VDDA_STACK_PITCH)))
         busy = self.a_links + [self.a_rise_x]
         gates = [x for x in self.spread(t1.x + 0.5, t1.right - 0.5, 6)
                  if all(abs(x - b) > 0.8 for b in busy)]
@@ -777,10 +839,11 @@ class Pixel:
         t.comment("vertical buses on met4")
         t.rect("m4", self.vdda_x[0], 0, self.vdda_x[1], h)
         t.label("VDDA", "m4", self.vdda_x[0], h - 0.5, self.vdda_x[1], h, PORTS.index("VDDA") + 1)
+        clear = VDDA_STACK[0] / 2 + PAD_M3 / 2 + 0.35
         for x in vdda:
-            if all(abs(x - b) > 0.8 for b in self.a_links):
-                t.stack(x, self.vdda_up_y, 2, 4)
-                t.stack(x, self.vdda_low_y, 2, 4)
+            if all(abs(x - b) > clear for b in self.a_links):
+                t.stack(x, self.vdda_up_y, 2, 4, VDDA_STACK)
+            t.stack(x, self.vdda_low_y, 2, 4, VDDA_STACK)
         t.rect("m4", self.voff_x[0], 0, self.voff_x[1], h)
         t.label("VOFF", "m4", self.voff_x[0], h - 0.5, self.voff_x[1], h, PORTS.index("VOFF") + 1)
         for name, cx, width in (("COL", self.col_cx, COL_WIDTH), ("VCORE", self.vcore_cx, VCORE_WIDTH)):
@@ -799,7 +862,7 @@ class Pixel:
     def draw_anode(self):
         t = self.tcl
         t.comment("ANODE landing on met5")
-        x = snap((self.vdda_x[1] + self.voff_x[0]) / 2)
+        x = self.anode_x
         y = self.a_low_y
         t.stack(x, y, 2, 4)
         t.rect("m4", x - ANODE_M4 / 2, y - ANODE_M4 / 2, x + ANODE_M4 / 2, y + ANODE_M4 / 2)

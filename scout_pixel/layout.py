@@ -68,7 +68,7 @@ ANODE_M4        = 1.50
 M4_SPACE        = 0.40   # met4 wider than 3 um keeps 0.4 um
 VDDA_STACK      = (1.0, 0.6)   # via2 and via3 arrays from the VDDA bars
 VDDA_BAR        = 0.80
-VDDA_STACK_PITCH = 1.60
+VDDA_PITCH      = 1.60
 VCORE_WIDTH     = 0.80
 VSS_WIDTH       = 0.90
 COL_WIDTH       = 0.40
@@ -78,8 +78,8 @@ A21O_WIDTH  = 3.22
 A21O_HEIGHT = 2.72
 A21O_NWELL  = (-0.19, 1.305, 3.41, 2.91)
 A21O_RAIL   = 0.24       # half width of the VGND and VPWR met1 rails
-PIN_X       = (0.67, 1.90)
-PIN_X_SPINE = (0.67, 2.15)   # further along the X spine, clear of the other pins
+A21O_CELL   = "sky130_fd_sc_hd__a21o_2"
+PIN_X       = (0.67, 2.15)   # far end of the X spine, clear of the other pins
 PIN_B1      = (1.63, 1.25)
 PIN_A1      = (2.43, 0.55)
 PIN_A2      = (2.97, 1.00)
@@ -371,6 +371,8 @@ class Pixel:
     def __init__(self, point):
         self.point = point
         self.logic = point["pixel"]["logic"]["cell"]
+        if self.logic != A21O_CELL:
+            raise LayoutError(f"the writer knows the pins of {A21O_CELL} only, not of {self.logic}")
         self.dev = devices(point)
         self.tcl = Tcl()
         self.plan()
@@ -499,7 +501,7 @@ class Pixel:
         blocked = [(self.voff_x[0] - half, self.voff_x[1] + half),
                    (self.vcore_cx - VCORE_WIDTH / 2 - half, w)]
         pin = self.a21o(*PIN_A2)[0]
-        self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*PIN_X_SPINE)[0] - 0.5,
+        self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*PIN_X)[0] - 0.5,
                                   blocked, prefer=pin, what="COL bus")
 
         # ANODE landing over the t3 bar, clear of the met4 buses and of the
@@ -780,7 +782,7 @@ class Pixel:
         t.rect("m1", min(rail0, x - 0.115), self.ay - 0.3, max(rail1, x + 0.115), self.ay)
 
         t.comment("CTRL: a21o X to t5, t6, t4 and t7")
-        cx, cy = self.a21o(*PIN_X_SPINE)
+        cx, cy = self.a21o(*PIN_X)
         self.ctrl_x = cx
         t.via(0, cx, cy)
         gate5 = self.gate_bar(t5)
@@ -825,7 +827,7 @@ class Pixel:
             t.rect("m3", 0, y - BUS_M3 / 2, w, y + BUS_M3 / 2)
             t.label(name, "m3", 0, y - BUS_M3 / 2, 0.4, y + BUS_M3 / 2, PORTS.index(name) + 1)
         lo, hi = t1.x + 0.6, min(self.vdda_x[1], t1.right) - 0.6
-        vdda = self.spread(lo, hi, max(1, int((hi - lo) / VDDA_STACK_PITCH)))
+        vdda = self.spread(lo, hi, max(1, int((hi - lo) / VDDA_PITCH)))
         busy = self.a_links + [self.a_rise_x]
         gates = [x for x in self.spread(t1.x + 0.5, t1.right - 0.5, 6)
                  if all(abs(x - b) > 0.8 for b in busy)]

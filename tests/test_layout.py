@@ -121,3 +121,10 @@ def test_bias_draws_every_finger(point):
     for name in design.BIAS_DEVICES:
         entry = point["bias"][name]
         assert drawn[name] == entry["copies"] * entry["nf"], name
+
+
+def test_other_logic_cell_refused(point):
+    changed = copy.deepcopy(point)
+    changed["pixel"]["logic"]["cell"] = "sky130_fd_sc_hd__a21o_1"
+    with pytest.raises(layout.LayoutError, match="a21o_2 only"):
+        layout.Pixel(changed)

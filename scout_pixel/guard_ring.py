@@ -65,8 +65,7 @@ def read(path, cell=None):
 
 def layer_index(layout, name):
     number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    return index
+    return layout.find_layer(number, datatype)
 
 
 # --------------------------------------------------------------------------
@@ -189,8 +188,13 @@ def check(path, cell=None):
             around = (ring, inside)
             break
     if around is None:
-        where = ", ".join(f"({p.x * um:.2f}, {p.y * um:.2f})" for p in (e["at"] for e in anode))
-        raise Finding(f"ring open: no closed p-tap ring around the anode devices at {where}")
+        box = db.Region()
+        for entry in anode:
+            box += entry["gate"]
+        box = box.bbox()
+        raise Finding(f"ring open: no closed p-tap ring around the {len(anode)} anode gate(s) in "
+                      f"({box.left * um:.2f}, {box.bottom * um:.2f}) to "
+                      f"({box.right * um:.2f}, {box.top * um:.2f})")
 
     ring, inside = around
     thin = [entry for entry in found if not entry["thick"] and not (entry["gate"] & inside).is_empty()]

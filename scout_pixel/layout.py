@@ -42,7 +42,11 @@ def um(value):
 # --------------------------------------------------------------------------
 
 RING_WIDTH      = 0.50   # p-tap guard ring, with its li and met1
-RING_INSET      = 0.185  # HVI grows this far beyond an MV tap; keeps it inside the cell
+RING_TAP        = "psd"  # low-voltage p-tap, so that no HVI reaches the cell edge
+RING_CONTACT    = "psc"
+RING_INSET      = 0.315  # p-implant of two abutted rings 0.38 um apart
+RING_BOTTOM_INSET = 0.125  # keeps the p-implant inside the cell
+LATCHUP_REACH   = 14.0   # p-diffusion to n-tap, under the 15 um rule
 TAP_WIDTH       = 0.44   # well tap strips
 CONTACT         = 0.17
 WELL_MV         = 0.33   # n-well around MV p-diffusion and MV n-tap
@@ -397,12 +401,10 @@ class Pixel:
         self.tap_left = Box(first, 0, snap(first + TAP_WIDTH), 0)
         x0 = snap(self.tap_left.x1 + MV_TAP_DIFF)
 
-        # lower row: t2, t3, n-tap
-        low = snap(max(ring + PTAP_MVDIFF, WELL_EDGE + WELL_PAD))
+        # lower row: t2, t3
+        low = snap(max(RING_BOTTOM_INSET + RING_WIDTH + PTAP_MVDIFF, WELL_EDGE + WELL_PAD))
         t2.x, t2.y = x0, low
         t3.x, t3.y = snap(t2.right + DEVICE_GAP), low
-        tap = snap(t3.right + MV_TAP_DIFF)
-        self.tap_lower = Box(tap, low, snap(tap + TAP_WIDTH), snap(low + max(t2.w, t3.w)))
         self.row1_top = snap(low + max(t2.w, t3.w))
 
         # upper row: t1, n-tap, then t4 and t7 outside the well
@@ -411,6 +413,16 @@ class Pixel:
         tap = snap(t1.right + MV_TAP_DIFF)
         self.tap_upper = Box(tap, t1.y, snap(tap + TAP_WIDTH), t1.top)
         self.tap_left.y0, self.tap_left.y1 = low, t1.top
+
+        # n-tap at the right end of the lower row, unless the upper row's
+        # tap already reaches the far corner of t3 (latch-up rule, 15 um)
+        reach = max(t3.right - self.tap_upper.x1, self.tap_upper.y0 - t3.y)
+        self.tap_lower = None
+        lower_right = t3.right
+        if reach > LATCHUP_REACH:
+            tap = snap(t3.right + MV_TAP_DIFF)
+            self.tap_lower = Box(tap, low, snap(tap + TAP_WIDTH), self.row1_top)
+            lower_right = self.tap_lower.x1
         self.well_upper_x1 = snap(self.tap_upper.x1 + WELL_MV)
         # t4's ANODE stripe must stand over t3, whose bar it drops to
         t4.x = snap(max(self.well_upper_x1 + NDIFF_NWELL,
@@ -422,7 +434,7 @@ class Pixel:
         # VDDA n-well and the ring top
         well_x0 = snap(self.tap_left.x0 - WELL_MV)
         self.well_vdda = [
-            Box(well_x0, snap(low - WELL_PAD), snap(self.tap_lower.x1 + WELL_MV),
+            Box(well_x0, snap(low - WELL_PAD), snap(lower_right + WELL_MV),
                 snap(self.row1_top + WELL_MV)),
             Box(well_x0, snap(low - WELL_PAD), self.well_upper_x1,
                 snap(t1.top + WELL_PAD)),
@@ -432,9 +444,9 @@ class Pixel:
                                        self.well_vdda_top + PTAP_NWELL,
                                        t4.top + PTAP_MVNDIFF))
         self.ring_top = snap(self.ring_inner_top + RING_WIDTH)
-        self.ring_min_right = snap(max(self.tap_lower.x1 + PTAP_MVDIFF,
+        self.ring_min_right = snap(max(lower_right + PTAP_MVDIFF,
                                        t7.right + PTAP_MVNDIFF) + ring)
-        self.ring_min_width = snap(self.tap_lower.x1 + WELL_MV + WELL_EDGE)
+        self.ring_min_width = snap(max(lower_right, self.well_upper_x1 - WELL_MV) + WELL_MV + WELL_EDGE)
 
     def plan_top_band(self):
         cc, t5, t6 = self.dev["ccomp"], self.dev["t5"], self.dev["t6"]
@@ -641,7 +653,8 @@ class Pixel:
         for box in self.well_vdda:
             t.rect("nwell", box.x0, box.y0, box.x1, box.y1)
         for box in (self.tap_left, self.tap_lower, self.tap_upper):
-            self.tap("mvnsd", "mvnsc", box)
+            if box is not None:
+                self.tap("mvnsd", "mvnsc", box)
 
         t.comment("n-well of Ccomp on node B, with its tap")
         b = self.well_b
@@ -654,7 +667,7 @@ class Pixel:
         self.tap("nsd", "nsc", self.tap_core)
 
     def ring_sides(self):
-        x0, y0 = RING_INSET, RING_INSET
+        x0, y0 = RING_INSET, RING_BOTTOM_INSET
         x1, y1 = self.width - RING_INSET, self.ring_top
         return {
             "bottom": Box(x0, y0, x1, y0 + RING_WIDTH),
@@ -666,7 +679,7 @@ class Pixel:
     def draw_ring(self):
         self.tcl.comment("guard ring, p-tap on VSS")
         for side in self.ring_sides().values():
-            self.tap("mvpsd", "mvpsc", side)
+            self.tap(RING_TAP, RING_CONTACT, side)
 
     def draw_lower_row(self):
         t = self.tcl
@@ -684,11 +697,13 @@ class Pixel:
                max(max(d_stripes) + 0.16, self.d_link_x + 0.25), self.d_y + BAR / 2)
         for x in d_stripes:
             t.via(1, x, self.d_y, sy=BAR)
-        left = (self.tap_left.x0 + self.tap_left.x1) / 2
-        right = (self.tap_lower.x0 + self.tap_lower.x1) / 2
-        t.rect("m2", left - 0.16, self.vdda_low_y - BAR / 2, right + 0.16, self.vdda_low_y + BAR / 2)
-        t.via(1, left, self.vdda_low_y, sy=BAR)
-        t.via(1, right, self.vdda_low_y, sy=BAR)
+        if self.tap_lower is not None:
+            left = (self.tap_left.x0 + self.tap_left.x1) / 2
+            right = (self.tap_lower.x0 + self.tap_lower.x1) / 2
+            t.rect("m2", left - 0.16, self.vdda_low_y - BAR / 2, right + 0.16,
+                   self.vdda_low_y + BAR / 2)
+            t.via(1, left, self.vdda_low_y, sy=BAR)
+            t.via(1, right, self.vdda_low_y, sy=BAR)
         self.bar(t2, 1, self.a_low_y)
         self.bar(t3, 1, self.a_low_y, reach=(None, self.dev["t4"].stripes(1)[0] + 0.25))
 
@@ -696,7 +711,7 @@ class Pixel:
         self.vcasc_y = self.gate_bar(t2)
         self.gate_bar(t3)
         g0, g1 = t3.gate_span
-        t.rect("m1", g0, RING_INSET + RING_WIDTH - 0.01, g1, t3.gate_y)
+        t.rect("m1", g0, RING_BOTTOM_INSET + RING_WIDTH - 0.01, g1, t3.gate_y)
 
     def draw_upper_row(self):
         t = self.tcl
@@ -845,7 +860,8 @@ class Pixel:
         for x in vdda:
             if all(abs(x - b) > clear for b in self.a_links):
                 t.stack(x, self.vdda_up_y, 2, 4, VDDA_STACK)
-            t.stack(x, self.vdda_low_y, 2, 4, VDDA_STACK)
+            if self.tap_lower is not None:
+                t.stack(x, self.vdda_low_y, 2, 4, VDDA_STACK)
         t.rect("m4", self.voff_x[0], 0, self.voff_x[1], h)
         t.label("VOFF", "m4", self.voff_x[0], h - 0.5, self.voff_x[1], h, PORTS.index("VOFF") + 1)
         for name, cx, width in (("COL", self.col_cx, COL_WIDTH), ("VCORE", self.vcore_cx, VCORE_WIDTH)):
@@ -858,7 +874,7 @@ class Pixel:
         t.stack(self.vcore_cx, (self.tap_core.y0 + self.tap_core.y1) / 2, 1, 4)
         t.stack(self.vcore_cx, snap(self.row_y + 1.0), 1, 4)
         ring_x = self.width - RING_INSET - RING_WIDTH / 2
-        for y in (RING_INSET + RING_WIDTH / 2, self.vdda_low_y, self.vdda_up_y):
+        for y in (RING_BOTTOM_INSET + RING_WIDTH / 2, self.vdda_low_y, self.vdda_up_y):
             t.stack(ring_x, y, 1, 4)
 
     def draw_anode(self):

@@ -603,9 +603,13 @@ class Pixel:
             t.rect(contact, cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
             t.rect("mcon", cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
 
-    def strap(self, device, parity, y0, y1):
-        # met1 to met4 along each stripe, for the VOFF path
+    def strap(self, device, parity, under):
+        # met1 to met4 along each stripe, for the VOFF path; a stripe that
+        # the other net's bar crosses keeps only the part above the bar
+        bar_x0, bar_x1, bar_top = under
         for x in device.stripes(parity):
+            y0 = bar_top + 0.4 if bar_x0 < x < bar_x1 else device.y + 0.35
+            y1 = device.top - 0.35
             for level in (1, 2, 3):
                 self.tcl.via(level, x, (y0 + y1) / 2, sy=y1 - y0)
 
@@ -741,8 +745,8 @@ class Pixel:
         self.t4_anode_y = snap(t4.y + 0.2 * t4.w)
         self.t7_d_y = snap(t7.y + 0.3 * t7.w)
         self.t7_vss_y = snap(t7.y + 0.75 * t7.w)
-        self.bar(t4, 1, self.t4_anode_y)
-        self.strap(t4, 0, snap(t4.y + 0.4 * t4.w), snap(t4.top - 0.35))
+        x0, x1 = self.bar(t4, 1, self.t4_anode_y)
+        self.strap(t4, 0, (x0, x1, self.t4_anode_y + BAR / 2))
         self.bar(t7, 1, self.t7_d_y)
         ring_x = self.width - RING_INSET - RING_WIDTH / 2
         self.bar(t7, 0, self.t7_vss_y, reach=(None, ring_x + 0.16))

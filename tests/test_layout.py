@@ -128,3 +128,19 @@ def test_other_logic_cell_refused(point):
     changed["pixel"]["logic"]["cell"] = "sky130_fd_sc_hd__a21o_1"
     with pytest.raises(layout.LayoutError, match="a21o_2 only"):
         layout.Pixel(changed)
+
+
+@pytest.mark.parametrize("name, key, value", [("t1", "nf", 18), ("t1", "nf", 30), ("t2", "l", 1.0),
+                                              ("t3", "nf", 10), ("t3", "nf", 20), ("t4", "nf", 4),
+                                              ("t7", "nf", 4), ("t5", "nf", 3), ("ccomp", "nf", 1),
+                                              ("ccomp", "l", 5.775)])
+def test_other_design_points_draw(point, name, key, value, tmp_path):
+    # Each point passed drc and lvs in a scratch run of this writer; the test holds the plan only.
+    changed = copy.deepcopy(point)
+    changed["pixel"][name][key] = value
+    pixel = layout.Pixel(changed)
+    pixel.draw()
+    t3 = pixel.dev["t3"].stripes(1)
+    assert min(t3) + layout.ANODE_M4 / 2 <= pixel.anode_x <= max(t3) - layout.ANODE_M4 / 2
+    assert pixel.vdda_x[1] < pixel.anode_x - layout.ANODE_M4 / 2
+    assert pixel.dev["t4"].stripes(1)[0] >= min(t3)

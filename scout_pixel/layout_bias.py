@@ -5,9 +5,9 @@
 from pathlib import Path
 
 from scout_pixel import design
-from scout_pixel.layout import (BAR, CONTACT_EDGE, DEVICE_GAP, EPILOGUE, MV_TAP_DIFF, NDIFF_NWELL,
+from scout_pixel.layout import (BAR, DEVICE_GAP, EPILOGUE, MV_TAP_DIFF, NDIFF_NWELL,
                                 PROLOGUE, TAP_WIDTH, WELL_MV, Device, LayoutError, Tcl, run_magic,
-                                snap, um)
+                                snap)
 
 TOP   = "led_bias"
 TCL   = Path("build/magic/led_bias.tcl")

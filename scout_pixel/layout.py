@@ -41,45 +41,49 @@ def um(value):
 # Rule values
 # --------------------------------------------------------------------------
 
-RING_WIDTH      = 0.50   # p-tap guard ring, with its li and met1
-RING_INSET      = 0.185  # HVI grows this far beyond an MV tap; keeps it inside the cell
-TAP_WIDTH       = 0.44   # well tap strips
-CONTACT         = 0.17
-WELL_MV         = 0.33   # n-well around MV p-diffusion and MV n-tap
-WELL_LV         = 0.18   # n-well around LV p-diffusion and n-tap
-WELL_PAD        = 0.50   # generator n-well beyond the diffusion on the gate-contact side
-WELL_SPACE      = 2.00   # MV n-well to any n-well of another net
-WELL_EDGE       = 1.00   # n-well to cell edge, half of WELL_SPACE for abutment
-PTAP_MVDIFF     = 0.76   # p-tap to MV diffusion inside an n-well
-PTAP_NWELL      = 0.13
-PTAP_MVNDIFF    = 0.38   # guard ring to MV n-diffusion
-NDIFF_NWELL     = 0.34
-NDIFF_MVWELL    = 0.43
-MV_TAP_DIFF     = 0.27   # MV tap to MV diffusion
-DEVICE_GAP      = 0.40   # diffusion of two devices side by side
-ROW_GAP         = 0.50   # two rows of MV devices, poly ends face each other
-A21O_WELL_GAP   = 0.70   # a21o origin to B well, so its n-well keeps WELL_SPACE
-CELL_GAP        = 0.30   # generator device to kit cell
-BAR             = 0.40   # met2 source and drain bars
-BUS_M3          = 0.30   # horizontal buses
-PAD_M3          = 0.50
-ANODE_PAD       = 6.00   # met5 landing for the bumps
-ANODE_M4        = 1.50
-M4_SPACE        = 0.40   # met4 wider than 3 um keeps 0.4 um
-VDDA_STACK      = (1.0, 0.6)   # via2 and via3 arrays from the VDDA bars
-VDDA_BAR        = 0.80
-VDDA_STACK_PITCH = 1.60
-VCORE_WIDTH     = 0.80
-VSS_WIDTH       = 0.90
-COL_WIDTH       = 0.40
+RING_WIDTH        = 0.50           # p-tap guard ring, with its li and met1
+RING_TAP          = "psd"          # low-voltage p-tap, so that no HVI reaches the cell edge
+RING_CONTACT      = "psc"
+RING_INSET        = 0.315          # p-implant of two abutted rings 0.38 um apart
+RING_BOTTOM_INSET = 0.125          # keeps the p-implant inside the cell
+LATCHUP_REACH     = 14.0           # p-diffusion to n-tap, under the 15 um rule
+TAP_WIDTH         = 0.44           # well tap strips
+CONTACT           = 0.17
+WELL_MV           = 0.33           # n-well around MV p-diffusion and MV n-tap
+WELL_LV           = 0.18           # n-well around LV p-diffusion and n-tap
+WELL_PAD          = 0.50           # generator n-well beyond the diffusion on the gate-contact side
+WELL_SPACE        = 2.00           # MV n-well to any n-well of another net
+WELL_EDGE         = 1.00           # n-well to cell edge, half of WELL_SPACE for abutment
+PTAP_MVDIFF       = 0.76           # p-tap to MV diffusion inside an n-well
+PTAP_NWELL        = 0.13
+PTAP_MVNDIFF      = 0.38           # guard ring to MV n-diffusion
+NDIFF_NWELL       = 0.34
+NDIFF_MVWELL      = 0.43
+MV_TAP_DIFF       = 0.27           # MV tap to MV diffusion
+DEVICE_GAP        = 0.40           # diffusion of two devices side by side
+ROW_GAP           = 0.50           # two rows of MV devices, poly ends face each other
+A21O_WELL_GAP     = 0.70           # a21o origin to B well, so its n-well keeps WELL_SPACE
+CELL_GAP          = 0.30           # generator device to kit cell
+BAR               = 0.40           # met2 source and drain bars
+BUS_M3            = 0.30           # horizontal buses
+PAD_M3            = 0.50
+ANODE_PAD         = 6.00           # met5 landing for the bumps
+ANODE_M4          = 1.50
+M4_SPACE          = 0.40           # met4 wider than 3 um keeps 0.4 um
+VDDA_STACK        = (1.0, 0.6)     # via2 and via3 arrays from the VDDA bars
+VDDA_BAR          = 0.80
+VDDA_PITCH        = 1.60
+VCORE_WIDTH       = 0.80
+VSS_WIDTH         = 0.90
+COL_WIDTH         = 0.40
 
 # a21o, kit layout in its own frame (um); it is placed turned clockwise
 A21O_WIDTH  = 3.22
 A21O_HEIGHT = 2.72
 A21O_NWELL  = (-0.19, 1.305, 3.41, 2.91)
 A21O_RAIL   = 0.24       # half width of the VGND and VPWR met1 rails
-PIN_X       = (0.67, 1.90)
-PIN_X_SPINE = (0.67, 2.15)   # further along the X spine, clear of the other pins
+A21O_CELL   = "sky130_fd_sc_hd__a21o_2"
+PIN_X       = (0.67, 2.15)   # far end of the X spine, clear of the other pins
 PIN_B1      = (1.63, 1.25)
 PIN_A1      = (2.43, 0.55)
 PIN_A2      = (2.97, 1.00)
@@ -371,6 +375,8 @@ class Pixel:
     def __init__(self, point):
         self.point = point
         self.logic = point["pixel"]["logic"]["cell"]
+        if self.logic != A21O_CELL:
+            raise LayoutError(f"the writer knows the pins of {A21O_CELL} only, not of {self.logic}")
         self.dev = devices(point)
         self.tcl = Tcl()
         self.plan()
@@ -395,12 +401,10 @@ class Pixel:
         self.tap_left = Box(first, 0, snap(first + TAP_WIDTH), 0)
         x0 = snap(self.tap_left.x1 + MV_TAP_DIFF)
 
-        # lower row: t2, t3, n-tap
-        low = snap(max(ring + PTAP_MVDIFF, WELL_EDGE + WELL_PAD))
+        # lower row: t2, t3
+        low = snap(max(RING_BOTTOM_INSET + RING_WIDTH + PTAP_MVDIFF, WELL_EDGE + WELL_PAD))
         t2.x, t2.y = x0, low
         t3.x, t3.y = snap(t2.right + DEVICE_GAP), low
-        tap = snap(t3.right + MV_TAP_DIFF)
-        self.tap_lower = Box(tap, low, snap(tap + TAP_WIDTH), snap(low + max(t2.w, t3.w)))
         self.row1_top = snap(low + max(t2.w, t3.w))
 
         # upper row: t1, n-tap, then t4 and t7 outside the well
@@ -409,6 +413,16 @@ class Pixel:
         tap = snap(t1.right + MV_TAP_DIFF)
         self.tap_upper = Box(tap, t1.y, snap(tap + TAP_WIDTH), t1.top)
         self.tap_left.y0, self.tap_left.y1 = low, t1.top
+
+        # n-tap at the right end of the lower row, unless the upper row's
+        # tap already reaches the far corner of t3 (latch-up rule, 15 um)
+        reach = max(t3.right - self.tap_upper.x1, self.tap_upper.y0 - t3.y)
+        self.tap_lower = None
+        lower_right = t3.right
+        if reach > LATCHUP_REACH:
+            tap = snap(t3.right + MV_TAP_DIFF)
+            self.tap_lower = Box(tap, low, snap(tap + TAP_WIDTH), self.row1_top)
+            lower_right = self.tap_lower.x1
         self.well_upper_x1 = snap(self.tap_upper.x1 + WELL_MV)
         # t4's ANODE stripe must stand over t3, whose bar it drops to
         t4.x = snap(max(self.well_upper_x1 + NDIFF_NWELL,
@@ -420,7 +434,7 @@ class Pixel:
         # VDDA n-well and the ring top
         well_x0 = snap(self.tap_left.x0 - WELL_MV)
         self.well_vdda = [
-            Box(well_x0, snap(low - WELL_PAD), snap(self.tap_lower.x1 + WELL_MV),
+            Box(well_x0, snap(low - WELL_PAD), snap(lower_right + WELL_MV),
                 snap(self.row1_top + WELL_MV)),
             Box(well_x0, snap(low - WELL_PAD), self.well_upper_x1,
                 snap(t1.top + WELL_PAD)),
@@ -430,9 +444,9 @@ class Pixel:
                                        self.well_vdda_top + PTAP_NWELL,
                                        t4.top + PTAP_MVNDIFF))
         self.ring_top = snap(self.ring_inner_top + RING_WIDTH)
-        self.ring_min_right = snap(max(self.tap_lower.x1 + PTAP_MVDIFF,
+        self.ring_min_right = snap(max(lower_right + PTAP_MVDIFF,
                                        t7.right + PTAP_MVNDIFF) + ring)
-        self.ring_min_width = snap(self.tap_lower.x1 + WELL_MV + WELL_EDGE)
+        self.ring_min_width = snap(max(lower_right, self.well_upper_x1 - WELL_MV) + WELL_MV + WELL_EDGE)
 
     def plan_top_band(self):
         cc, t5, t6 = self.dev["ccomp"], self.dev["t5"], self.dev["t6"]
@@ -499,7 +513,7 @@ class Pixel:
         blocked = [(self.voff_x[0] - half, self.voff_x[1] + half),
                    (self.vcore_cx - VCORE_WIDTH / 2 - half, w)]
         pin = self.a21o(*PIN_A2)[0]
-        self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*PIN_X_SPINE)[0] - 0.5,
+        self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*PIN_X)[0] - 0.5,
                                   blocked, prefer=pin, what="COL bus")
 
         # ANODE landing over the t3 bar, clear of the met4 buses and of the
@@ -589,9 +603,13 @@ class Pixel:
             t.rect(contact, cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
             t.rect("mcon", cx - CONTACT / 2, y0 + 0.17, cx + CONTACT / 2, y1 - 0.17)
 
-    def strap(self, device, parity, y0, y1):
-        # met1 to met4 along each stripe, for the VOFF path
+    def strap(self, device, parity, under):
+        # met1 to met4 along each stripe, for the VOFF path; a stripe that
+        # the other net's bar crosses keeps only the part above the bar
+        bar_x0, bar_x1, bar_top = under
         for x in device.stripes(parity):
+            y0 = bar_top + 0.4 if bar_x0 < x < bar_x1 else device.y + 0.35
+            y1 = device.top - 0.35
             for level in (1, 2, 3):
                 self.tcl.via(level, x, (y0 + y1) / 2, sy=y1 - y0)
 
@@ -639,7 +657,8 @@ class Pixel:
         for box in self.well_vdda:
             t.rect("nwell", box.x0, box.y0, box.x1, box.y1)
         for box in (self.tap_left, self.tap_lower, self.tap_upper):
-            self.tap("mvnsd", "mvnsc", box)
+            if box is not None:
+                self.tap("mvnsd", "mvnsc", box)
 
         t.comment("n-well of Ccomp on node B, with its tap")
         b = self.well_b
@@ -652,7 +671,7 @@ class Pixel:
         self.tap("nsd", "nsc", self.tap_core)
 
     def ring_sides(self):
-        x0, y0 = RING_INSET, RING_INSET
+        x0, y0 = RING_INSET, RING_BOTTOM_INSET
         x1, y1 = self.width - RING_INSET, self.ring_top
         return {
             "bottom": Box(x0, y0, x1, y0 + RING_WIDTH),
@@ -664,7 +683,7 @@ class Pixel:
     def draw_ring(self):
         self.tcl.comment("guard ring, p-tap on VSS")
         for side in self.ring_sides().values():
-            self.tap("mvpsd", "mvpsc", side)
+            self.tap(RING_TAP, RING_CONTACT, side)
 
     def draw_lower_row(self):
         t = self.tcl
@@ -682,11 +701,13 @@ class Pixel:
                max(max(d_stripes) + 0.16, self.d_link_x + 0.25), self.d_y + BAR / 2)
         for x in d_stripes:
             t.via(1, x, self.d_y, sy=BAR)
-        left = (self.tap_left.x0 + self.tap_left.x1) / 2
-        right = (self.tap_lower.x0 + self.tap_lower.x1) / 2
-        t.rect("m2", left - 0.16, self.vdda_low_y - BAR / 2, right + 0.16, self.vdda_low_y + BAR / 2)
-        t.via(1, left, self.vdda_low_y, sy=BAR)
-        t.via(1, right, self.vdda_low_y, sy=BAR)
+        if self.tap_lower is not None:
+            left = (self.tap_left.x0 + self.tap_left.x1) / 2
+            right = (self.tap_lower.x0 + self.tap_lower.x1) / 2
+            t.rect("m2", left - 0.16, self.vdda_low_y - BAR / 2, right + 0.16,
+                   self.vdda_low_y + BAR / 2)
+            t.via(1, left, self.vdda_low_y, sy=BAR)
+            t.via(1, right, self.vdda_low_y, sy=BAR)
         self.bar(t2, 1, self.a_low_y)
         self.bar(t3, 1, self.a_low_y, reach=(None, self.dev["t4"].stripes(1)[0] + 0.25))
 
@@ -694,7 +715,7 @@ class Pixel:
         self.vcasc_y = self.gate_bar(t2)
         self.gate_bar(t3)
         g0, g1 = t3.gate_span
-        t.rect("m1", g0, RING_INSET + RING_WIDTH - 0.01, g1, t3.gate_y)
+        t.rect("m1", g0, RING_BOTTOM_INSET + RING_WIDTH - 0.01, g1, t3.gate_y)
 
     def draw_upper_row(self):
         t = self.tcl
@@ -724,8 +745,8 @@ class Pixel:
         self.t4_anode_y = snap(t4.y + 0.2 * t4.w)
         self.t7_d_y = snap(t7.y + 0.3 * t7.w)
         self.t7_vss_y = snap(t7.y + 0.75 * t7.w)
-        self.bar(t4, 1, self.t4_anode_y)
-        self.strap(t4, 0, snap(t4.y + 0.4 * t4.w), snap(t4.top - 0.35))
+        x0, x1 = self.bar(t4, 1, self.t4_anode_y)
+        self.strap(t4, 0, (x0, x1, self.t4_anode_y + BAR / 2))
         self.bar(t7, 1, self.t7_d_y)
         ring_x = self.width - RING_INSET - RING_WIDTH / 2
         self.bar(t7, 0, self.t7_vss_y, reach=(None, ring_x + 0.16))
@@ -780,7 +801,7 @@ class Pixel:
         t.rect("m1", min(rail0, x - 0.115), self.ay - 0.3, max(rail1, x + 0.115), self.ay)
 
         t.comment("CTRL: a21o X to t5, t6, t4 and t7")
-        cx, cy = self.a21o(*PIN_X_SPINE)
+        cx, cy = self.a21o(*PIN_X)
         self.ctrl_x = cx
         t.via(0, cx, cy)
         gate5 = self.gate_bar(t5)
@@ -825,7 +846,7 @@ class Pixel:
             t.rect("m3", 0, y - BUS_M3 / 2, w, y + BUS_M3 / 2)
             t.label(name, "m3", 0, y - BUS_M3 / 2, 0.4, y + BUS_M3 / 2, PORTS.index(name) + 1)
         lo, hi = t1.x + 0.6, min(self.vdda_x[1], t1.right) - 0.6
-        vdda = self.spread(lo, hi, max(1, int((hi - lo) / VDDA_STACK_PITCH)))
+        vdda = self.spread(lo, hi, max(1, int((hi - lo) / VDDA_PITCH)))
         busy = self.a_links + [self.a_rise_x]
         gates = [x for x in self.spread(t1.x + 0.5, t1.right - 0.5, 6)
                  if all(abs(x - b) > 0.8 for b in busy)]
@@ -843,7 +864,8 @@ class Pixel:
         for x in vdda:
             if all(abs(x - b) > clear for b in self.a_links):
                 t.stack(x, self.vdda_up_y, 2, 4, VDDA_STACK)
-            t.stack(x, self.vdda_low_y, 2, 4, VDDA_STACK)
+            if self.tap_lower is not None:
+                t.stack(x, self.vdda_low_y, 2, 4, VDDA_STACK)
         t.rect("m4", self.voff_x[0], 0, self.voff_x[1], h)
         t.label("VOFF", "m4", self.voff_x[0], h - 0.5, self.voff_x[1], h, PORTS.index("VOFF") + 1)
         for name, cx, width in (("COL", self.col_cx, COL_WIDTH), ("VCORE", self.vcore_cx, VCORE_WIDTH)):
@@ -856,7 +878,7 @@ class Pixel:
         t.stack(self.vcore_cx, (self.tap_core.y0 + self.tap_core.y1) / 2, 1, 4)
         t.stack(self.vcore_cx, snap(self.row_y + 1.0), 1, 4)
         ring_x = self.width - RING_INSET - RING_WIDTH / 2
-        for y in (RING_INSET + RING_WIDTH / 2, self.vdda_low_y, self.vdda_up_y):
+        for y in (RING_BOTTOM_INSET + RING_WIDTH / 2, self.vdda_low_y, self.vdda_up_y):
             t.stack(ring_x, y, 1, 4)
 
     def draw_anode(self):

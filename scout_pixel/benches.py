@@ -6,7 +6,10 @@ from pathlib import Path
 
 from scout_pixel import design, equations, netlist
 
-BENCHES = ("dc",)
+# pixels of a row besides the one under test
+ROW_COPIES = 31
+
+BENCHES = ("dc", "settle", "alternate", "isi", "powerup")
 
 
 def values(point):
@@ -16,6 +19,8 @@ def values(point):
         "led_is":     f"{led.saturation_current:.6e}",
         "led_nvt":    f"{led.emission_voltage:.6f}",
         "led_c_ff":   f"{equations.LED_COUNT * equations.LED_CAPACITANCE * 1e15:.1f}",
+        "vdda":       equations.VDDA,
+        "row_copies": ROW_COPIES,
     }
 
 

@@ -210,6 +210,23 @@ LOGIC_CELL = "sky130_fd_sc_hd__a21o_2"
 DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=4)
 MIRROR     = device("nfet_g5v0d10v5", 10.0, 2.0, 1)
 
+# Enable hold of the generator. The shifter input must pull HOLD down
+# against its load from 1.71 V of EN at ss and -40 C, about 200 uA against
+# 15 uA. The sink gates carry 4 IREF and IREF/4 at a small drop, and the
+# hold switches only meet leakage, because the sinks are cut first.
+ENABLE = {
+    "en_buffer_p": device("pfet_01v8", 1.0, 0.15, 1, copies=1),
+    "en_buffer_n": device("nfet_01v8", 0.5, 0.15, 1, copies=1),
+    "shift_input": device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
+    "shift_load":  device("pfet_g5v0d10v5", 1.0, 4.0, 1, copies=1),
+    "shift_inv_p": device("pfet_g5v0d10v5", 4.0, 0.5, 1, copies=1),
+    "shift_inv_n": device("nfet_g5v0d10v5", 2.0, 0.5, 1, copies=1),
+    "gate_source": device("nfet_g5v0d10v5", 10.0, 0.5, 4, copies=1),
+    "gate_casc":   device("nfet_g5v0d10v5", 10.0, 0.5, 1, copies=1),
+    "hold_source": device("pfet_g5v0d10v5", 10.0, 0.5, 1, copies=1),
+    "hold_casc":   device("pfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
+}
+
 
 @dataclass
 class Sizing:
@@ -276,7 +293,8 @@ def size():
              "logic": {"cell": LOGIC_CELL}}
     bias = {"iref_ua": round(iref * 1e6, 1), "rep1": rep1, "rep2": rep2,
             "mn_ref": mn_ref, "mn_out": mn_out, "mn_casc": mn_casc, "mp_casc": mp_casc,
-            "dec_source": dict(DECOUPLING), "dec_casc": dict(DECOUPLING)}
+            "dec_source": dict(DECOUPLING), "dec_casc": dict(DECOUPLING),
+            **{name: dict(entry) for name, entry in ENABLE.items()}}
     return Sizing(near * 1e6, far * 1e6, iref * 1e6, t1_overdrive, t2_overdrive,
                   room - PFET_T2.overdrive(ION_MAX_UA * 1e-6, t2_ratio), t3_drop,
                   cascode_gate, cap["w"] * cap["l"] * cap["nf"] * cacc, pixel, bias)

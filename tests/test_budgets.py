@@ -108,3 +108,18 @@ def test_t1_fault_changes_pixel_only(tmp_path):
     assert netlist.render(faulty, "led_pixel") != netlist.render(clean, "led_pixel")
     ratio = faulty["pixel"]["t1"]["nf"] / clean["pixel"]["t1"]["nf"]
     assert ratio == pytest.approx(0.7, abs=0.02)
+
+
+def test_ccomp_fault_changes_pixel_only(tmp_path):
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    patch = ROOT / "tests/faults/ccomp_halved.patch"
+    subprocess.run(["patch", "-p1", "--batch", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    clean = design.load(ROOT / "design/led_pixel.toml")
+    faulty = design.load(tmp_path / "design/led_pixel.toml")
+    assert netlist.render(faulty, "led_bias") == netlist.render(clean, "led_bias")
+    assert netlist.render(faulty, "led_pixel") != netlist.render(clean, "led_pixel")
+    area = lambda point: equations.gate_area(point["pixel"]["ccomp"])
+    assert area(faulty) == pytest.approx(area(clean) / 2)
+    for name in design.PIXEL_DEVICES:
+        if name != "ccomp":
+            assert faulty["pixel"][name] == clean["pixel"][name]

@@ -46,3 +46,33 @@ def test_no_multiplier_on_devices(point):
 def test_t4_source_on_voff(point):
     lines = [line.split() for line in netlist.render(point, "led_pixel").splitlines() if line.startswith("Xt4_")]
     assert lines and all(fields[1:5] == ["ANODE", "CTRL", "VOFF", "VSS"] for fields in lines)
+
+
+def test_bias_ports_in_order(point):
+    text = netlist.render(point, "led_bias")
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[1:] == ["led_bias", "VDDA", "VCORE", "VSS", "EN", "IREF", "VSOURCE", "VCASC"]
+
+
+@pytest.mark.parametrize("cell", netlist.CELLS)
+def test_cells_hold_kit_devices_only(point, cell):
+    # every element is a subcircuit instance of a kit device or cell
+    for line in netlist.render(point, cell).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".")):
+            continue
+        assert fields[0][0] in "Xx", line
+        assert fields[-1].startswith("sky130_fd_sc_hd__") or any(
+            field.startswith("sky130_fd_pr__") for field in fields), line
+
+
+def test_bias_enable_devices_by_supply(point):
+    # thin oxide only in the VCORE buffer, thick wherever VDDA can appear
+    lines = [line.split() for line in netlist.render(point, "led_bias").splitlines() if line.startswith("X")]
+    for fields in lines:
+        model = fields[5]
+        pins = set(fields[1:5])
+        if "01v8" in model:
+            assert pins <= {"EN", "ENB", "EN_CORE", "VCORE", "VSS"}, fields
+        else:
+            assert "g5v0d10v5" in model, fields

@@ -1,0 +1,50 @@
+# ==========================================================================
+# settle.py : settling, overshoot and node A peak after turn-on
+# ==========================================================================
+
+import numpy as np
+
+from scout_pixel.figures import cases
+from scout_pixel.waves import MeasureError, crossing, vector
+
+SETTLE_DELAY = 3e-9
+
+
+def measure(time, current, ctrl, node_a, vdda, level, final):
+    start = crossing(time, ctrl, level, "fall")
+    settled = start + SETTLE_DELAY
+    if time[-1] < settled:
+        raise MeasureError(f"run ends at {time[-1]:g} s, before 3 ns after CTRL falls at {start:g} s")
+
+    # error from 3 ns after the CTRL crossing to the end, edge point included
+    late = time > settled
+    tail = np.concatenate((np.interp([settled], time, current), current[late]))
+    err = float(np.max(np.abs(tail - final))) / final * 100.0
+
+    # overshoot over the whole window, never negative
+    window = time >= start
+    over = max(0.0, float(np.max(current[window] - final)) / final * 100.0)
+
+    # node A peak during the kick against the pixel's VDDA
+    peak_index = np.flatnonzero(window)[np.argmax(node_a[window])]
+    peak = float(node_a[peak_index])
+    margin = (float(vdda[peak_index]) - peak) * 1e3
+    return {"err_3ns_pct": err, "overshoot_pct": over,
+            "node_a_peak_v": peak, "node_a_margin_mv": margin}
+
+
+RULES = {
+    "err_3ns_pct":      "max",
+    "overshoot_pct":    "max",
+    "node_a_peak_v":    "max",
+    "node_a_margin_mv": "min",
+}
+
+
+def figures(folder):
+    per_case = {}
+    for case, (table, final) in cases.load(folder, "settle").items():
+        per_case[case] = measure(vector(table, "time"), vector(table, "i(vjunction)"),
+                                 vector(table, "v(xdut.ctrl)"), vector(table, "v(xdut.a)"),
+                                 vector(table, "v(vdda)"), cases.core_level(table), final)
+    return cases.worse(per_case, RULES)

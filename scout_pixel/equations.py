@@ -210,20 +210,23 @@ LOGIC_CELL = "sky130_fd_sc_hd__a21o_2"
 DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=4)
 MIRROR     = device("nfet_g5v0d10v5", 10.0, 2.0, 1)
 
-# Enable hold of the generator. The shifter input must pull HOLD down
-# against its load from 1.71 V of EN at ss and -40 C, about 200 uA against
-# 15 uA. The sink gates carry 4 IREF and IREF/4 at a small drop, and the
-# hold switches only meet leakage, because the sinks are cut first.
+# Enable hold of the generator. The shifter input, in series with a device
+# on VCORE, pulls HOLD down against a load of about 60 uA from 1.71 V of EN.
+# With VCORE absent the stack leaks less than the load even at a few hundred
+# millivolts of VDDA, so HOLD rises with VDDA. The sink gates carry 4 IREF
+# and IREF/4 at a small drop, and the hold switches meet only leakage,
+# because the sinks are cut first.
 ENABLE = {
     "en_buffer_p": device("pfet_01v8", 1.0, 0.15, 1, copies=1),
     "en_buffer_n": device("nfet_01v8", 0.5, 0.15, 1, copies=1),
     "shift_input": device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
-    "shift_load":  device("pfet_g5v0d10v5", 1.0, 4.0, 1, copies=1),
-    "shift_inv_p": device("pfet_g5v0d10v5", 4.0, 0.5, 1, copies=1),
-    "shift_inv_n": device("nfet_g5v0d10v5", 2.0, 0.5, 1, copies=1),
+    "shift_core":  device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
+    "shift_load":  device("pfet_g5v0d10v5", 1.0, 1.0, 1, copies=1),
+    "shift_inv_p": device("pfet_g5v0d10v5", 1.0, 1.0, 1, copies=1),
+    "shift_inv_n": device("nfet_g5v0d10v5", 4.0, 0.5, 1, copies=1),
     "gate_source": device("nfet_g5v0d10v5", 10.0, 0.5, 4, copies=1),
     "gate_casc":   device("nfet_g5v0d10v5", 10.0, 0.5, 1, copies=1),
-    "hold_source": device("pfet_g5v0d10v5", 10.0, 0.5, 1, copies=1),
+    "hold_source": device("pfet_g5v0d10v5", 10.0, 0.5, 2, copies=1),
     "hold_casc":   device("pfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
 }
 

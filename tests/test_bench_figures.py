@@ -175,6 +175,20 @@ def test_alternate_symbol_ends_against_known_values():
     assert found["off_residue_pct"] == pytest.approx(4.0, abs=0.01)
 
 
+@pytest.mark.parametrize("values", [
+    [0.8999, 0.01, 0.95, 0.02, 0.97, 0.03, 0.99, 0.1001],   # worst first ON, last OFF
+    [0.99, 0.1001, 0.97, 0.03, 0.95, 0.02, 0.8999, 0.01],   # worst last ON, first OFF
+])
+def test_alternate_just_past_ten_percent_in_both_orders(values):
+    time = grid(stop=36e-9)
+    ctrl = alternating_ctrl(time)
+    ends = alternate.symbol_ends(time, ctrl, LEVEL)
+    current = np.interp(time, ends, np.array(values) * FINAL)
+    found = alternate.measure(time, current, ctrl, LEVEL, FINAL)
+    assert found["on_err_pct"] == pytest.approx(10.01, abs=1e-4) and found["on_err_pct"] > 10
+    assert found["off_residue_pct"] == pytest.approx(10.01, abs=1e-4) and found["off_residue_pct"] > 10
+
+
 def test_alternate_missing_symbols_fail():
     time = grid(stop=36e-9)
     with pytest.raises(waves.MeasureError, match="no fall|no rise"):

@@ -217,12 +217,10 @@ MIRROR     = device("nfet_g5v0d10v5", 10.0, 2.0, 1)
 # and IREF/4 at a small drop, and the hold switches meet only leakage,
 # because the sinks are cut first.
 ENABLE = {
-    "en_buffer_p": device("pfet_01v8", 1.0, 0.15, 1, copies=1),
-    "en_buffer_n": device("nfet_01v8", 0.5, 0.15, 1, copies=1),
     "shift_input": device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
     "shift_core":  device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
-    "shift_load":  device("pfet_g5v0d10v5", 1.0, 1.0, 1, copies=1),
-    "shift_inv_p": device("pfet_g5v0d10v5", 1.0, 1.0, 1, copies=1),
+    "shift_load":  device("pfet_g5v0d10v5", 2.0, 2.0, 1, copies=1),
+    "shift_inv_p": device("pfet_g5v0d10v5", 2.0, 2.0, 1, copies=1),
     "shift_inv_n": device("nfet_g5v0d10v5", 4.0, 0.5, 1, copies=1),
     "gate_source": device("nfet_g5v0d10v5", 10.0, 0.5, 4, copies=1),
     "gate_casc":   device("nfet_g5v0d10v5", 10.0, 0.5, 1, copies=1),

@@ -73,13 +73,9 @@ def test_cells_hold_kit_devices_only(point, cell):
             field.startswith("sky130_fd_pr__") for field in fields), line
 
 
-def test_bias_enable_devices_by_supply(point):
-    # thin oxide only in the VCORE buffer, thick wherever VDDA can appear
-    lines = [line.split() for line in netlist.render(point, "led_bias").splitlines() if line.startswith("X")]
-    for fields in lines:
-        model = fields[5]
-        pins = set(fields[1:5])
-        if "01v8" in model:
-            assert pins <= {"EN", "ENB", "EN_CORE", "VCORE", "VSS"}, fields
-        else:
-            assert "g5v0d10v5" in model, fields
+def test_bias_devices_are_thick(point):
+    # EN and VCORE stay under 1.89 V, but every other node of the generator
+    # can reach VDDA
+    for line in netlist.render(point, "led_bias").splitlines():
+        if line.startswith("X"):
+            assert "g5v0d10v5" in line.split()[5], line

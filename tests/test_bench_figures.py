@@ -388,6 +388,11 @@ def test_command_exits_nonzero_on_empty_folder(tmp_path, bench, capsys):
     assert bench in capsys.readouterr().err
 
 
+def test_helper_module_is_no_bench(tmp_path, capsys):
+    assert figures_main.main(["cases", str(tmp_path)]) == 2
+    assert "no bench named cases" in capsys.readouterr().err
+
+
 def test_command_prints_settle_figures(settle_folder, capsys):
     assert figures_main.main(["settle", str(settle_folder)]) == 0
     assert "err_3ns_pct = 4.97" in capsys.readouterr().out

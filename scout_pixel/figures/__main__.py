@@ -20,6 +20,8 @@ def main(argv=None):
     try:
         module = importlib.import_module(f"scout_pixel.figures.{bench}")
     except ModuleNotFoundError:
+        module = None
+    if not hasattr(module, "figures"):
         print(f"figures: no bench named {bench}", file=sys.stderr)
         return 2
     try:

@@ -39,7 +39,7 @@ def case_name(name, case):
 PICK = {
     "max":    max,
     "min":    min,
-    "signed": lambda values: extreme(values),
+    "signed": extreme,
 }
 
 

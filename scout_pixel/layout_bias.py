@@ -12,27 +12,38 @@ from scout_pixel.layout import (BAR, DEVICE_GAP, EPILOGUE, MV_TAP_DIFF, NDIFF_NW
 TOP   = "led_bias"
 TCL   = Path("build/magic/led_bias.tcl")
 GDS   = Path("build/gds/led_bias.gds")
-PORTS = ("VDDA", "VSS", "IREF", "VSOURCE", "VCASC")
+PORTS = ("VDDA", "VCORE", "VSS", "EN", "IREF", "VSOURCE", "VCASC")
 
 # --------------------------------------------------------------------------
 # Floorplan
 # --------------------------------------------------------------------------
-# One row a line, bottom to top: the n-devices in the substrate, then the
-# p-devices in one n-well on VDDA with an n-tap strip under each row. Each
-# part is (device, part, parts, even stripes, odd stripes); a device of the
-# design point is drawn as parts of its copies times fingers.
+# One row a gate net, bottom to top: the n-rows in the substrate, each on
+# its own p-tap strip, then the p-rows in one n-well on VDDA with an n-tap
+# strip under each row. Each part is (device, part, parts, even stripes, odd
+# stripes); a device of the design point is drawn as parts of its copies
+# times fingers.
 
-ROWS = (
-    ("IREF",    (("mn_ref", 0, 1, "VSS", "IREF"), ("mn_out", 0, 1, "VSS", "VSOURCE"),
-                 ("mn_casc", 0, 1, "VSS", "VCASC"))),
+N_ROWS = (
+    ("IREF",    (("mn_ref", 0, 1, "VSS", "IREF"), ("mn_out", 0, 1, "VSS", "SINK"),
+                 ("mn_casc", 0, 1, "VSS", "CSINK"))),
+    ("EN_HV",   (("gate_source", 0, 1, "SINK", "VSOURCE"), ("gate_casc", 0, 1, "CSINK", "VCASC"))),
+    ("EN",      (("shift_input", 0, 1, "SHIFT", "HOLD"),)),
+    ("VCORE",   (("shift_core", 0, 1, "VSS", "SHIFT"),)),
+    ("HOLD",    (("shift_inv_n", 0, 1, "VSS", "EN_HV"),)),
+)
+P_ROWS = (
     ("VSOURCE", (("rep1", 0, 2, "VDDA", "RA"),)),
     ("VSOURCE", (("rep1", 1, 2, "VDDA", "RA"),)),
     ("VCASC",   (("rep2", 0, 2, "RA", "VSOURCE"), ("mp_casc", 0, 1, "VDDA", "VCASC"))),
     ("VCASC",   (("rep2", 1, 2, "RA", "VSOURCE"),)),
     ("VSOURCE", (("dec_source", 0, 1, "VDDA", "VDDA"),)),
     ("VCASC",   (("dec_casc", 0, 1, "VDDA", "VDDA"),)),
+    ("VSS",     (("shift_load", 0, 1, "VDDA", "HOLD"),)),
+    ("HOLD",    (("shift_inv_p", 0, 1, "VDDA", "EN_HV"),)),
+    ("EN_HV",   (("hold_source", 0, 1, "VDDA", "VSOURCE"), ("hold_casc", 0, 1, "VDDA", "VCASC"))),
 )
-TRUNKS = ("VSS", "IREF", "VSOURCE", "VCASC", "RA", "VDDA")
+TRUNKS = ("VSS", "IREF", "SINK", "CSINK", "VSOURCE", "VCASC", "RA", "VDDA",
+          "EN_HV", "HOLD", "SHIFT", "EN", "VCORE")
 
 TRUNK_WIDTH = 0.80
 TRUNK_PITCH = 1.40
@@ -71,22 +82,25 @@ class Bias:
                         for k, net in enumerate(TRUNKS)}
         x0 = snap(CHANNEL + len(TRUNKS) * TRUNK_PITCH + WELL_MARGIN + 0.4)
 
-        # n-row on a p-tap strip
-        self.ptap = (x0, EDGE, 0.0, snap(EDGE + TAP_WIDTH))
-        y = snap(self.ptap[3] + TAP_PTAP)
-        gate, row = ROWS[0]
-        parts = self.parts(row)
-        if any(device.spec["pmos"] for device, _, _ in parts):
-            raise LayoutError("the first led_bias row must hold n-devices only")
-        self.place_row(parts, gate, x0, y)
-        top = max(device.top + device.contact_reach for device, _, _ in parts)
+        # n-rows, each on a p-tap strip
+        self.ptaps = []
+        y = EDGE
+        for gate, row in N_ROWS:
+            parts = self.parts(row)
+            if any(device.spec["pmos"] or not device.spec["thick"] for device, _, _ in parts):
+                raise LayoutError("led_bias n-rows hold thick-oxide n-devices only")
+            self.ptaps.append((x0, y, 0.0, snap(y + TAP_WIDTH)))
+            y = snap(y + TAP_WIDTH + TAP_PTAP)
+            self.place_row(parts, gate, x0, y)
+            top = max(device.top + device.contact_reach for device, _, _ in parts)
+            y = snap(top + PAD_TO_TAP)
 
         # p-rows in the VDDA well, each on an n-tap strip
         self.well_y0 = snap(max(device.top for device, _, _ in parts) + NDIFF_NWELL + 0.66)
         self.well_y0 = snap(max(self.well_y0, top + 0.3))
         y = snap(self.well_y0 + WELL_MV)
         self.ntaps = []
-        for gate, row in ROWS[1:]:
+        for gate, row in P_ROWS:
             parts = self.parts(row)
             if not all(device.spec["pmos"] and device.spec["thick"] for device, _, _ in parts):
                 raise LayoutError("led_bias p-rows hold thick-oxide p-devices only")
@@ -96,7 +110,7 @@ class Bias:
             y = snap(max(device.top + device.contact_reach for device, _, _ in parts) + PAD_TO_TAP)
 
         right = max(device.right for row in self.rows for device, _, _ in row["parts"])
-        self.ptap = (self.ptap[0], self.ptap[1], right, self.ptap[3])
+        self.ptaps = [(a, b, right, d) for a, b, _, d in self.ptaps]
         self.ntaps = [(a, b, right, d) for a, b, _, d in self.ntaps]
         self.well = (snap(x0 - WELL_MARGIN), self.well_y0, snap(right + WELL_MARGIN),
                      snap(y - PAD_TO_TAP + WELL_MARGIN))
@@ -148,13 +162,14 @@ class Bias:
                 for line in device.gencell():
                     t.add(line)
 
-        t.comment("n-well on VDDA, n-tap strips and the p-tap strip")
+        t.comment("n-well on VDDA, n-tap strips and p-tap strips")
         t.rect("nwell", *self.well)
         for box in self.ntaps:
             self.tap("mvnsd", "mvnsc", box)
             self.to_trunk("VDDA", box[0] + 0.3, (box[1] + box[3]) / 2)
-        self.tap("mvpsd", "mvpsc", self.ptap)
-        self.to_trunk("VSS", self.ptap[0] + 0.3, (self.ptap[1] + self.ptap[3]) / 2)
+        for box in self.ptaps:
+            self.tap("mvpsd", "mvpsc", box)
+            self.to_trunk("VSS", box[0] + 0.3, (box[1] + box[3]) / 2)
 
         for index, row in enumerate(self.rows):
             self.draw_row(index, row)

@@ -128,3 +128,14 @@ def test_t1_fault_narrows_pixel_t1(tmp_path):
 def test_t2_fault_sets_minimum_length(tmp_path):
     faulty = patched_point(tmp_path, "t2_min_length.patch")
     assert faulty["pixel"]["t2"]["l"] == pytest.approx(0.5)
+
+
+def test_ccomp_fault_halves_ccomp_only(tmp_path):
+    clean = design.load(ROOT / "design/led_pixel.toml")
+    faulty = patched_point(tmp_path, "ccomp_halved.patch")
+    assert netlist.render(faulty, "led_pixel") != netlist.render(clean, "led_pixel")
+    area = lambda point: equations.gate_area(point["pixel"]["ccomp"])
+    assert area(faulty) == pytest.approx(area(clean) / 2)
+    for name in design.PIXEL_DEVICES:
+        if name != "ccomp":
+            assert faulty["pixel"][name] == clean["pixel"][name]

@@ -39,29 +39,32 @@ severity, the fix that the design carries, and the test or run that covers it no
      - t2 at its minimum L cannot fail the supply row while the generator droops with the pixel.
      - medium
      - None, because the design is never weakened to catch a fault.
-     - fault t2_min_length, planted but not yet able to run, because the supply bench is not built
-       (listed in signoff/pending)
+     - fault t2_min_length, run by signoff; it cannot catch anything while the supply row fails
+       without it, and t2 is already at its minimum length, so its miss is listed in signoff/pending
    * - 5
      - Node A rises during the kick and takes t1 out of saturation.
      - medium
      - t1 gets 0.5 V of headroom and t2 is wide. The refinement limit on the peak of node A comes with
        the refinement step.
-     - not covered yet: the settle bench and the refinement are listed in signoff/pending
+     - settle bench, which prints node_a_margin_mv (VDDA less the peak of node A): 324 mV at tt,
+       290 mV at ss_cold and 349 mV at ff_hot for the pixel alone, extracted; the refinement limit is
+       listed in signoff/pending
    * - 6
      - Node A of every pixel kicks VSOURCE through t1's gate-drain capacitance.
      - high
      - Decoupling from VSOURCE and VCASC to VDDA in led_bias. The aggressor bench comes with the supply bench.
-     - not covered yet: the supply bench is listed in signoff/pending
+     - supply bench with 31 aggressors (section 3, finding 13)
    * - 7
      - A VDDA that comes up before VCORE turns every pixel ON.
      - medium
-     - The VCORE-good hold of led_bias is not built yet.
-     - not covered yet: the powerup bench and row power_up are listed in signoff/pending
+     - led_bias holds VSOURCE and VCASC at VDDA while its enable input EN is low or VCORE is absent.
+     - powerup bench, row power_up; the row misses (section 3, finding 20)
    * - 8
      - Ccomp halved may fail settling only narrowly.
      - medium
      - The fault runs at all three corners.
-     - fault ccomp_halved, planted but not yet able to run, because the settle bench is not built
+     - fault ccomp_halved: the pixel alone reaches 82.7 % error extracted at tt, but the settling row
+       already fails in the row-edge case, so signoff counts no catch (listed in signoff/pending)
    * - 9
      - The recharge time grows with VCORE.
      - medium
@@ -90,19 +93,19 @@ where the case now stands.
      - Covered by
    * - 1
      - The VCORE detector has no release window between 1.71 V and full current.
-     - Not built yet. The hold of led_bias must be released by an enable input, level-shifted to VDDA and
-       holding by default, and the powerup bench must keep ROW low during the VCORE ramp.
-     - listed in signoff/pending with the powerup bench
+     - Fixed. led_bias takes an enable input EN, level-shifted to VDDA, that holds while EN is low or
+       VCORE is absent. The powerup bench keeps ROW as the rules of the datasheet give it.
+     - powerup bench, row power_up
    * - 2
      - With VSOURCE held, Ccomp still pushes VCORE·Ccomp into the LED at power-up.
-     - Not built yet. The hold must take VCASC to VDDA together with VSOURCE, and the fastest allowed VCORE
-       ramp must be stated and used in the powerup bench.
-     - listed in signoff/pending with the powerup bench
+     - Held, but the suggested fix is not enough (section 3, finding 16). VCASC is held with VSOURCE, the
+       system rules keep node B low while VCORE comes up, and the bench ramps VCORE in 100 ns.
+     - powerup bench, row power_up, still open for another cause (section 3, finding 20)
    * - 3
      - 31 pixels turning OFF together move VSOURCE far more than one aggressor.
-     - Not built yet. The supply bench must carry 31 aggressor pixels on the shared VSOURCE line, and
-       led_bias's output stage and decoupling must be chosen against that load.
-     - listed in signoff/pending with the supply bench
+     - Held, on both lines. The supply bench carries 31 aggressors and moved the equation point by
+       35.37 % at tt on the schematic.
+     - supply bench, row supply, listed in signoff/pending until the remedy is drawn
    * - 4
      - The far pixel of a column sees its VDDA 5.3 mV below the generator's.
      - Held. A schematic run of the dc bench at tt with the first placeholder sizes gave 375.2 µA next
@@ -132,12 +135,14 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - high
      - led_bias takes an enable input EN, level-shifted to VDDA, that holds when low or when VCORE is
        absent. The system raises EN once VCORE is valid and ROW is high.
-     - not covered yet: the enable hold and the powerup bench are listed in signoff/pending
+     - powerup bench, row power_up
    * - 12
      - Holding VSOURCE alone leaves Ccomp free to push VCORE·Ccomp into the LEDs at power-up.
      - high
      - VCASC is held at VDDA with VSOURCE. Finding 16 shows that this is not enough on its own.
-     - not covered yet: the powerup bench is listed in signoff/pending
+     - powerup bench: 309.97 nA at tt and 449.47 nA at ff_hot extracted, because the VDDA ramp with
+       VCORE absent lifts node D through the n-well junctions and t4 has no gate drive (listed in
+       signoff/pending)
    * - 13
      - 31 line neighbours switching together move a steady pixel far past the supply row, while one
        neighbour moves it by under 2 %.
@@ -164,7 +169,7 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - high
      - System rules: ROW high while VCORE is below 1.71 V, EN raised after that and lowered first at
        power-down, and no VCORE ramp faster than 100 ns.
-     - not covered yet: the powerup bench is listed in signoff/pending
+     - powerup bench, both orders up and down under the rules
    * - 17
      - The droop pushes charge through Ccomp into the LEDs, and a window that starts after the droop
        hides it.
@@ -178,8 +183,8 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - high
      - settle, alternate and isi run a row-edge case. The supply aggressors are driven through COL and
        hold each state for 60 ns after toggling.
-     - supply bench for the aggressors; the row-edge cases are not covered yet, listed in
-       signoff/pending with their benches
+     - supply bench for the aggressors; settle, alternate and isi for the row edge, whose settling
+       error is 58.88 % at tt extracted on the equation point (listed in signoff/pending)
    * - 19
      - Two of the four remedies cannot reach the supply row alone, and the area budget has no room for
        the other two.
@@ -192,4 +197,6 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - medium
      - junction_max_na is taken whenever EN is low or a supply is outside its range, in both orders up
        and down.
-     - not covered yet: the powerup bench is listed in signoff/pending
+     - powerup bench: 309.97 nA at tt and 449.47 nA at ff_hot extracted, because the VDDA ramp with
+       VCORE absent lifts node D through the n-well junctions and t4 has no gate drive (listed in
+       signoff/pending)

@@ -140,9 +140,7 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - Holding VSOURCE alone leaves Ccomp free to push VCORE·Ccomp into the LEDs at power-up.
      - high
      - VCASC is held at VDDA with VSOURCE. Finding 16 shows that this is not enough on its own.
-     - powerup bench: 309.97 nA at tt and 449.47 nA at ff_hot extracted, because the VDDA ramp with
-       VCORE absent lifts node D through the n-well junctions and t4 has no gate drive (listed in
-       signoff/pending)
+     - powerup bench, row power_up
    * - 13
      - 31 line neighbours switching together move a steady pixel far past the supply row, while one
        neighbour moves it by under 2 %.

@@ -33,29 +33,71 @@ The Python packages are numpy, scipy, jinja2, optuna, matplotlib and pytest, ins
 
 Each step of the tool writes a file that the next one reads.
 
-| Step      | Command                          | Writes                                      |
-|-----------|----------------------------------|---------------------------------------------|
-| equations | `python3 -m scout_pixel equations` | design/led_pixel.toml                     |
-| netlist   | `python3 -m scout_pixel netlist`   | cells/led_pixel.spice, cells/led_bias.spice |
-| benches   | `python3 -m scout_pixel benches`   | benches/dc.sp                             |
-| layout    | `python3 -m scout_pixel layout`    | build/magic/led_pixel.tcl, build/gds/led_pixel.gds |
+| Step      | Command                            | Writes                                                        |
+|-----------|------------------------------------|---------------------------------------------------------------|
+| equations | `python3 -m scout_pixel equations` | design/led_pixel.toml                                         |
+| netlist   | `python3 -m scout_pixel netlist`   | cells/led_pixel.spice, cells/led_bias.spice                   |
+| benches   | `python3 -m scout_pixel benches`   | benches/*.sp, tests/cases/supply_32.sp                        |
+| layout    | `python3 -m scout_pixel layout`    | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
 
-The design point, the netlists and the benches are generated and committed. The layout is drawn by
+The design point, the netlists and the benches are generated and committed. Both layouts are drawn by
 Magic from the Tcl that the tool writes, with the kit's sky130_fd_sc_hd__a21o read from PDK_ROOT at
-build time. The layout step is not yet part of `make build`, because its output has not passed DRC
-or LVS, and the check of the guard ring between the anode devices and the logic is not built yet.
+build time. `make build` draws both layouts, and `make check` runs the guard-ring check
+(`make guard-ring`, a KLayout script run with PYTHON_EXE) before signoff.
+
+Each bench prints its raw figures, and `python3 -m scout_pixel.figures BENCH`, which signoff runs
+after every run of the deck, computes the figures of the specification from the waveforms that the
+deck writes into its run folder.
+
+| Bench     | Stimulus                                                              | Figures                        |
+|-----------|-----------------------------------------------------------------------|--------------------------------|
+| dc        | operating points ON (near and far pixel) and OFF                      | ion_ua, ioff_na                |
+| settle    | OFF 10 ns, then ON 15 ns, alone and at a row edge                     | err_3ns_pct, overshoot_pct     |
+| alternate | CTRL alternating every 3 ns, alone and at a row edge                  | on_err_pct, off_residue_pct    |
+| isi       | symbols 0 1 1 0 0, alone and at a row edge                            | step_err_pct, hold_err_pct     |
+| powerup   | both power-up and both power-down orders under the rules of section 5 | junction_max_na                |
+| supply    | steady pixel, 31 line aggressors, 5 % VDDA droop with 1 ns edges      | ion_shift_pct                  |
+
+The supply bench holds one real aggressor pixel and copies its currents into VSOURCE and VCASC 30 more
+times with current-controlled current sources. The same stimulus with 31 real aggressors,
+tests/cases/supply_32.sp, is compared with it symbol by symbol by `make check-long`, which is not part
+of `make check` because the 32-pixel deck runs for about 40 minutes on one thread. On the equation
+point at tt (schematic, 93 symbols) the two agreed within 0.001 percentage points.
 
 ## 4. Results
 
-The pixel has no layout in the build yet, so `signoff run signoff/led_pixel.toml` (signoff 1.6c, on
-the equation point) ends in SIGNOFF OPEN and judges the dc rows on the schematic only. That run gave
-the figures below at its worst corner.
+`signoff run signoff/led_pixel.toml` (signoff 1.6c) on the equation point ends in SIGNOFF OPEN. The
+pixel and the generator are DRC clean on the kit's KLayout deck and Magic's rules, match their
+schematics in LVS, and are extracted with wiring resistance for the pixel. The figures below are the
+worst corner of the extracted runs made for this commit's parents (benches at commit f82c3c3, dc and
+supply at commit 2a1f26c).
 
-| Row         | Figure                      | Limit            |
-|-------------|-----------------------------|------------------|
-| on_current  | 397.11 µA                   | 345.6 to 422.4 µA |
-| off_current | 199.95 nA                   | at most 200 nA   |
-| mismatch    | 1.41 % (30 samples at tt)   | at most 2 %      |
+| Row         | Figure                          | Limit             | State   |
+|-------------|---------------------------------|-------------------|---------|
+| on_current  | 365.07 µA (ss_cold)             | 345.6 to 422.4 µA | met     |
+| off_current | 199.94 nA                       | at most 200 nA    | met     |
+| mismatch    | 0.84 % (30 samples at tt)       | at most 2 %       | met     |
+| area        | 1139.2 µm² (30.755 × 37.04 µm)  | at most 1200 µm²  | met     |
+| overshoot   | 7.00 % (ss_cold, row edge)      | at most 10 %      | met     |
+| settling    | 66.49 % (ss_cold, row edge)     | at most 10 %      | open    |
+| supply      | 37.49 % (ss_cold)               | at most 2 %       | open    |
+| power_up    | 449.47 nA (ff_hot)              | at most 200 nA    | open    |
 
-The fault t1_narrowed was caught in the same run at 261 µA to 266 µA, against a hand figure of
-about 270 µA. Items not yet met or not yet built are listed in signoff/pending, which CI prints.
+The faults t1_narrowed (caught at 257 µA to 263 µA against a hand figure of about 270 µA),
+anode_short (caught by LVS) and guard_ring_open (caught by the guard-ring check) are caught.
+ccomp_halved and t2_min_length can catch nothing while their rows fail without them. Every item not
+yet met or not yet built stands in signoff/pending with its reason, which CI prints.
+
+## 5. Conditions of use
+
+The pixel is signed off only under the power sequence below, which the powerup bench runs.
+
+| Rule                                                                                   |
+|----------------------------------------------------------------------------------------|
+| ROW is high whenever VCORE is below 1.71 V, at power-up and at power-down              |
+| EN rises only after VCORE is at least 1.71 V and ROW is high                           |
+| EN falls and ROW rises before VCORE falls below 1.71 V                                 |
+| VCORE ramps no faster than 100 ns from 0 V to 1.71 V                                   |
+
+IREF comes from the chip's trimmed reference, so the ON-current row covers the generator and the
+pixel, not the tolerance of IREF.

@@ -14,8 +14,12 @@ def run_equations(_):
 
 
 def run_layout(_):
-    from scout_pixel import layout
-    layout.main()
+    from scout_pixel import layout, layout_bias
+    try:
+        layout.main()
+        layout_bias.main()
+    except layout.LayoutError as error:
+        raise design.DesignError(f"layout: {error}") from error
 
 
 def run_characterise(_):

@@ -7,7 +7,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from scout_pixel import design, equations, netlist, spice, waves
+from scout_pixel import design, equations, kit, netlist, waves
 
 RESULT    = Path("design/characterise.json")
 RUNS      = Path("build/characterise")
@@ -145,13 +145,13 @@ def accumulation_ff_um2(data, corner="tt"):
 # --------------------------------------------------------------------------
 
 def run(point, runs=RUNS):
-    corners = spice.corners()
+    corners = kit.corners()
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise CharacteriseError(f"the limits file has no corner {', '.join(missing)}")
 
     def one(name):
-        result = spice.run(render(point, corners[name]), Path(runs) / name, "characterise",
+        result = kit.run(render(point, corners[name]), Path(runs) / name, "characterise",
                            timeout=300)
         return name, read(result.log, name)
 
@@ -163,7 +163,7 @@ def main(design_path=equations.FIRST_SIZES, path=RESULT, runs=RUNS):
     point = design.load(design_path)
     try:
         results = run(point, runs)
-    except spice.SpiceError as error:
+    except kit.SpiceError as error:
         raise CharacteriseError(str(error)) from error
     print(summary(point, results))
     path = Path(path)

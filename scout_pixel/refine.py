@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from scout_pixel import batch, characterise, design, equations, spice
+from scout_pixel import batch, characterise, design, equations, kit
 
 RECORD    = Path("design/led_pixel.refine.json")
 BENCHMARK = Path("design/led_pixel.benchmark.json")
@@ -23,7 +23,7 @@ CORNERS   = ("tt", "ss_cold", "ff_hot")
 # Search
 SEED        = 20240611
 POPSIZE     = 4
-GENERATIONS = 120
+GENERATIONS = 80
 NAMES       = ("t1_w", "t1_l", "t2_w", "t2_l", "t3_w", "ccomp_l", "mpcasc_w")
 
 # Bounds in um; Ccomp's length comes from its capacitance range
@@ -395,7 +395,7 @@ def write_point(point, path=design.DESIGN):
 
 
 def corner_set():
-    corners = spice.corners()
+    corners = kit.corners()
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise RefineError(f"the limits file has no corner {', '.join(missing)}")
@@ -415,7 +415,7 @@ def main(first_sizes=equations.FIRST_SIZES, runs=None, path=RECORD, design_path=
     refined = batch.apply(point, chosen)
     try:
         figures, differences, seconds = check_point(point, chosen, corners, runs, "chosen")
-    except (batch.BatchError, spice.SpiceError) as error:
+    except (batch.BatchError, kit.SpiceError) as error:
         raise RefineError(str(error)) from error
     evaluator.loads += 2 * len(corners)
     evaluator.seconds += seconds
@@ -479,7 +479,7 @@ def benchmark(first_sizes=equations.FIRST_SIZES, runs=None, path=BENCHMARK):
     runs = (RUNS / "benchmark") if runs is None else Path(runs)
     point = design.load(first_sizes)
     characterised = characterise.load()
-    corner = spice.corners()["tt"]
+    corner = kit.corners()["tt"]
     candidates = benchmark_candidates(point, characterised)
 
     start = time.monotonic()

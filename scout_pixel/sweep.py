@@ -8,7 +8,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from scout_pixel import batch, characterise, design, equations, netlist, refine, spice
+from scout_pixel import batch, characterise, design, equations, kit, netlist, refine
 
 DECK      = Path("benches/ccomp_sweep.sp")
 RESULT    = Path("design/ccomp_sweep.json")
@@ -158,11 +158,11 @@ def run(point, characterised, runs, deck=DECK):
         raise SweepError(f"{deck} is stale against the design point: run make sweep")
     values = run_lengths(point, characterised)
     corners = refine.corner_set()
-    logic = spice.cell_subckt(point["pixel"]["logic"]["cell"])
+    logic = kit.cell_subckt(point["pixel"]["logic"]["cell"])
 
     def one(corner):
         composed = (f"* ccomp_sweep at {corner.name}\n" + corner.header() + logic + text)
-        result = spice.run(composed, Path(runs) / corner.name, "ccomp_sweep",
+        result = kit.run(composed, Path(runs) / corner.name, "ccomp_sweep",
                            timeout=60 + 60 * len(values))
         return corner.name, read(result.log, values)
 
@@ -181,7 +181,7 @@ def main(design_path=design.DESIGN, runs=None, deck=DECK, path=RESULT):
     print(f"wrote {deck}")
     try:
         values, by_corner, chosen = run(point, characterised, runs, deck)
-    except spice.SpiceError as error:
+    except kit.SpiceError as error:
         raise SweepError(str(error)) from error
     per_um = (characterise.accumulation_ff_um2(characterised)
               * point["pixel"]["ccomp"]["w"] * point["pixel"]["ccomp"]["nf"])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 DESIGN = Path("design/led_pixel.toml")
 
-PIXEL_DEVICES = ("t1", "t2", "t3", "t4", "t7", "t5", "t6", "ccomp")
+PIXEL_DEVICES = ("t1", "t2", "t3", "t4", "t7", "t5", "t6", "ccomp", "rc", "ccl", "cn")
 BIAS_DEVICES  = ("rep1", "rep2", "mn_ref", "mn_out", "mn_casc", "mp_casc",
                  "dec_source", "dec_casc")
 

@@ -40,13 +40,13 @@ T3_DROP = 0.04
 # Mismatch
 AVT_PFET        = 12e-3 * 1e-6
 MISMATCH_BUDGET = 0.015
-REPLICA_COPIES  = 4
+REPLICA_COPIES  = 16
 
 # Design choices
-T1_OVERDRIVE      = 0.20
+T1_OVERDRIVE      = 0.30
 T2_OVERDRIVE      = 0.25
 CCOMP_ALLOWANCE   = 1.02
-CASCODE_SHARE     = 4
+CASCODE_UNITS     = 8
 FINGER_WIDTH      = 10.0
 L_MIN_THICK       = 0.5
 
@@ -207,7 +207,15 @@ SWITCHES = {
     "t6": device("nfet_01v8", 3.0, 0.15, 1),
 }
 LOGIC_CELL = "sky130_fd_sc_hd__a21o_2"
-DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=4)
+DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=16)
+
+# Local cascode gate of each pixel, from the bias-line study (doc/bias_line_study.rst).
+# cn cancels the drain step of t2 on CL; ccl holds CL against VSS during a VDDA droop.
+ISOLATION = {
+    "rc":  device("res_xhigh_po_0p35", 0.35, 0.71, 1),
+    "ccl": device("cap_mim_m3_1", 9.85, 9.85, 1),
+    "cn":  device("cap_mim_m3_1", 5.33, 5.33, 1),
+}
 MIRROR     = device("nfet_g5v0d10v5", 10.0, 2.0, 1)
 
 
@@ -262,17 +270,17 @@ def size():
     mirror_units = 4
     mn_ref = dict(MIRROR, copies=mirror_units)
     mn_out = dict(MIRROR, copies=mirror_units * REPLICA_COPIES)
-    mn_casc = dict(MIRROR, copies=mirror_units // CASCODE_SHARE)
-    cascode_current = iref / CASCODE_SHARE
+    mn_casc = dict(MIRROR, copies=CASCODE_UNITS)
+    cascode_current = iref / mirror_units
     t2_overdrive = PFET_T2.overdrive(near, t2_ratio)
     cascode_gate = T1_DROP + PFET_T2.threshold + t2_overdrive
     cascode_ratio = PFET_CASCODE.ratio(cascode_current, cascode_gate - PFET_CASCODE.threshold)
     cascode_length = 4.0
     cascode_fingers = 4
     mp_casc = device("pfet_g5v0d10v5", cascode_ratio * cascode_length / cascode_fingers,
-                     cascode_length, cascode_fingers, copies=1)
+                     cascode_length, cascode_fingers, copies=CASCODE_UNITS)
 
-    pixel = {"t1": t1, "t2": t2, "t3": t3, **SWITCHES, "ccomp": cap,
+    pixel = {"t1": t1, "t2": t2, "t3": t3, **SWITCHES, "ccomp": cap, **ISOLATION,
              "logic": {"cell": LOGIC_CELL}}
     bias = {"iref_ua": round(iref * 1e6, 1), "rep1": rep1, "rep2": rep2,
             "mn_ref": mn_ref, "mn_out": mn_out, "mn_casc": mn_casc, "mp_casc": mp_casc,

@@ -62,8 +62,8 @@ def test_recharge_time():
 
 def test_mismatch_budget_hand_figure():
     # 80 um2 at 12 mV.um gives 1.342 mV, and sqrt(1 + 1/4) x 10 /V gives 1.50 %
-    assert equations.mismatch_sigma(0.2, 80.0) == pytest.approx(0.0150, rel=2e-3)
-    assert equations.mismatch_area(0.2) == pytest.approx(80.0, rel=2e-3)
+    assert equations.mismatch_sigma(0.2, 80.0, copies=4) == pytest.approx(0.0150, rel=2e-3)
+    assert equations.mismatch_area(0.2, copies=4) == pytest.approx(80.0, rel=2e-3)
 
 
 # --------------------------------------------------------------------------
@@ -84,7 +84,7 @@ def test_missing_design_point(tmp_path):
     ("[pixel.t1]", "[pixel.t1", "not TOML"),
     ("[pixel.t3]", "[pixel.t3_gone]", "no device t3"),
     ("w     = 10.0", "w     = -10.0", "positive number"),
-    ("nf    = 26", "nf    = 2.5", "whole number"),
+    ("nf    = 12", "nf    = 2.5", "whole number"),
 ])
 def test_garbled_design_point(tmp_path, point_text, old, new, message):
     assert old in point_text
@@ -106,5 +106,6 @@ def test_t1_fault_changes_pixel_only(tmp_path):
     faulty = design.load(tmp_path / "design/led_pixel.toml")
     assert netlist.render(faulty, "led_bias") == netlist.render(clean, "led_bias")
     assert netlist.render(faulty, "led_pixel") != netlist.render(clean, "led_pixel")
-    ratio = faulty["pixel"]["t1"]["nf"] / clean["pixel"]["t1"]["nf"]
+    width = lambda point: point["pixel"]["t1"]["w"] * point["pixel"]["t1"]["nf"]
+    ratio = width(faulty) / width(clean)
     assert ratio == pytest.approx(0.7, abs=0.02)

@@ -40,7 +40,7 @@ T3_DROP = 0.04
 # Mismatch
 AVT_PFET        = 12e-3 * 1e-6
 MISMATCH_BUDGET = 0.015
-REPLICA_COPIES  = 16
+REPLICA_COPIES  = 24
 
 # Design choices
 T1_OVERDRIVE      = 0.30

@@ -17,7 +17,7 @@ LAYERS = {
     "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
     "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
     "via3":  (70, 44), "met4":  (71, 20), "via4":  (71, 44), "met5":  (72, 20),
-    "hvi":   (75, 20), "psdm":  (94, 20),
+    "hvi":   (75, 20), "psdm":  (94, 20), "polyres": (66, 13), "capm": (89, 44),
 }
 REQUIRED = ("diff", "tap", "poly", "licon", "li", "hvi", "psdm")
 LABELS   = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
@@ -104,6 +104,12 @@ def extract(layout, top):
     gate = region["diff"] & region["poly"]
     source_drain = region["diff"] - region["poly"]
     l2n.register(source_drain, "source_drain")
+
+    # a poly resistor body and a MIM dielectric separate their two nets
+    region["poly"] = region["poly"] - region["polyres"]
+    l2n.register(region["poly"], "poly_wire")
+    region["via3"] = region["via3"] - region["capm"]
+    l2n.register(region["via3"], "via3_wire")
 
     for lower, upper in ((source_drain, region["licon"]), (region["tap"], region["licon"]),
                          (region["poly"], region["licon"]), (region["licon"], region["li"])):

@@ -76,6 +76,14 @@ VDDA_PITCH        = 1.60
 VCORE_WIDTH       = 0.80
 VSS_WIDTH         = 0.90
 COL_WIDTH         = 0.40
+VOFF_WIDTH        = 1.00
+CL_STRAP          = 1.20           # met4 riser of CL from t2's gate to the MIM top plates
+VCASC_RISE        = 1.30           # VCASC bus above t2's gate bar, clear of the CL stack
+MIM_PLATE_SPACE   = 1.20           # met3 bottom plate to other met3 (capm.2b)
+MIM_CAPM_M3       = 1.34           # capm to unrelated met3 (capm.11)
+MIM_SPACE         = 0.85           # capm of two capacitors
+EDGE_M3           = 0.30           # plate to cell edge, so that an abutted pixel keeps capm.11
+RES_SPACE         = 1.30           # resistor implant to n-well and to diffusion
 
 # a21o, kit layout in its own frame (um); it is placed turned clockwise
 A21O_WIDTH  = 3.22
@@ -218,6 +226,124 @@ class Device:
 
 
 # --------------------------------------------------------------------------
+# Passive devices
+# --------------------------------------------------------------------------
+
+# cap_mim_m3_1 generator, measured on its output: met3 reaches 0.20 um
+# beyond capm on three sides and 1.66 um on the contact side, where a
+# via3 column brings the bottom plate to a met4 strip; the top plate's
+# met4 stays 0.195 um inside capm.
+MIM_MODEL   = "sky130_fd_pr__cap_mim_m3_1"
+MIM_M3      = 0.20
+MIM_CONTACT = 1.66
+MIM_TOP     = 0.195
+MIM_STRIP   = (0.50, 0.02)       # contact strip, from the outer met3 edge
+MIM_STRIP_Y = 0.14               # strip beyond capm in y
+
+# res_xhigh_po_0p35 generator without its guard ring: urpm 1.27 um wide and
+# 2.28 um beyond each half of the body; met1 heads start l/2 - 0.055 out.
+RES_MODEL   = "sky130_fd_pr__res_xhigh_po_0p35"
+RES_URPM_X  = 0.635
+RES_URPM_Y  = 2.28
+RES_HEAD    = 1.50               # via stack on each head, from the body end
+
+
+@dataclass
+class Mim:
+    name:  str
+    w:     float
+    l:     float
+    flip:  bool = False          # contact strip on the left
+    x:     float = 0.0           # centre of the generator cell
+    y:     float = 0.0
+
+    @property
+    def half_w(self):
+        return (self.w + MIM_M3 + MIM_CONTACT) / 2
+
+    @property
+    def half_h(self):
+        return self.l / 2 + MIM_M3
+
+    def side(self, a, b):
+        # frame x range (a, b), strip on the right, to layout x
+        if self.flip:
+            a, b = -b, -a
+        return snap(self.x + a), snap(self.x + b)
+
+    @property
+    def m3(self):
+        return Box(snap(self.x - self.half_w), snap(self.y - self.half_h),
+                   snap(self.x + self.half_w), snap(self.y + self.half_h))
+
+    @property
+    def capm(self):
+        x0, x1 = self.side(-self.half_w + MIM_M3, -self.half_w + MIM_M3 + self.w)
+        return Box(x0, snap(self.y - self.l / 2), x1, snap(self.y + self.l / 2))
+
+    @property
+    def top_plate(self):
+        c = self.capm
+        return Box(c.x0 + MIM_TOP, c.y0 + MIM_TOP, c.x1 - MIM_TOP, c.y1 - MIM_TOP)
+
+    @property
+    def strip(self):
+        x0, x1 = self.side(self.half_w - MIM_STRIP[0], self.half_w - MIM_STRIP[1])
+        return Box(x0, snap(self.y - self.l / 2 - MIM_STRIP_Y), x1,
+                   snap(self.y + self.l / 2 + MIM_STRIP_Y))
+
+    @property
+    def contact_side(self):
+        # met3 between capm and the strip, free of capm, for a via2
+        x0, x1 = self.side(-self.half_w + MIM_M3 + self.w, self.half_w - MIM_STRIP[0])
+        return (x0 + x1) / 2
+
+    def gencell(self):
+        place = f"mim {self.name} {MIM_MODEL} h" if self.flip else f"device {self.name} {MIM_MODEL}"
+        return [f"{place} {um(self.x)} {um(self.y)} w {self.w} l {self.l}"]
+
+
+@dataclass
+class Res:
+    name:  str
+    l:     float
+    x:     float = 0.0
+    y:     float = 0.0
+
+    @property
+    def half_h(self):
+        return self.l / 2 + RES_URPM_Y
+
+    @property
+    def heads(self):
+        # lower and upper via stack centres
+        d = self.l / 2 + RES_HEAD
+        return snap(self.y - d), snap(self.y + d)
+
+    def gencell(self):
+        return [f"device {self.name} {RES_MODEL} {um(self.x)} {um(self.y)} "
+                f"l {self.l} guard 0 full_metal 1"]
+
+
+def passives(point):
+    pixel = point["pixel"]
+    found = {}
+    for name in ("rc", "ccl", "cn"):
+        if name not in pixel:
+            raise LayoutError(f"the design point has no pixel.{name}")
+    for name in ("ccl", "cn"):
+        entry = pixel[name]
+        if entry["model"] != MIM_MODEL or int(entry["nf"]) != 1:
+            raise LayoutError(f"{name} must be one {MIM_MODEL}, not {entry['model']}")
+        found[name] = Mim(name, float(entry["w"]), float(entry["l"]))
+    entry = pixel["rc"]
+    if entry["model"] != RES_MODEL or int(entry["nf"]) != 1:
+        raise LayoutError(f"rc must be one {RES_MODEL}, not {entry['model']}")
+    found["rc"] = Res("rc", float(entry["l"]))
+    return found
+
+
+# --------------------------------------------------------------------------
 # Tcl builder
 # --------------------------------------------------------------------------
 
@@ -301,6 +427,17 @@ proc device {{name model x y args}} {{
     select clear
 }}
 
+proc mim {{name model orient x y args}} {{
+    box 0 0 0 0
+    magic::gencell sky130::$model $name {{*}}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def $orient child 0 0 parent ${{x}}um ${{y}}um
+    identify $name
+    select clear
+}}
+
 proc place {{cell name orient x y}} {{
     box ${{x}}um ${{y}}um ${{x}}um ${{y}}um
     getcell $cell $orient child 0 0 parent ${{x}}um ${{y}}um
@@ -369,7 +506,10 @@ class Pixel:
     all p-devices in one n-well on VDDA. Above the ring, Ccomp sits in its
     own n-well on node B, and the logic strip at its right holds the a21o
     (turned clockwise, n-well away from Ccomp), t5 in the a21o n-well and
-    t6 in the gap between the wells.
+    t6 in the gap between the wells. rc sits on the substrate between the
+    t1 well and t4, and the MIM capacitors ccl and cn stack over Ccomp with
+    their top plates (CL) facing; VDDA narrows beside ccl and VOFF runs
+    next to COL.
     """
 
     def __init__(self, point):
@@ -378,6 +518,7 @@ class Pixel:
         if self.logic != A21O_CELL:
             raise LayoutError(f"the writer knows the pins of {A21O_CELL} only, not of {self.logic}")
         self.dev = devices(point)
+        self.pas = passives(point)
         self.tcl = Tcl()
         self.plan()
 
@@ -390,6 +531,7 @@ class Pixel:
         self.plan_top_band()
         self.plan_outline()
         self.plan_buses()
+        self.plan_passives()
 
     def plan_ring_band(self):
         t1, t2, t3 = self.dev["t1"], self.dev["t2"], self.dev["t3"]
@@ -488,7 +630,12 @@ class Pixel:
     def plan_outline(self):
         self.width = snap(max(self.well_lv.x1 + WELL_EDGE, self.ring_min_right,
                               self.ring_min_width))
-        self.height = snap(max(self.well_b.y1, self.well_lv.y1) + WELL_EDGE)
+        # the MIM plates sit above the ROW and ROW_PREV pin pads on met3
+        pads = max(self.a21o(*PIN_B1)[1], self.a21o(*PIN_A1)[1]) + VIA[2][1] / 2 + VIA[2][3][1]
+        self.cap_y0 = snap(pads + max(MIM_PLATE_SPACE, MIM_CAPM_M3 - MIM_M3))
+        tallest = max(2 * cap.half_h for cap in (self.pas["ccl"], self.pas["cn"]))
+        self.height = snap(max(max(self.well_b.y1, self.well_lv.y1) + WELL_EDGE,
+                               self.cap_y0 + tallest + EDGE_M3))
 
     def plan_buses(self):
         t1, t4 = self.dev["t1"], self.dev["t4"]
@@ -510,11 +657,16 @@ class Pixel:
         # CTRL riser and right of the node A riser
         self.col_y = snap(self.ring_top + 1.0)
         half = COL_WIDTH / 2 + m4
-        blocked = [(self.voff_x[0] - half, self.voff_x[1] + half),
-                   (self.vcore_cx - VCORE_WIDTH / 2 - half, w)]
+        blocked = [(self.vcore_cx - VCORE_WIDTH / 2 - half, w)]
         pin = self.a21o(*PIN_A2)[0]
         self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*PIN_X)[0] - 0.5,
                                   blocked, prefer=pin, what="COL bus")
+
+        # VOFF next to COL, so that the MIMs have the band above the ring;
+        # a met4 jog reaches t4
+        x1 = snap(self.col_cx - COL_WIDTH / 2 - m4)
+        self.voff_x = (snap(x1 - VOFF_WIDTH), x1)
+        self.plan_caps()
 
         # ANODE landing over the t3 bar, clear of the met4 buses and of the
         # met3 link of node D; VDDA ends before it and before VOFF
@@ -530,10 +682,16 @@ class Pixel:
                    (d_link - m3, d_link + m3)]
         self.anode_x = self.free_x(lo, hi, blocked, prefer=self.voff_x[0] - m4,
                                    what="ANODE landing over t3")
-        self.vdda_x = (snap(t1.x - 0.5), snap(min(self.anode_x - m4, self.voff_x[0] - M4_SPACE)))
+        # VDDA leaves room for the CL riser under the top plate of ccl
+        riser = self.pas["ccl"].top_plate.x1 - CL_STRAP - M4_SPACE - 0.2
+        self.vdda_x = (snap(t1.x - 0.5), snap(min(t1.right - 0.05, self.anode_x - m4,
+                                                  self.voff_x[0] - M4_SPACE, riser)))
+        x0 = snap(max(self.vdda_x[1] + M4_SPACE, self.pas["ccl"].top_plate.x0 + 0.2))
+        self.cl_x = (x0, snap(x0 + CL_STRAP))
 
         # met4 buses, in order across the cell
-        buses = sorted([("VDDA", *self.vdda_x), ("ANODE", self.anode_x - ANODE_M4 / 2,
+        buses = sorted([("VDDA", *self.vdda_x), ("CL", *self.cl_x),
+                        ("ANODE", self.anode_x - ANODE_M4 / 2,
                                                    self.anode_x + ANODE_M4 / 2),
                         ("VOFF", *self.voff_x),
                         ("COL", self.col_cx - COL_WIDTH / 2, self.col_cx + COL_WIDTH / 2),
@@ -543,6 +701,51 @@ class Pixel:
             space = M4_SPACE if max(right - left0, right1 - left) > 3.0 else 0.3
             if left - right < space - 1e-6:
                 raise LayoutError(f"met4 {name0} and {name1} are {left - right:.2f} um apart")
+
+    def plan_caps(self):
+        ccl, cn = self.pas["ccl"], self.pas["cn"]
+
+        # cn left of VOFF, ccl turned so that the two top plates face
+        cn.x = snap(self.voff_x[0] - M4_SPACE - cn.half_w + MIM_STRIP[1])
+        cn.y = snap(self.cap_y0 + cn.half_h)
+        ccl.flip = True
+        gap = max(MIM_PLATE_SPACE, MIM_CAPM_M3 - MIM_M3)
+        ccl.x = snap(min(cn.m3.x0 - gap - ccl.half_w,
+                         cn.capm.x0 - MIM_SPACE - (ccl.half_w - MIM_M3)))
+        ccl.y = snap(self.cap_y0 + ccl.half_h)
+        vcore_pad = self.vcore_cx - PAD_M3 / 2
+        if cn.m3.x1 > vcore_pad - max(MIM_PLATE_SPACE, MIM_CAPM_M3 - MIM_M3):
+            raise LayoutError("cn reaches the VCORE stack on met3")
+
+    def plan_passives(self):
+        ccl, cn, rc = self.pas["ccl"], self.pas["cn"], self.pas["rc"]
+        t1, t2, t4 = self.dev["t1"], self.dev["t2"], self.dev["t4"]
+
+        # VDDA narrows beside ccl, from below the plates to the cell top
+        self.neck_x = (min(0.5, self.vdda_x[0]), snap(ccl.strip.x0 - M4_SPACE))
+        self.neck_y = snap(min(ccl.strip.y0, cn.strip.y0) - 0.5)
+        if self.neck_x[1] - self.neck_x[0] < 2.0:
+            raise LayoutError("no room for VDDA beside ccl")
+        top = ccl.top_plate
+        if not (top.x0 <= self.cl_x[0] and self.cl_x[1] <= top.x1):
+            raise LayoutError("the CL riser misses the top plate of ccl")
+        g0, g1 = t2.gate_span
+        if not (g0 <= self.cl_x[0] and self.cl_x[1] <= g1):
+            raise LayoutError("the CL riser misses the gate bar of t2")
+        if abs(ccl.contact_side - self.a_rise_x) < 0.6:
+            raise LayoutError("the VSS drop of ccl meets the node A riser")
+
+        # rc on the substrate between the t1 well and t4, VCASC bus below t2
+        lo = self.well_upper_x1 + RES_SPACE + RES_URPM_X
+        hi = t4.x - RES_SPACE - RES_URPM_X
+        if hi < lo:
+            raise LayoutError("no room for rc between the t1 well and t4")
+        rc.x = snap((lo + hi) / 2)
+        rc.y = snap((t1.y + t1.top) / 2)
+        if rc.y - rc.half_h < self.row1_top + WELL_MV + RES_SPACE or \
+           rc.y + rc.half_h > self.ring_inner_top - 0.5:
+            raise LayoutError("rc does not fit the upper row")
+        self.vcasc_y = snap(t2.gate_y + VCASC_RISE)
 
     @staticmethod
     def free_x(lo, hi, blocked, prefer, what):
@@ -639,6 +842,7 @@ class Pixel:
         self.draw_logic()
         self.draw_buses()
         self.draw_anode()
+        self.draw_passives()
         t.add(EPILOGUE.format(gds="$gds_path"))
         return t.text()
 
@@ -646,6 +850,10 @@ class Pixel:
         t = self.tcl
         t.comment("devices from the kit generators")
         for device in self.dev.values():
+            for line in device.gencell():
+                t.add(line)
+        t.comment("resistor and MIM capacitors of the CL node")
+        for device in self.pas.values():
             for line in device.gencell():
                 t.add(line)
         t.comment(f"logic cell {self.logic} from PDK_ROOT, turned clockwise")
@@ -711,8 +919,8 @@ class Pixel:
         self.bar(t2, 1, self.a_low_y)
         self.bar(t3, 1, self.a_low_y, reach=(None, self.dev["t4"].stripes(1)[0] + 0.25))
 
-        t.comment("t2 gate on VCASC, t3 gate on the ring")
-        self.vcasc_y = self.gate_bar(t2)
+        t.comment("t2 gate on CL, t3 gate on the ring")
+        self.cl_gate_y = self.gate_bar(t2)
         self.gate_bar(t3)
         g0, g1 = t3.gate_span
         t.rect("m1", g0, RING_BOTTOM_INSET + RING_WIDTH - 0.01, g1, t3.gate_y)
@@ -853,13 +1061,11 @@ class Pixel:
         for x in gates:
             t.via(1, x, self.vsource_y)
             t.via(2, x, self.vsource_y)
-        for x in self.spread(t2.x + 0.5, t2.right - 0.5, 4):
-            t.via(1, x, self.vcasc_y)
-            t.via(2, x, self.vcasc_y)
 
-        t.comment("vertical buses on met4")
-        t.rect("m4", self.vdda_x[0], 0, self.vdda_x[1], h)
-        t.label("VDDA", "m4", self.vdda_x[0], h - 0.5, self.vdda_x[1], h, PORTS.index("VDDA") + 1)
+        t.comment("vertical buses on met4; VDDA narrows beside ccl")
+        t.rect("m4", self.neck_x[0], 0, self.neck_x[1], h)
+        t.rect("m4", self.vdda_x[0], 0.5, self.vdda_x[1], self.neck_y)
+        t.label("VDDA", "m4", self.neck_x[0], h - 0.5, self.neck_x[1], h, PORTS.index("VDDA") + 1)
         clear = VDDA_STACK[0] / 2 + PAD_M3 / 2 + 0.35
         for x in vdda:
             if all(abs(x - b) > clear for b in self.a_links):
@@ -868,6 +1074,8 @@ class Pixel:
                 t.stack(x, self.vdda_low_y, 2, 4, VDDA_STACK)
         t.rect("m4", self.voff_x[0], 0, self.voff_x[1], h)
         t.label("VOFF", "m4", self.voff_x[0], h - 0.5, self.voff_x[1], h, PORTS.index("VOFF") + 1)
+        t4 = self.dev["t4"]
+        t.rect("m4", min(t4.stripes(0)) - 0.2, t4.y + 0.35, self.voff_x[1], t4.top - 0.35)
         for name, cx, width in (("COL", self.col_cx, COL_WIDTH), ("VCORE", self.vcore_cx, VCORE_WIDTH)):
             t.rect("m4", cx - width / 2, 0, cx + width / 2, h)
             t.label(name, "m4", cx - width / 2, h - 0.5, cx + width / 2, h, PORTS.index(name) + 1)
@@ -894,6 +1102,44 @@ class Pixel:
         cy = min(max(y, half + 0.8), self.height - half - 0.8)
         t.rect("m5", cx - half, cy - half, cx + half, cy + half)
         t.label("ANODE", "m5", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5, PORTS.index("ANODE") + 1)
+
+
+    def draw_passives(self):
+        t = self.tcl
+        ccl, cn, rc = self.pas["ccl"], self.pas["cn"], self.pas["rc"]
+        low, high = rc.heads
+
+        t.comment("CL: t2 gate bar up a met4 riser to the top plates")
+        x0, x1 = self.cl_x
+        cx = snap((x0 + x1) / 2)
+        t.stack(cx, self.cl_gate_y, 1, 4)
+        top = ccl.top_plate
+        t.rect("m4", x0, self.cl_gate_y - 0.2, x1, top.y0 + 0.5)
+        a, b = ccl.top_plate, cn.top_plate
+        t.rect("m4", a.x1 - 0.5, b.y0, b.x0 + 0.5, b.y1)
+
+        t.comment("CL: upper head of rc to the riser")
+        t.stack(rc.x, high, 1, 4)
+        t.rect("m4", x0, high - 0.3, rc.x + 0.2, high + 0.3)
+
+        t.comment("VCASC: lower head of rc down to its bus")
+        t.via(1, rc.x, low)
+        t.via(2, rc.x, low)
+        t.rect("m3", rc.x - PAD_M3 / 2, self.vcasc_y, rc.x + PAD_M3 / 2, low)
+
+        t.comment("VSS: bottom plate of ccl down to the ring")
+        x = snap(ccl.contact_side)
+        y = snap(self.cap_y0 + 0.5)
+        ring = snap(self.ring_top - RING_WIDTH / 2)
+        t.via(2, x, y)
+        t.rect("m2", x - 0.15, ring, x + 0.15, y)
+        t.via(1, x, ring)
+
+        t.comment("CTRL: bottom plate of cn down to the CTRL jog")
+        x = snap(cn.contact_side)
+        jog = snap(self.ring_top + 0.35)
+        t.via(2, x, y)
+        t.rect("m2", x - 0.15, jog, x + 0.15, y)
 
 
 # --------------------------------------------------------------------------

@@ -15,6 +15,7 @@ from scout_pixel import guard_ring
 ROOT = Path(__file__).resolve().parent.parent
 
 DIFF, TAP, POLY, LICON, LI, HVI, PSDM = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (75, 20), (94, 20)
+POLYRES, MET3, VIA3, MET4, CAPM = (66, 13), (70, 20), (70, 44), (71, 20), (89, 44)
 LI_LABEL = (67, 5)
 
 
@@ -140,6 +141,48 @@ def test_ring_on_another_net_fails(tmp_path, capsys):
     path = pixel_like(tmp_path, net="VDDA").write(tmp_path / "vdda.gds")
     code, text = run(path, capsys)
     assert code == 1 and "ring not on VSS" in text
+
+
+def ring_to_vcasc(case, resistor):
+    # poly from the ring's label contact to a contact labelled VCASC
+    case.box(POLY, 0.05, 7.0, 5.0, 7.3)
+    case.contact(0.25, 7.15)
+    case.contact(4.8, 7.15, "VCASC")
+    if resistor:
+        case.box(POLYRES, 2.0, 7.0, 3.0, 7.3)
+    case.box(LI, 0.05, 4.3, 0.45, 7.35)
+
+
+@pytest.mark.parametrize("resistor, code", [(True, 0), (False, 1)])
+def test_poly_resistor_body_separates_nets(tmp_path, capsys, resistor, code):
+    case = pixel_like(tmp_path)
+    ring_to_vcasc(case, resistor)
+    found, text = run(case.write(tmp_path / "res.gds"), capsys)
+    assert found == code, text
+    if not resistor:
+        assert "ring not on VSS" in text
+
+
+@pytest.mark.parametrize("capm, code", [(True, 0), (False, 1)])
+def test_mim_dielectric_separates_plates(tmp_path, capsys, capm, code):
+    # met3 plate on the ring, met4 plate labelled CL, via3 between them
+    case = pixel_like(tmp_path)
+    case.box(LI, 0.05, 4.3, 0.45, 4.7)
+    case.box((67, 44), 0.165, 4.415, 0.335, 4.585)
+    case.box((68, 20), 0.05, 4.3, 0.45, 4.7)
+    case.box((68, 44), 0.12, 4.37, 0.38, 4.63)
+    case.box((69, 20), 0.05, 4.3, 0.45, 4.7)
+    case.box((69, 44), 0.11, 4.36, 0.39, 4.64)
+    case.box(MET3, 0.0, 4.2, 3.0, 7.0)
+    case.box(VIA3, 1.5, 5.5, 1.82, 5.82)
+    case.box(MET4, 1.3, 5.3, 2.0, 6.0)
+    case.text((71, 5), "CL", 1.6, 5.6)
+    if capm:
+        case.box(CAPM, 1.2, 5.2, 2.5, 6.5)
+    found, text = run(case.write(tmp_path / "mim.gds"), capsys)
+    assert found == code, text
+    if not capm:
+        assert "ring not on VSS" in text
 
 
 def test_missing_layer_fails(tmp_path, capsys):

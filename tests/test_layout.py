@@ -130,12 +130,12 @@ def test_other_logic_cell_refused(point):
         layout.Pixel(changed)
 
 
-@pytest.mark.parametrize("name, key, value", [("t1", "nf", 18), ("t1", "nf", 30), ("t2", "l", 1.0),
+@pytest.mark.parametrize("name, key, value", [("t1", "nf", 10), ("t2", "l", 1.0), ("t2", "nf", 22),
                                               ("t3", "nf", 10), ("t3", "nf", 20), ("t4", "nf", 4),
                                               ("t7", "nf", 4), ("t5", "nf", 3), ("ccomp", "nf", 1),
                                               ("ccomp", "l", 5.775)])
 def test_other_design_points_draw(point, name, key, value, tmp_path):
-    # Each point passed drc and lvs in a scratch run of this writer; the test holds the plan only.
+    # The test holds the plan only; drc and lvs were run on the design point alone.
     changed = copy.deepcopy(point)
     changed["pixel"][name][key] = value
     pixel = layout.Pixel(changed)
@@ -144,3 +144,58 @@ def test_other_design_points_draw(point, name, key, value, tmp_path):
     assert min(t3) + layout.ANODE_M4 / 2 <= pixel.anode_x <= max(t3) - layout.ANODE_M4 / 2
     assert pixel.vdda_x[1] < pixel.anode_x - layout.ANODE_M4 / 2
     assert pixel.dev["t4"].stripes(1)[0] >= min(t3)
+    top = pixel.pas["ccl"].top_plate
+    assert top.x0 <= pixel.cl_x[0] and pixel.cl_x[1] <= top.x1
+
+
+# --------------------------------------------------------------------------
+# CL node: rc, ccl and cn
+# --------------------------------------------------------------------------
+
+def test_passives_drawn_from_the_kit(point, tmp_path):
+    layout.write_tcl(point, tmp_path / "a.tcl", gds=tmp_path / "out.gds")
+    text = (tmp_path / "a.tcl").read_text()
+    assert re.search(r"^device rc sky130_fd_pr__res_xhigh_po_0p35 \S+ \S+ l 0.71 guard 0", text, re.M)
+    assert re.search(r"^mim ccl sky130_fd_pr__cap_mim_m3_1 h \S+ \S+ w 9.85 l 9.85$", text, re.M)
+    assert re.search(r"^device cn sky130_fd_pr__cap_mim_m3_1 \S+ \S+ w 5.33 l 5.33$", text, re.M)
+
+
+def test_mim_plates_keep_their_spacing(point):
+    pixel = layout.Pixel(point)
+    ccl, cn = pixel.pas["ccl"], pixel.pas["cn"]
+    assert cn.m3.x0 - ccl.m3.x1 >= layout.MIM_PLATE_SPACE - 1e-9
+    assert cn.m3.x0 - ccl.capm.x1 >= layout.MIM_CAPM_M3 - 1e-9
+    assert pixel.height - max(ccl.m3.y1, cn.m3.y1) >= layout.EDGE_M3 - 1e-9
+    assert ccl.strip.x1 < ccl.capm.x0 and cn.strip.x0 > cn.capm.x1
+
+
+def test_rc_on_the_substrate_inside_the_ring(point):
+    pixel = layout.Pixel(point)
+    rc, t4 = pixel.pas["rc"], pixel.dev["t4"]
+    assert rc.x - layout.RES_URPM_X - pixel.well_upper_x1 >= layout.RES_SPACE - 1e-9
+    assert t4.x - rc.x - layout.RES_URPM_X >= layout.RES_SPACE - 1e-9
+    assert rc.y + rc.half_h < pixel.ring_inner_top
+
+
+def test_t1_too_wide_for_rc_refused(point):
+    changed = copy.deepcopy(point)
+    changed["pixel"]["t1"]["nf"] = 18
+    with pytest.raises(layout.LayoutError, match="no room for rc"):
+        layout.Pixel(changed)
+
+
+@pytest.mark.parametrize("name, model", [("ccl", "sky130_fd_pr__cap_mim_m3_2"),
+                                         ("cn", "sky130_fd_pr__pfet_g5v0d10v5"),
+                                         ("rc", "sky130_fd_pr__res_high_po_0p35")])
+def test_wrong_passive_refused(point, name, model):
+    changed = copy.deepcopy(point)
+    changed["pixel"][name]["model"] = model
+    with pytest.raises(layout.LayoutError, match=name):
+        layout.Pixel(changed)
+
+
+def test_missing_passive_refused(point):
+    changed = copy.deepcopy(point)
+    del changed["pixel"]["cn"]
+    with pytest.raises(layout.LayoutError, match="no pixel.cn"):
+        layout.Pixel(changed)

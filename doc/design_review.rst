@@ -160,7 +160,8 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - medium
      - Neutralise the step on the local VCASC node, or keep the local time constant short against the
        symbol.
-     - not covered yet: the bias-line study is listed in signoff/pending
+     - the bias-line study (doc/bias_line_study.rst, four attempts); its remedy is not in the design
+       point, as signoff/pending says
    * - 16
      - With ROW low at power-up, node B rises with VCORE and Ccomp lifts node A above VDDA, so holding
        VCASC does not stop the charge.
@@ -189,7 +190,8 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - high
      - Only configurations that a hand estimate shows able to reach 2 % count as attempts, and the study
        budgets area and headroom together.
-     - not covered yet: the bias-line study is listed in signoff/pending
+     - the bias-line study (doc/bias_line_study.rst, four attempts); its remedy is not in the design
+       point, as signoff/pending says
    * - 20
      - The power-up figure was zero by construction in the VCORE-first order and blind at power-down.
      - medium

@@ -1,0 +1,570 @@
+=====================================
+led_pixel bias-line study
+=====================================
+
+1. Result
+=========
+
+The supply row (ion_shift_pct at most 2 % with 31 neighbours switching on both lines and a 5 % VDDA
+droop) is met in the scratch supply deck of section 2 at all three corners by the circuit below: 1.50 %
+at tt, 1.50 % at ss_cold and 1.77 % at ff_hot (attempt 4). The project's supply bench (benches/supply.sp,
+which arrived while the study ran) gives the figures below for the same circuit.
+
+The project's bench was run as ``signoff sim signoff/led_pixel.toml supply --corner CORNER --schematic``
+on the study branch (commit 840ecbc, 2026-12-22, IREF 390.8 µA from the design point).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure of benches/supply.sp
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ion_shift_pct
+     - 1.16
+     - 1.50
+     - 1.66
+   * - largest shift beside the aggressors
+     - -1.16
+     - -1.02
+     - +1.66
+   * - droop and recovery symbols
+     - -1.08, +0.56
+     - -1.50, +0.83
+     - -1.12, +0.57
+   * - operating point (µA)
+     - 391.49
+     - 390.44
+     - 392.70
+
+Three changes act together, and none of them reaches the row alone.
+
+- Each pixel drives the gate of t2 from its own node CL. CL is fed from the VCASC line through a
+  high-resistance poly resistor, held against VSS by a MIM capacitor, and neutralised by a second MIM
+  capacitor from CTRL, which cancels the drain step of t2.
+- t1 runs at an overdrive of about 0.3 V (12 fingers instead of 26), which more than halves its
+  gate-drain capacitance, the path by which node A of every neighbour kicks VSOURCE.
+- led_bias is made stiffer. The replica carries 24 copies of t1 and t2 instead of 4, the VCASC branch
+  carries twice IREF instead of a quarter, and each line has four times the decoupling.
+
+VSOURCE is not isolated in the pixel. The gate of t1 must follow VDDA within about 2 mV during the
+droop, and any series resistor lets the gate-drain capacitance of t1 hold it back (section 4.2).
+
+The devices that the chosen circuit adds or changes are listed below, as entered in the design point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 10 10 6 6 20
+
+   * - Entry
+     - Model
+     - w (µm)
+     - l (µm)
+     - nf
+     - copies
+     - Between
+   * - pixel.t1
+     - sky130_fd_pr__pfet_g5v0d10v5
+     - 10.0
+     - 0.5
+     - 12
+     - 
+     - VDDA, gate VSOURCE, node A
+   * - pixel.t2
+     - sky130_fd_pr__pfet_g5v0d10v5
+     - 10.0
+     - 0.5
+     - 18
+     - 
+     - node A, gate CL, node D
+   * - pixel.rc
+     - sky130_fd_pr__res_xhigh_po_0p35
+     - 0.35
+     - 0.71
+     - 1
+     - 
+     - VCASC to CL, body on VSS (about 5 kΩ)
+   * - pixel.ccl
+     - sky130_fd_pr__cap_mim_m3_1
+     - 9.85
+     - 9.85
+     - 1
+     - 
+     - CL (top plate) to VSS (about 200 fF)
+   * - pixel.cn
+     - sky130_fd_pr__cap_mim_m3_1
+     - 5.33
+     - 5.33
+     - 1
+     - 
+     - CL (top plate) to CTRL (about 60 fF)
+   * - bias.rep1
+     - sky130_fd_pr__pfet_g5v0d10v5
+     - 10.0
+     - 0.5
+     - 12
+     - 24
+     - replica of t1
+   * - bias.rep2
+     - sky130_fd_pr__pfet_g5v0d10v5
+     - 10.0
+     - 0.5
+     - 18
+     - 24
+     - replica of t2
+   * - bias.mn_out
+     - sky130_fd_pr__nfet_g5v0d10v5
+     - 10.0
+     - 2.0
+     - 1
+     - 96
+     - output mirror, 24 × IREF
+   * - bias.mn_casc, bias.mp_casc
+     - nfet / pfet_g5v0d10v5
+     - 10.0 / 10.36
+     - 2.0 / 4.0
+     - 1 / 4
+     - 8
+     - VCASC branch, 2 × IREF
+   * - bias.dec_source, bias.dec_casc
+     - sky130_fd_pr__pfet_g5v0d10v5
+     - 10.0
+     - 10.0
+     - 1
+     - 16
+     - decoupling to VDDA
+
+The generator then draws 27 × IREF (about 10.6 mA, with the reference branch) instead of about
+5.3 × IREF (2.1 mA), close to the 12.3 mA of the 32 pixels it feeds. No specification row limits it,
+but the column tile and the chip's supply will see it. It is the price of holding VSOURCE without a
+resistor in the pixel, and the first thing to revisit (section 6).
+
+2. Scratch supply bench
+=======================
+
+The project's supply bench was not yet in the main branch while the study ran, so the figures come
+from scratch decks written by /work/scratch/study/study.py on the study's machine. That folder is not
+part of the repository, and its decks were not committed. They follow architecture section 7 as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Scratch deck
+   * - Victim
+     - ROW and ROW_PREV low, COL toggling every 3 ns, CTRL low
+   * - Aggressor
+     - one real pixel, ROW low, ROW_PREV high, driven through COL; its VSOURCE and VCASC pin currents
+       sensed by 0 V sources and copied 30 times into the lines by F elements
+   * - Aggressor sequence
+     - from 20 ns: eight symbols alternating, then 60 ns OFF, ON, OFF, ON, OFF, ON (404 ns in all)
+   * - Droop
+     - VDDA of both pixels, led_bias and IREF from 3.3 V to 3.135 V from 246 ns to 247 ns (inside one
+       symbol, 22 ns into an ON hold), back from 306 ns to 307 ns (22 ns into an OFF hold)
+   * - Figure
+     - largest absolute 3 ns mean of the victim's junction current on the 3 ns grid from 20 ns, against
+       the operating point of the same deck; other symbols are not excluded
+   * - Supplies and LED
+     - VSS at 5.3 mV, VOFF at 0 V, IREF ideal at 394.2 µA, LED lines as in benches/dc.sp
+   * - Models
+     - the corner's section of sky130.lib.spice through its own .include lines, as signoff writes them
+       (/work/scratch/study/models/)
+
+The settle figures come from the same scripts: OFF for 10 ns, then ROW falls and the pixel stays ON for
+30 ns. err_3ns_pct runs from 3 ns after CTRL crosses VCORE/2 to 25 ns, overshoot_pct from 10 ns to
+25 ns, and the current 25 ns after the crossing is given beside the operating point. In the row-edge
+case the pixel's own VSOURCE and VCASC pin currents are copied 31 more times into the lines. The
+mismatch figure is sigma/mean of 30 operating points at tt with MC_MM_SWITCH = 1 and seeds 1 to 30.
+The headroom is the smallest source-drain voltage of t1 and t2 of the victim between the droop edge and
+3 ns after recovery, beside the saturation voltage of an operating point at VDDA = 3.135 V with IREF
+scaled for about 422 µA.
+
+Every run was made on 2026-12-22 with ngspice 45 on the schematic netlists, without line resistance.
+A run writes runs/NAME_CANDIDATE_CORNER.sp and .log under /work/scratch/study/, and
+``python3 full.py CANDIDATE`` there reruns all figures of a candidate (candidates are defined in
+explore.py). The equation point reproduced the architecture's figures in this deck:
++35.3 % and -34.6 % while the 31 aggressors alternate (runs/supply_base31_tt.sp), and +3.5 % and
+-3.8 % on the droop symbols with one aggressor (runs/supply_base1_tt.sp).
+
+3. Mechanisms and hand estimates
+================================
+
+The victim's current moves by four routes. Each is given with the estimate used to pick the attempts.
+The small-signal figures are those of the equation point at tt (op_probe.sp): gm of t1 4.0 mS, gds of
+t1 190 µS (0.48 /V at l = 0.5 µm), overlap capacitance 0.216 fF/µm for pfet_g5v0d10v5
+(cgdo + cgdl + cf, scaled by 1/tox with the corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Route
+     - Size
+     - Estimate
+   * - VSOURCE, from node A of each aggressor through Cgd1
+     - Cgd1 = 56 fF, node A falls 1.2 V at turn-off and recovers in about 3 ns, 31 × 67 fC
+     - The victim's error goes as Cgd1 / (K · gm1) · gm1, so as W1 / K. The run with VCASC held locally
+       gave ±9.4 % at K = 4 and W1 = 260 µm.
+   * - VCASC, drain step of t2 through Cgd2
+     - Cgd2 = 39 fF × 2.3 V = 90 fC per aggressor, permanent until the generator restores the line
+     - Cancelled by a capacitor from CTRL (1.8 V step) of 1.28 · Cgd2, about 50 fF, 60 fF drawn.
+   * - VCASC, node A through Cgs2
+     - about 110 fF × 1.2 V per aggressor, returns within about 3 ns
+     - Kept on the aggressor's own CL by the series resistor.
+   * - VDDA droop
+     - Ccomp × 0.165 V = 105 fC if node A follows VDDA (9.1 % of a symbol); gds1 × 0.165 V = 31 µA
+       (8 %) if node A stays
+     - With node A following VDDA through a first-order lag τ, the error current is
+       0.165 V · e^(-t/τ) · (Ccomp/τ - gds1), which vanishes for τ = Ccomp/gds1 = 3.4 ns.
+
+The droop sets a second constraint that the estimates of the first attempt missed. If the gate of t1
+sits behind a resistor, its only fast references are Cgs1 to VDDA and Cgd1 to node A, so while node A
+lags the gate lags too, by 0.165 V · Cgd1 / C_gate. Through gm1 this adds gm1 · Cgd1 / C_gate to gds1,
+about 0.9 mS with 250 fF on the gate, and it relaxes only with the gate's own slow time constant. The
+gate of t1 must therefore stay on the stiff line.
+
+Candidate 3 of architecture section 4.1 alone (smaller t1) cannot reach the row, because the run with
+VSOURCE ideal still moved by +24.7 % and -19.5 % through VCASC. Candidate 4 alone (stiffer generator)
+cannot either, because the run with VCASC ideal still moved by +10.1 %, and the D step of 31 pixels
+would need several hundred picofarads on the VCASC line. Neither counts as an attempt. Both are parts of
+attempts 2 to 4.
+
+4. Attempts
+===========
+
+4.1 Attempt 1: both lines isolated in the pixel
+-----------------------------------------------
+
+Both gates are fed through xhigh_po resistors. VSOURCE: 100 kΩ (l = 13.6 µm) and 500 fF of MIM to VDDA.
+VCASC: 12 kΩ (l = 1.65 µm), 200 fF of MIM to VSS and 60 fF of MIM from CTRL (candidate c_12k). The
+generator is unchanged.
+
+Estimate: with both lines isolated, the architecture's ideal run kept the victim within +0.1 % to
++2.7 % beside 31 aggressors, and the neutraliser removes the D step that was left there. CL held
+against VSS, with τ = 12 kΩ × about 300 fF ≈ 3.6 ns near Ccomp/gds1, cancels the droop to within about
+1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ion_shift_pct (worst symbol)
+     - 7.06 (droop)
+     - 7.03 (9 ns after an ON edge)
+     - 7.90 (droop)
+   * - while the aggressors alternate
+     - 0.68
+     - 1.81
+     - 0.71
+   * - err_3ns_pct / overshoot_pct, alone
+     - 2.14 / 0.00
+     - 4.20 / 4.94
+     - 6.23 / 0.00
+   * - err_3ns_pct / overshoot_pct, row edge
+     - 1.11 / 1.11
+     - 6.66 / 7.25
+     - 5.11 / 0.00
+   * - current 25 ns after turn-on, against dc (µA)
+     - 386.99 / 395.59
+     - 386.88 / 394.37
+     - 387.70 / 397.15
+   * - t1, t2 source-drain minimum at the droop (V)
+     - 0.411, 0.399
+     - 0.340, 0.475
+     - 0.462, 0.330
+   * - saturation voltage of t1, t2 at about 420 µA and 3.135 V (V)
+     - 0.159, 0.206
+     - 0.136, 0.169
+     - 0.174, 0.234
+   * - OFF current (nA)
+     - 199.947
+     - 199.951
+     - 199.944
+   * - mismatch sigma/mean, 30 samples
+     - 1.29 %
+     - 
+     - 
+
+The aggressors are held off, but the droop symbols read -6.6 % and -7.1 % and relax only over tens of
+nanoseconds. Two things hold node A and the gate of t1 back: the 32 pixels' capacitance to VSS on CL
+now loads the VCASC line, whose generator (IREF/4, about 1.5 kΩ) follows VDDA only with a time constant
+of about 15 ns, and the gate of t1 follows node A through Cgd1 (section 3). A companion run with
+VSOURCE at 100 kΩ and 200 fF and VCASC at 30 kΩ (candidate v1) gave 9.39 % at tt, 9.74 % at ss_cold
+and 10.46 % at ff_hot, every worst symbol on a droop edge, and a mismatch sigma of 1.29 % (30 samples).
+
+4.2 Attempt 2: VCASC isolated, small t1, K = 16
+-----------------------------------------------
+
+VSOURCE stays on the line. CL as in attempt 1 with 11 kΩ. t1 has 12 fingers (overdrive about 0.3 V),
+led_bias has 16 replica copies, the VCASC branch at IREF and 16 decoupling devices on each line
+(candidate v03_12_k16).
+
+Estimate: the alternating aggressors gave ±9.4 % through VSOURCE at K = 4 with 26 fingers. Scaling by
+W1/K gives 9.4 % × 12/26 × 4/16 = 1.1 %. The stiffer VCASC branch brings the line's lag to VDDA near
+Ccomp/gds1, which leaves the droop near 1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ion_shift_pct (worst symbol)
+     - 1.86 (droop)
+     - 2.53 (droop)
+     - 1.93 (OFF edge in the droop)
+   * - while the aggressors alternate
+     - 1.56
+     - 1.51
+     - 1.84
+
+The row fails at ss_cold. The droop symbols read -1.2 %, -1.9 %, -1.1 % at tt and -1.5 %, -2.5 %,
+-1.4 % at ss_cold: node A still follows VDDA too slowly, so gds1 wins over Ccomp. The other figures of
+this candidate were not run, because attempt 3 replaced it.
+
+4.3 Attempt 3: as attempt 2 with 5 kΩ and the VCASC branch at 2 × IREF
+-----------------------------------------------------------------------
+
+Candidate d3: the circuit of section 1 with 16 replica copies instead of 24.
+
+Estimate: halving the resistor and doubling the VCASC branch current shortens the lag of node A to
+about 1.5 ns plus the line's share, close to Ccomp/gds1, which brings the droop symbols under 1 %. The
+alternating aggressors stay at about 1.1 % to 1.6 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ion_shift_pct (worst symbol)
+     - 1.99 (OFF edge in the droop)
+     - 1.81 (OFF edge in the droop)
+     - 2.32 (OFF edge in the droop)
+   * - while the aggressors alternate
+     - 1.57
+     - 1.44
+     - 2.16
+   * - droop symbols, down and up
+     - -0.8, +0.2
+     - -1.2, +0.6
+     - -0.8, +0.2
+   * - err_3ns_pct / overshoot_pct, alone
+     - 1.14 / 0.00
+     - 3.05 / 4.20
+     - 2.89 / 0.00
+   * - err_3ns_pct / overshoot_pct, row edge
+     - 0.52 / 0.00
+     - 3.64 / 4.97
+     - 2.45 / 0.00
+   * - current 25 ns after turn-on, against dc (µA)
+     - 394.85 / 394.85
+     - 393.78 / 393.78
+     - 396.10 / 396.10
+   * - t1, t2 source-drain minimum at the droop (V)
+     - 0.402, 0.349
+     - 0.324, 0.437
+     - 0.463, 0.269
+   * - saturation voltage of t1, t2 at about 420 µA and 3.135 V (V)
+     - 0.223, 0.206
+     - 0.192, 0.169
+     - 0.244, 0.235
+   * - OFF current (nA)
+     - 199.947
+     - 199.951
+     - 199.944
+   * - mismatch sigma/mean, 30 samples
+     - 1.09 %
+     - 
+     - 
+
+The row fails at ff_hot. The worst symbol at every corner is the one after the aggressors turn OFF
+while VDDA is low (symbol 89, 284 ns), not the droop edge itself, and at ff_hot the alternating
+aggressors alone reach 2.16 %, so the VSOURCE route needs more margin.
+
+4.4 Attempt 4: as attempt 3 with K = 24
+---------------------------------------
+
+Candidate d5, the chosen circuit of section 1.
+
+Estimate: the VSOURCE route scales as 1/K, so the alternating aggressors fall from 1.57 % to about
+1.05 % at tt and from 2.16 % to about 1.45 % at ff_hot. The droop route is unchanged at about 1 %, and
+the two meet in the same symbol only when the aggressors switch during the droop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ion_shift_pct (worst symbol)
+     - 1.50 (OFF edge in the droop)
+     - 1.50 (droop)
+     - 1.77 (OFF edge in the droop)
+   * - while the aggressors alternate
+     - 1.13
+     - 0.99
+     - 1.61
+   * - droop symbols, down and up
+     - -1.1, +0.6
+     - -1.5, +0.9
+     - -1.1, +0.6
+   * - err_3ns_pct / overshoot_pct, alone
+     - 1.15 / 0.00
+     - 3.04 / 4.19
+     - 2.89 / 0.00
+   * - err_3ns_pct / overshoot_pct, row edge
+     - 0.61 / 0.00
+     - 3.55 / 4.84
+     - 2.54 / 0.00
+   * - current 25 ns after turn-on, against dc (µA)
+     - 394.85 / 394.85
+     - 393.78 / 393.78
+     - 396.10 / 396.10
+   * - t1, t2 source-drain minimum at the droop (V)
+     - 0.404, 0.350
+     - 0.326, 0.435
+     - 0.465, 0.270
+   * - saturation voltage of t1, t2 at about 420 µA and 3.135 V (V)
+     - 0.223, 0.206
+     - 0.191, 0.169
+     - 0.244, 0.235
+   * - OFF current (nA)
+     - 199.947
+     - 199.951
+     - 199.944
+   * - mismatch sigma/mean, 30 samples
+     - 1.33 %
+     - 
+     - 
+
+The row-edge case no longer loads the victim's own turn-on: the current 25 ns after turn-on equals the
+operating point within 0.2 µA at every corner (finding 15), because the neutraliser cancels the drain
+step and the local time constant is short.
+
+5. Budgets of the chosen circuit
+================================
+
+5.1 Area
+--------
+
+The pixel footprint changes as estimated below. Nothing of it is drawn yet, and the layout writer does
+not place the new devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Change (µm²)
+     - Basis
+   * - t1 from 26 to 12 fingers
+     - about -120
+     - 14 fingers at a 0.79 µm pitch and 11 µm of height
+   * - rc, xhigh_po 0.35 µm × 0.71 µm
+     - about +11
+     - body with its 2.16 µm heads, 0.48 µm to diffusion on every side
+   * - ccl and cn, MIM of 97 µm² and 28 µm²
+     - 0 if stacked
+     - metal3 and capm over t1 and t2 (about 260 µm² of device), which needs metal3 and metal4 free
+       there; cap_mim_m3_2 is the alternative if metal4 carries VDDA
+   * - Total
+     - about -110
+     - against 1187 µm² measured on the first drawing
+
+The MIM capacitors are the only way to place 260 fF at no footprint. As MOS capacitors they would need
+about 90 µm² of thick oxide.
+
+5.2 Headroom
+------------
+
+With CL held against VSS, node A does not follow the droop at once, so t1 takes the droop for a few
+nanoseconds instead of t2. In attempt 4 its source-drain voltage fell to 0.404 V (tt), 0.326 V
+(ss_cold) and 0.465 V (ff_hot), against saturation voltages of 0.223 V, 0.191 V and 0.244 V at about
+420 µA, which leaves 0.13 V or more. t2 is the tight one at ff_hot: 0.270 V against 0.235 V, a margin of
+35 mV, and in the steady droop at about 420 µA it sits at 0.257 V against the same 0.235 V. At tt and
+ss_cold t2 keeps 0.14 V and 0.27 V. The kick raises node A into t1's margin, and the settle bench, which
+has no droop, shows no loss at turn-on.
+
+5.3 Mismatch
+------------
+
+t1 at 60 µm² and an overdrive of about 0.3 V with a replica of 24 copies gives 1.09 % by the budget of
+architecture section 3.5 (scout_pixel equations). The 30 samples of attempt 3 gave 1.09 %, those of
+attempt 4 1.33 % (run full_d5, seeds 1 to 30). Both are inside the 2 % row.
+
+6. Open points
+==============
+
+- The margin is 0.23 points at ff_hot in the scratch deck. The project's supply bench (benches/supply.sp)
+  arrived while the study ran. It places the droop 70 ns after the last aggressor edge, so its figure
+  holds no aggressor edge inside the droop, the worst case of the scratch deck. Its figures (section 1) are
+  below those of the scratch deck at every corner.
+- The generator current (section 1) is the main cost. A buffered VSOURCE at lower current, or a pixel
+  whose gate of t1 can be isolated without lagging VDDA, would need an architecture change.
+- The figures are on the schematic without line resistance. The pixel layout does not place rc, ccl and
+  cn yet, so no extracted figure exists.
+- The neutralising capacitor is MIM, which moves with the cap corner (about ±12 %) while the overlap
+  capacitance of t2 moves with tox (about ±4.5 %). A drawn thick-oxide overlap structure that tracks
+  would need about 78 µm of nfet_g5v0d10v5 width, about 110 µm², which the area does not allow.
+- The droop cancellation depends on Ccomp/gds1 and on the generator's VCASC impedance, so a shorter
+  droop edge or a different line length moves the optimum.
+
+7. State in the design
+======================
+
+The chosen circuit of attempt 4 was drawn by the layout writer and passed DRC, LVS and extraction with
+wiring resistance (30.83 × 38.20 µm, 1177.6 µm²). Its extracted sign-off run at tt, ss_cold and
+ff_hot (signoff 1.6c, `signoff run signoff/led_pixel.toml --only lock,spec`, 2026-12-22) gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row
+     - Extracted figure, worst corner
+     - State
+   * - on_current
+     - 340.06 µA at ff_hot (340.06 to 346.33 µA)
+     - missed, below 345.6 µA
+   * - off_current
+     - 199.94 nA
+     - met
+   * - settling
+     - 6.87 % at ff_hot, row edge included
+     - met
+   * - overshoot
+     - 5.76 % at ss_cold
+     - met
+   * - mismatch
+     - 1.02 % (30 samples at tt)
+     - met
+   * - supply
+     - 5.17 % at ff_hot (3.58 to 5.17 %)
+     - missed
+   * - power_up
+     - 347.27 nA at ss_cold
+     - missed
+   * - area
+     - 1177.6 µm²
+     - met
+
+The ON current met its row on the equation point, and a row once met must stay met, so the committed
+design point keeps the equation circuit. Before the remedy can replace it, the ON current must be
+re-centred for the extracted pixel (IREF or the width of t1), and the supply figure must come down
+from 5.17 % after extraction, against 1.66 % on the schematic, which points at the wiring of the
+local node CL and of the lines.

@@ -69,8 +69,9 @@ point at tt (schematic, 93 symbols) the two agreed within 0.001 percentage point
 `signoff run signoff/led_pixel.toml` (signoff 1.6c) on the equation point ends in SIGNOFF OPEN. The
 pixel and the generator are DRC clean on the kit's KLayout deck and Magic's rules, match their
 schematics in LVS, and are extracted with wiring resistance for the pixel. The figures below are the
-worst corner of the extracted runs made for this commit's parents (benches at commit f82c3c3, dc and
-supply at commit 2a1f26c).
+worst corner of the extracted runs made for this commit's parents (on_current, off_current, mismatch
+and overshoot from runs at commits f82c3c3 and 2a1f26c; settling, supply and power_up from the .ci/run
+of commit 64dbdc4 on a clean clone).
 
 | Row         | Figure                          | Limit             | State   |
 |-------------|---------------------------------|-------------------|---------|
@@ -79,13 +80,17 @@ supply at commit 2a1f26c).
 | mismatch    | 0.84 % (30 samples at tt)       | at most 2 %       | met     |
 | area        | 1139.2 µm² (30.755 × 37.04 µm)  | at most 1200 µm²  | met     |
 | overshoot   | 7.00 % (ss_cold, row edge)      | at most 10 %      | met     |
-| settling    | 66.49 % (ss_cold, row edge)     | at most 10 %      | open    |
-| supply      | 37.49 % (ss_cold)               | at most 2 %       | open    |
-| power_up    | 449.47 nA (ff_hot)              | at most 200 nA    | open    |
+| settling    | 66.71 % (ss_cold, row edge)     | at most 10 %      | open    |
+| supply      | 37.68 % (ss_cold)               | at most 2 %       | open    |
+| power_up    | 422.20 nA (ff_hot)              | at most 200 nA    | open    |
 
 The faults t1_narrowed (caught at 257 µA to 263 µA against a hand figure of about 270 µA),
 anode_short (caught by LVS) and guard_ring_open (caught by the guard-ring check) are caught.
-ccomp_halved and t2_min_length can catch nothing while their rows fail without them. Every item not
+ccomp_halved and t2_min_length can catch nothing while their rows fail without them.
+
+The bias-line study (doc/bias_line_study.rst) records four attempts at the supply row. The fourth
+meets it on the schematic and, drawn and extracted, meets settling as well, but it lowers the ON
+current below its limit at ff_hot, so the committed design point keeps the equation circuit. Every item not
 yet met or not yet built stands in signoff/pending with its reason, which CI prints.
 
 ## 5. Conditions of use

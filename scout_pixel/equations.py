@@ -47,6 +47,7 @@ T1_OVERDRIVE      = 0.30
 T2_OVERDRIVE      = 0.25
 CCOMP_ALLOWANCE   = 1.02
 CASCODE_UNITS     = 8
+MIRROR_UNITS      = 4
 FINGER_WIDTH      = 10.0
 L_MIN_THICK       = 0.5
 
@@ -221,17 +222,17 @@ MIRROR     = device("nfet_g5v0d10v5", 10.0, 2.0, 1)
 # Enable hold of the generator. The shifter input, in series with a device
 # on VCORE, pulls HOLD down against a load of about 60 uA from 1.71 V of EN.
 # With VCORE absent the stack leaks less than the load even at a few hundred
-# millivolts of VDDA, so HOLD rises with VDDA. The sink gates carry 4 IREF
-# and IREF/4 at a small drop, and the hold switches meet only leakage,
-# because the sinks are cut first.
+# millivolts of VDDA, so HOLD rises with VDDA. The sink gates get a finger
+# for each IREF that their sink carries, so that the sinks stay saturated,
+# and the hold switches meet only leakage, because the sinks are cut first.
 ENABLE = {
     "shift_input": device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
     "shift_core":  device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
     "shift_load":  device("pfet_g5v0d10v5", 2.0, 2.0, 1, copies=1),
     "shift_inv_p": device("pfet_g5v0d10v5", 2.0, 2.0, 1, copies=1),
     "shift_inv_n": device("nfet_g5v0d10v5", 4.0, 0.5, 1, copies=1),
-    "gate_source": device("nfet_g5v0d10v5", 10.0, 0.5, 4, copies=1),
-    "gate_casc":   device("nfet_g5v0d10v5", 10.0, 0.5, 1, copies=1),
+    "gate_source": device("nfet_g5v0d10v5", 10.0, 0.5, REPLICA_COPIES, copies=1),
+    "gate_casc":   device("nfet_g5v0d10v5", 10.0, 0.5, CASCODE_UNITS // MIRROR_UNITS, copies=1),
     "hold_source": device("pfet_g5v0d10v5", 10.0, 0.5, 2, copies=1),
     "hold_casc":   device("pfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
 }
@@ -285,7 +286,7 @@ def size():
     iref = near
     rep1 = dict(t1, copies=REPLICA_COPIES)
     rep2 = dict(t2, copies=REPLICA_COPIES)
-    mirror_units = 4
+    mirror_units = MIRROR_UNITS
     mn_ref = dict(MIRROR, copies=mirror_units)
     mn_out = dict(MIRROR, copies=mirror_units * REPLICA_COPIES)
     mn_casc = dict(MIRROR, copies=CASCODE_UNITS)

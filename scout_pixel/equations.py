@@ -40,13 +40,14 @@ T3_DROP = 0.04
 # Mismatch
 AVT_PFET        = 12e-3 * 1e-6
 MISMATCH_BUDGET = 0.015
-REPLICA_COPIES  = 4
+REPLICA_COPIES  = 24
 
 # Design choices
-T1_OVERDRIVE      = 0.20
+T1_OVERDRIVE      = 0.30
 T2_OVERDRIVE      = 0.25
 CCOMP_ALLOWANCE   = 1.02
-CASCODE_SHARE     = 4
+CASCODE_UNITS     = 8
+MIRROR_UNITS      = 4
 FINGER_WIDTH      = 10.0
 L_MIN_THICK       = 0.5
 
@@ -207,23 +208,31 @@ SWITCHES = {
     "t6": device("nfet_01v8", 3.0, 0.15, 1),
 }
 LOGIC_CELL = "sky130_fd_sc_hd__a21o_2"
-DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=4)
+DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=16)
+
+# Local cascode gate of each pixel, from the bias-line study (doc/bias_line_study.rst).
+# cn cancels the drain step of t2 on CL; ccl holds CL against VSS during a VDDA droop.
+ISOLATION = {
+    "rc":  device("res_xhigh_po_0p35", 0.35, 0.71, 1),
+    "ccl": device("cap_mim_m3_1", 9.85, 9.85, 1),
+    "cn":  device("cap_mim_m3_1", 5.33, 5.33, 1),
+}
 MIRROR     = device("nfet_g5v0d10v5", 10.0, 2.0, 1)
 
 # Enable hold of the generator. The shifter input, in series with a device
 # on VCORE, pulls HOLD down against a load of about 60 uA from 1.71 V of EN.
 # With VCORE absent the stack leaks less than the load even at a few hundred
-# millivolts of VDDA, so HOLD rises with VDDA. The sink gates carry 4 IREF
-# and IREF/4 at a small drop, and the hold switches meet only leakage,
-# because the sinks are cut first.
+# millivolts of VDDA, so HOLD rises with VDDA. The sink gates get a finger
+# for each IREF that their sink carries, so that the sinks stay saturated,
+# and the hold switches meet only leakage, because the sinks are cut first.
 ENABLE = {
     "shift_input": device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
     "shift_core":  device("nfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
     "shift_load":  device("pfet_g5v0d10v5", 2.0, 2.0, 1, copies=1),
     "shift_inv_p": device("pfet_g5v0d10v5", 2.0, 2.0, 1, copies=1),
     "shift_inv_n": device("nfet_g5v0d10v5", 4.0, 0.5, 1, copies=1),
-    "gate_source": device("nfet_g5v0d10v5", 10.0, 0.5, 4, copies=1),
-    "gate_casc":   device("nfet_g5v0d10v5", 10.0, 0.5, 1, copies=1),
+    "gate_source": device("nfet_g5v0d10v5", 10.0, 0.5, REPLICA_COPIES, copies=1),
+    "gate_casc":   device("nfet_g5v0d10v5", 10.0, 0.5, CASCODE_UNITS // MIRROR_UNITS, copies=1),
     "hold_source": device("pfet_g5v0d10v5", 10.0, 0.5, 2, copies=1),
     "hold_casc":   device("pfet_g5v0d10v5", 5.0, 0.5, 1, copies=1),
 }
@@ -277,20 +286,20 @@ def size():
     iref = near
     rep1 = dict(t1, copies=REPLICA_COPIES)
     rep2 = dict(t2, copies=REPLICA_COPIES)
-    mirror_units = 4
+    mirror_units = MIRROR_UNITS
     mn_ref = dict(MIRROR, copies=mirror_units)
     mn_out = dict(MIRROR, copies=mirror_units * REPLICA_COPIES)
-    mn_casc = dict(MIRROR, copies=mirror_units // CASCODE_SHARE)
-    cascode_current = iref / CASCODE_SHARE
+    mn_casc = dict(MIRROR, copies=CASCODE_UNITS)
+    cascode_current = iref / mirror_units
     t2_overdrive = PFET_T2.overdrive(near, t2_ratio)
     cascode_gate = T1_DROP + PFET_T2.threshold + t2_overdrive
     cascode_ratio = PFET_CASCODE.ratio(cascode_current, cascode_gate - PFET_CASCODE.threshold)
     cascode_length = 4.0
     cascode_fingers = 4
     mp_casc = device("pfet_g5v0d10v5", cascode_ratio * cascode_length / cascode_fingers,
-                     cascode_length, cascode_fingers, copies=1)
+                     cascode_length, cascode_fingers, copies=CASCODE_UNITS)
 
-    pixel = {"t1": t1, "t2": t2, "t3": t3, **SWITCHES, "ccomp": cap,
+    pixel = {"t1": t1, "t2": t2, "t3": t3, **SWITCHES, "ccomp": cap, **ISOLATION,
              "logic": {"cell": LOGIC_CELL}}
     bias = {"iref_ua": round(iref * 1e6, 1), "rep1": rep1, "rep2": rep2,
             "mn_ref": mn_ref, "mn_out": mn_out, "mn_casc": mn_casc, "mp_casc": mp_casc,

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scout_pixel import equations, kit, netlist, waves
+from scout_pixel import equations, netlist, spice, waves
 
 # Entries that a candidate may set, as design-point device and key.
 # The replicas in the generator follow t1 and t2.
@@ -144,7 +144,7 @@ def cells(point, names, merge=True):
     shaped = parametric(point, names)
     logic = shaped["pixel"]["logic"]["cell"]
     text = with_diffusion(netlist.render(shaped, "led_bias") + netlist.render(shaped, "led_pixel"))
-    return kit.cell_subckt(logic) + (merge_parallel(text) if merge else text)
+    return spice.cell_subckt(logic) + (merge_parallel(text) if merge else text)
 
 
 # --------------------------------------------------------------------------
@@ -242,7 +242,7 @@ def read_candidate(lines, folder, index, corner):
     if lines is None:
         return Outcome(failure="no output")
     for line in lines:
-        if kit.FAILURES.match(line):
+        if spice.FAILURES.match(line):
             return Outcome(failure=line.strip())
     if f"done = {index}" not in (line.strip() for line in lines):
         return Outcome(failure="run stopped before the end of the candidate")
@@ -285,10 +285,10 @@ def run_corner(point, corner, candidates, folder, names=None, merge=True, header
     deck = render(point, corner, candidates, names, merge, header)
     timeout = 60 + MAX_SECONDS_PER_CANDIDATE * len(candidates)
     try:
-        result = kit.run(deck, folder, "batch", timeout=timeout, check=False)
+        result = spice.run(deck, folder, "batch", timeout=timeout, check=False)
         log = result.log
         seconds = result.seconds
-    except kit.SpiceError as error:
+    except spice.SpiceError as error:
         raise BatchError(f"corner {corner.name}: {error}") from error
     parts = split_log(log, len(candidates))
     outcomes = [read_candidate(lines, folder, index, corner) for index, lines in enumerate(parts)]

@@ -7,7 +7,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from scout_pixel import design, equations, kit, netlist, waves
+from scout_pixel import design, equations, netlist, spice, waves
 
 RESULT    = Path("design/characterise.json")
 RUNS      = Path("build/characterise")
@@ -109,15 +109,8 @@ def record(point, results):
 
 
 def load(path=RESULT):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"no characterisation at {path}: run make characterise")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CharacteriseError(f"{path} is not JSON: {error}") from error
-    if not isinstance(data, dict) or data.get("generated_by") != GENERATOR:
-        raise CharacteriseError(f"{path} was not written by {GENERATOR}")
+    data = design.generated_record(path, GENERATOR, CharacteriseError,
+                                   f"no characterisation at {path}: run make characterise")
     corners = data.get("corners")
     if not isinstance(corners, dict) or set(corners) != set(CORNERS):
         raise CharacteriseError(f"{path} must hold the corners {', '.join(CORNERS)}")
@@ -145,13 +138,13 @@ def accumulation_ff_um2(data, corner="tt"):
 # --------------------------------------------------------------------------
 
 def run(point, runs=RUNS):
-    corners = kit.corners()
+    corners = spice.corners()
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise CharacteriseError(f"the limits file has no corner {', '.join(missing)}")
 
     def one(name):
-        result = kit.run(render(point, corners[name]), Path(runs) / name, "characterise",
+        result = spice.run(render(point, corners[name]), Path(runs) / name, "characterise",
                            timeout=300)
         return name, read(result.log, name)
 
@@ -163,7 +156,7 @@ def main(design_path=equations.FIRST_SIZES, path=RESULT, runs=RUNS):
     point = design.load(design_path)
     try:
         results = run(point, runs)
-    except kit.SpiceError as error:
+    except spice.SpiceError as error:
         raise CharacteriseError(str(error)) from error
     print(summary(point, results))
     path = Path(path)

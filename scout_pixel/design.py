@@ -2,6 +2,7 @@
 # design.py : design point reading and checks
 # ==========================================================================
 
+import json
 import tomllib
 from pathlib import Path
 
@@ -62,3 +63,19 @@ def load(path=DESIGN):
     if isinstance(iref, bool) or not isinstance(iref, (int, float)) or iref <= 0:
         raise DesignError(f"bias iref_ua must be a positive number, not {iref!r}")
     return data
+
+
+def generated_record(path, generator, error, missing):
+    """A JSON record that names its generator. `error` is the exception
+    class to raise and `missing` the message for an absent file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(missing)
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as problem:
+        raise error(f"{path} is not JSON: {problem}") from problem
+    if not isinstance(data, dict) or data.get("generated_by") != generator:
+        raise error(f"{path} was not written by {generator}")
+    return data
+

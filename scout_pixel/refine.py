@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from scout_pixel import batch, characterise, design, equations, kit
+from scout_pixel import batch, characterise, design, equations, spice
 
 RECORD    = Path("design/led_pixel.refine.json")
 BENCHMARK = Path("design/led_pixel.benchmark.json")
@@ -343,15 +343,8 @@ def record(evaluator, limits, start, best, chosen, point, figures, differences,
 
 
 def load_record(path=RECORD):
-    path = Path(path)
-    if not path.is_file():
-        raise RefineError(f"no refinement record at {path}")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RefineError(f"{path} is not JSON: {error}") from error
-    if not isinstance(data, dict) or data.get("generated_by") != GENERATOR:
-        raise RefineError(f"{path} was not written by {GENERATOR}")
+    data = design.generated_record(path, GENERATOR, RefineError,
+                                   f"no refinement record at {path}")
     for key in ("seed", "candidates", "model_loads", "simulations_per_core_minute",
                 "margins", "ccomp", "design_point", "variables"):
         if key not in data:
@@ -395,7 +388,7 @@ def write_point(point, path=design.DESIGN):
 
 
 def corner_set():
-    corners = kit.corners()
+    corners = spice.corners()
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise RefineError(f"the limits file has no corner {', '.join(missing)}")
@@ -415,7 +408,7 @@ def main(first_sizes=equations.FIRST_SIZES, runs=None, path=RECORD, design_path=
     refined = batch.apply(point, chosen)
     try:
         figures, differences, seconds = check_point(point, chosen, corners, runs, "chosen")
-    except (batch.BatchError, kit.SpiceError) as error:
+    except (batch.BatchError, spice.SpiceError) as error:
         raise RefineError(str(error)) from error
     evaluator.loads += 2 * len(corners)
     evaluator.seconds += seconds
@@ -437,22 +430,16 @@ def main(first_sizes=equations.FIRST_SIZES, runs=None, path=RECORD, design_path=
 # Benchmark
 # --------------------------------------------------------------------------
 
-BENCHMARK_COUNT = 8
-SPEED_BAR       = 5.0
-BENCHMARK_KEYS  = ("ion_near_ua", "err_3ns_pct", "overshoot_pct", "kick_room_v",
-                   "t2_room_droop_v")
+BENCHMARK_COUNT     = 8
+BENCHMARK_GENERATOR = "python3 -m scout_pixel benchmark"
+SPEED_BAR           = 5.0
+BENCHMARK_KEYS      = ("ion_near_ua", "err_3ns_pct", "overshoot_pct", "kick_room_v",
+                       "t2_room_droop_v")
 
 
 def load_benchmark(path=BENCHMARK):
-    path = Path(path)
-    if not path.is_file():
-        raise RefineError(f"no benchmark record at {path}: run make benchmark")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RefineError(f"{path} is not JSON: {error}") from error
-    if not isinstance(data, dict) or data.get("generated_by") != "python3 -m scout_pixel benchmark":
-        raise RefineError(f"{path} was not written by python3 -m scout_pixel benchmark")
+    data = design.generated_record(path, BENCHMARK_GENERATOR, RefineError,
+                                   f"no benchmark record at {path}: run make benchmark")
     for key in ("corner", "candidates", "tool_seconds", "naive_seconds", "ratio"):
         if key not in data:
             raise RefineError(f"{path} has no {key}")
@@ -479,7 +466,7 @@ def benchmark(first_sizes=equations.FIRST_SIZES, runs=None, path=BENCHMARK):
     runs = (RUNS / "benchmark") if runs is None else Path(runs)
     point = design.load(first_sizes)
     characterised = characterise.load()
-    corner = kit.corners()["tt"]
+    corner = spice.corners()["tt"]
     candidates = benchmark_candidates(point, characterised)
 
     start = time.monotonic()
@@ -512,7 +499,7 @@ def benchmark(first_sizes=equations.FIRST_SIZES, runs=None, path=BENCHMARK):
         differences[key] = max(gaps)
     ratio = naive_seconds / tool_seconds
     data = _rounded({
-        "generated_by": "python3 -m scout_pixel benchmark",
+        "generated_by": BENCHMARK_GENERATOR,
         "corner": corner.name,
         "candidates": len(candidates),
         "seed": SEED,

@@ -8,7 +8,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from scout_pixel import batch, characterise, design, equations, kit, netlist, refine
+from scout_pixel import batch, characterise, design, equations, netlist, refine, spice
 
 DECK      = Path("benches/ccomp_sweep.sp")
 RESULT    = Path("design/ccomp_sweep.json")
@@ -117,15 +117,8 @@ def centred_point(values, by_corner):
 
 
 def load(path=RESULT):
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"no sweep result at {path}: run make sweep")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SweepError(f"{path} is not JSON: {error}") from error
-    if not isinstance(data, dict) or data.get("generated_by") != GENERATOR:
-        raise SweepError(f"{path} was not written by {GENERATOR}")
+    data = design.generated_record(path, GENERATOR, SweepError,
+                                   f"no sweep result at {path}: run make sweep")
     for key in ("step_um", "lengths_um", "corners", "best_um"):
         if key not in data:
             raise SweepError(f"{path} has no {key}")
@@ -158,11 +151,11 @@ def run(point, characterised, runs, deck=DECK):
         raise SweepError(f"{deck} is stale against the design point: run make sweep")
     values = run_lengths(point, characterised)
     corners = refine.corner_set()
-    logic = kit.cell_subckt(point["pixel"]["logic"]["cell"])
+    logic = spice.cell_subckt(point["pixel"]["logic"]["cell"])
 
     def one(corner):
         composed = (f"* ccomp_sweep at {corner.name}\n" + corner.header() + logic + text)
-        result = kit.run(composed, Path(runs) / corner.name, "ccomp_sweep",
+        result = spice.run(composed, Path(runs) / corner.name, "ccomp_sweep",
                            timeout=60 + 60 * len(values))
         return corner.name, read(result.log, values)
 
@@ -181,7 +174,7 @@ def main(design_path=design.DESIGN, runs=None, deck=DECK, path=RESULT):
     print(f"wrote {deck}")
     try:
         values, by_corner, chosen = run(point, characterised, runs, deck)
-    except kit.SpiceError as error:
+    except spice.SpiceError as error:
         raise SweepError(str(error)) from error
     per_um = (characterise.accumulation_ff_um2(characterised)
               * point["pixel"]["ccomp"]["w"] * point["pixel"]["ccomp"]["nf"])

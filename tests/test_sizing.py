@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scout_pixel import batch, characterise, design, equations, kit, refine, sweep, waves
+from scout_pixel import batch, characterise, design, equations, refine, spice, sweep, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -21,7 +21,7 @@ KIT = CASES / "kit/models.lib.spice"
 # --------------------------------------------------------------------------
 
 def test_section_follows_includes():
-    lines = kit.section(KIT, "tt")
+    lines = spice.section(KIT, "tt")
     assert lines == [".param corner_factor=1",
                      f".include {(KIT.parent / 'fet_tt.spice').resolve()}",
                      f".include {(KIT.parent / 'res_nom.spice').resolve()}",
@@ -29,7 +29,7 @@ def test_section_follows_includes():
 
 
 def test_section_follows_lib_lines():
-    lines = kit.section(KIT, "nested")
+    lines = spice.section(KIT, "nested")
     assert lines[0] == ".param inner_factor=2"
     assert lines[1].endswith("sub/inner.spice")
     assert lines[2].endswith("fet_tt.spice")
@@ -37,50 +37,50 @@ def test_section_follows_lib_lines():
 
 @pytest.mark.parametrize("name, message", [("none", "no section none"), ("open", "no .endl")])
 def test_section_missing_or_open_fails(name, message):
-    with pytest.raises(kit.SpiceError, match=message):
-        kit.section(KIT, name)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.section(KIT, name)
 
 
 def test_section_missing_include_fails(tmp_path):
     library = tmp_path / "lib.spice"
     library.write_text(".lib tt\n.include gone.spice\n.endl tt\n")
-    with pytest.raises(kit.SpiceError, match="no file"):
-        kit.section(library, "tt")
+    with pytest.raises(spice.SpiceError, match="no file"):
+        spice.section(library, "tt")
 
 
 def test_section_unexpected_line_fails(tmp_path):
     library = tmp_path / "lib.spice"
     library.write_text(".lib tt\nr1 a b 1k\n.endl tt\n")
-    with pytest.raises(kit.SpiceError, match="unexpected line"):
-        kit.section(library, "tt")
+    with pytest.raises(spice.SpiceError, match="unexpected line"):
+        spice.section(library, "tt")
 
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(kit.SpiceError, match="no model library"):
-        kit.section(tmp_path / "none.spice", "tt")
+    with pytest.raises(spice.SpiceError, match="no model library"):
+        spice.section(tmp_path / "none.spice", "tt")
 
 
 def test_rescap_lines_come_from_their_section():
-    lines = kit.corner_lines("ss", "high", "high", KIT)
+    lines = spice.corner_lines("ss", "high", "high", KIT)
     assert [Path(line.split()[1]).name for line in lines[1:]] == [
         "fet_ss.spice", "res_high.spice", "high.spice"]
 
 
 def test_rescap_must_be_high_or_low():
-    with pytest.raises(kit.SpiceError, match="high or low"):
-        kit.corner_lines("ss", "high", "nominal", KIT)
+    with pytest.raises(spice.SpiceError, match="high or low"):
+        spice.corner_lines("ss", "high", "nominal", KIT)
 
 
 def test_kit_corner_matches_its_sections():
     # ss devices with the resistors and capacitors of hh, as the limits ask
-    lines = kit.corner_lines("ss", "high", "high")
+    lines = spice.corner_lines("ss", "high", "high")
     names = [Path(line.split()[1]).name for line in lines if line.startswith(".include")]
     assert "parameters_fet_ss.spice" in names and "parameters_res_high.spice" in names
     assert "res_high__cap_high.spice" in names and "parameters_fet_tt.spice" not in names
 
 
 def test_corners_from_limits():
-    found = kit.corners(ROOT / kit.LIMITS)
+    found = spice.corners(ROOT / spice.LIMITS)
     assert found["ss_cold"].params == {"vcore": 1.71} and found["ss_cold"].res == "high"
     assert found["ff_hot"].temp == 85 and found["tt"].vdd == 3.3
 
@@ -91,15 +91,36 @@ def test_corners_from_limits():
 def test_garbled_limits_fail(tmp_path, text, message):
     path = tmp_path / "limits.toml"
     path.write_text(text)
-    with pytest.raises(kit.SpiceError, match=message):
-        kit.corners(path)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.corners(path)
+
+
+def test_header_adds_the_cells(tmp_path):
+    corner = spice.corners(ROOT / spice.LIMITS)["tt"]
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sky130_fd_sc_hd__a21o_2 a b\n.ends\n")
+    lines = spice.header(corner, KIT, cells).splitlines()
+    assert lines[-1] == f".include {cells}"
+    assert ".temp 27" in lines and ".param vcore=1.8" in lines
+
+
+def test_header_without_cells_fails(tmp_path):
+    corner = spice.corners(ROOT / spice.LIMITS)["tt"]
+    with pytest.raises(spice.SpiceError, match="no standard-cell netlist"):
+        spice.header(corner, KIT, tmp_path / "none.spice")
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.corner_lines("tt")
 
 
 def test_missing_cell_fails(tmp_path):
     library = tmp_path / "cells.spice"
     library.write_text(".subckt other a b\n.ends\n")
-    with pytest.raises(kit.SpiceError, match="no complete subckt"):
-        kit.cell_subckt("sky130_fd_sc_hd__a21o_2", library)
+    with pytest.raises(spice.SpiceError, match="no complete subckt"):
+        spice.cell_subckt("sky130_fd_sc_hd__a21o_2", library)
 
 
 # --------------------------------------------------------------------------
@@ -233,7 +254,7 @@ def test_unknown_variable_fails(point):
 
 
 def test_deck_steps_candidates_with_alterparam(point):
-    corner = kit.corners(ROOT / kit.LIMITS)["tt"]
+    corner = spice.corners(ROOT / spice.LIMITS)["tt"]
     start = batch.start_values(point, batch.VARIABLES)
     deck = batch.render(point, corner, [start, dict(start, ccomp_l=9.0)])
     assert deck.count("\nreset\n") == 2 and "alterparam ccomp_l = 9\n" in deck
@@ -247,19 +268,19 @@ def candidate_log(index, drop=None, extra=""):
 
 
 def test_candidate_without_figure_fails(tmp_path):
-    corner = kit.corners(ROOT / kit.LIMITS)["tt"]
+    corner = spice.corners(ROOT / spice.LIMITS)["tt"]
     parts = batch.split_log(candidate_log(0, drop="t2_vsd_droop"), 1)
     assert "t2_vsd_droop" in batch.read_candidate(parts[0], tmp_path, 0, corner).failure
 
 
 def test_candidate_with_error_line_fails(tmp_path):
-    corner = kit.corners(ROOT / kit.LIMITS)["tt"]
+    corner = spice.corners(ROOT / spice.LIMITS)["tt"]
     parts = batch.split_log(candidate_log(0, extra="doAnalyses: TRAN:  Timestep too small"), 1)
     assert "Timestep too small" in batch.read_candidate(parts[0], tmp_path, 0, corner).failure
 
 
 def test_candidate_cut_short_fails(tmp_path):
-    corner = kit.corners(ROOT / kit.LIMITS)["tt"]
+    corner = spice.corners(ROOT / spice.LIMITS)["tt"]
     parts = batch.split_log(candidate_log(0) + "\ncandidate = 1\nion_near_ua = 3", 2)
     assert batch.read_candidate(parts[1], tmp_path, 1, corner).failure.startswith("run stopped")
     assert batch.read_candidate(None, tmp_path, 2, corner).failure == "no output"
@@ -544,15 +565,17 @@ def test_sweep_without_best_fails():
         sweep.within_step(10.0, {"best_um": None, "step_um": 0.25})
 
 
+def json_case(path, data, changes):
+    path.write_text(json.dumps(dict(data, **changes)))
+    return path
+
+
 def sweep_result(tmp_path, **changes):
     values = [9.0, 9.25]
     data = {"generated_by": sweep.GENERATOR, "step_um": 0.25, "lengths_um": values,
             "bar_pct": 8.0, "corners": {"tt": sweep_rows(zip(values, [(9, 0), (7, 1)]))},
             "best_um": 9.25}
-    data.update(changes)
-    path = tmp_path / "sweep.json"
-    path.write_text(json.dumps(data))
-    return path
+    return json_case(tmp_path / "sweep.json", data, changes)
 
 
 def test_sweep_result_reads(tmp_path):
@@ -590,12 +613,9 @@ def test_sweep_deck_has_no_python_in_its_loop(point):
 # --------------------------------------------------------------------------
 
 def benchmark_case(tmp_path, **changes):
-    data = {"generated_by": "python3 -m scout_pixel benchmark", "corner": "tt", "candidates": 8,
+    data = {"generated_by": refine.BENCHMARK_GENERATOR, "corner": "tt", "candidates": 8,
             "tool_seconds": 2.0, "naive_seconds": 100.0, "ratio": 50.0}
-    data.update(changes)
-    path = tmp_path / "benchmark.json"
-    path.write_text(json.dumps(data))
-    return path
+    return json_case(tmp_path / "benchmark.json", data, changes)
 
 
 def test_benchmark_record_reads(tmp_path):
@@ -611,6 +631,13 @@ def test_benchmark_record_reads(tmp_path):
 def test_garbled_benchmark_record_fails(tmp_path, changes, message):
     with pytest.raises(refine.RefineError, match=message):
         refine.load_benchmark(benchmark_case(tmp_path, **changes))
+
+
+def test_garbled_benchmark_json_fails(tmp_path):
+    path = tmp_path / "benchmark.json"
+    path.write_text('{"generated_by": ')
+    with pytest.raises(refine.RefineError, match="not JSON"):
+        refine.load_benchmark(path)
 
 
 def test_missing_benchmark_record_fails(tmp_path):

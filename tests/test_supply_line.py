@@ -21,9 +21,10 @@ def run(name, folder):
     corner = spice.corners(ROOT / "signoff/led_pixel.limits.toml")["tt"]
     text = DECKS[name].read_text().replace(".include cells/", f".include {ROOT}/cells/")
     title, body = text.split("\n", 1)
-    log = spice.run(title + "\n" + spice.header(corner) + body, folder / name, name=name)
+    spice.run(title + "\n" + spice.header(corner) + body, folder / name, name=name,
+              timeout=3600)
     table = read_table(folder / name / "supply.txt")
-    reference = figure(read_log(log), "ion_op_ua") * 1e-6
+    reference = figure(read_log(folder / name / f"{name}.log"), "ion_op_ua") * 1e-6
     return supply.shifts(vector(table, "time"), vector(table, "i(vjunc_dut)"), reference)
 
 

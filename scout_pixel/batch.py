@@ -12,8 +12,9 @@ import numpy as np
 
 from scout_pixel import equations, netlist, spice, waves
 
-# Entries that a candidate may set, as design-point device and key.
-# The replicas in the generator follow t1 and t2.
+# Entries that a candidate may set, as their path in the design point.
+# The replicas in the generator follow t1 and t2, and cn follows the width
+# of t2 by the equations' neutraliser formula.
 VARIABLES = {
     "t1_w":      ("pixel", "t1", "w"),
     "t1_l":      ("pixel", "t1", "l"),
@@ -22,19 +23,22 @@ VARIABLES = {
     "t3_w":      ("pixel", "t3", "w"),
     "ccomp_l":   ("pixel", "ccomp", "l"),
     "mpcasc_w":  ("bias", "mp_casc", "w"),
+    "iref_ua":   ("bias", "iref_ua"),
 }
 FOLLOWERS = {
     ("bias", "rep1"): ("pixel", "t1"),
     ("bias", "rep2"): ("pixel", "t2"),
 }
 
-# Settle stimulus and measures
+# Settle stimulus and measures; the row edge copies the pixel's line
+# currents as the settle bench does
 OFF_NS      = 10
 ON_NS       = 15
 EDGE_PS     = 100
 STEP_PS     = 100
 SETTLE_NS   = 3.0
 STRAP_MV    = 5.3
+ROW_COPIES  = 31
 WORKERS     = 2
 MAX_SECONDS_PER_CANDIDATE = 60
 
@@ -56,39 +60,60 @@ class BatchError(Exception):
 # Parameterised netlists
 # --------------------------------------------------------------------------
 
+def _set(point, path, value):
+    *parents, key = path
+    entry = point
+    for parent in parents:
+        entry = entry[parent]
+    entry[key] = value
+
+
+def _get(point, path):
+    for key in path:
+        point = point[key]
+    return point
+
+
+def _follow(point):
+    for (group, device), (source_group, source) in FOLLOWERS.items():
+        for key in ("w", "l"):
+            point[group][device][key] = point[source_group][source][key]
+
+
 def parametric(point, names):
     """A copy of the design point whose chosen entries are .param names,
-    with the generator's replicas following t1 and t2."""
+    with the generator's replicas following t1 and t2 and cn following the
+    width of t2. The reference current is a source of the deck, not a cell
+    entry, so it stays a number here."""
     point = copy.deepcopy(point)
     for name in names:
         if name not in VARIABLES:
             raise BatchError(f"no variable named {name}")
-        group, device, key = VARIABLES[name]
-        point[group][device][key] = f"{{{name}}}"
-    for (group, device), (source_group, source) in FOLLOWERS.items():
-        for key in ("w", "l"):
-            point[group][device][key] = point[source_group][source][key]
+        if name != "iref_ua":
+            _set(point, VARIABLES[name], f"{{{name}}}")
+    _follow(point)
+    t2 = point["pixel"]["t2"]
+    if "t2_w" in names:
+        side = "{" + equations.neutraliser_expression("t2_w", t2["nf"]) + "}"
+        point["pixel"]["cn"]["w"] = point["pixel"]["cn"]["l"] = side
     return point
 
 
 def apply(point, values):
-    """The design point with the candidate's values, replicas following."""
+    """The design point with the candidate's values, replicas and cn
+    following."""
     point = copy.deepcopy(point)
     for name, value in values.items():
-        group, device, key = VARIABLES[name]
-        point[group][device][key] = value
-    for (group, device), (source_group, source) in FOLLOWERS.items():
-        for key in ("w", "l"):
-            point[group][device][key] = point[source_group][source][key]
+        _set(point, VARIABLES[name], value)
+    _follow(point)
+    if "t2_w" in values:
+        point["pixel"]["cn"] = dict(point["pixel"]["cn"],
+                                    **equations.neutraliser(point["pixel"]["t2"]))
     return point
 
 
 def start_values(point, names):
-    values = {}
-    for name in names:
-        group, device, key = VARIABLES[name]
-        values[name] = point[group][device][key]
-    return values
+    return {name: _get(point, VARIABLES[name]) for name in names}
 
 
 INSTANCE = re.compile(r"^(X[A-Za-z0-9]+?)((?:_\d+)+)\s+(.*\bsky130_fd_pr__\S+.*)$")
@@ -122,7 +147,7 @@ def merge_parallel(text):
     return "\n".join(lines) + "\n"
 
 
-DEVICE_WIDTH = re.compile(r"^X\S+ .*\bsky130_fd_pr__\S+ .*\bw=(\S+)")
+DEVICE_WIDTH = re.compile(r"^X\S+ .*\bsky130_fd_pr__[np]fet_\S+ .*\bw=(\S+)")
 
 
 def with_diffusion(text, extension=DIFFUSION_UM):
@@ -159,8 +184,10 @@ def guess(vdd):
     anode = equations.anode_voltage(equations.ION_UA)
     room = equations.headroom(vdd)
     node_a = vdd - room.t1
+    vcasc = node_a - equations.PFET_T2.threshold - equations.T2_OVERDRIVE
     return {"vsource": _number(vdd - equations.PFET_T1.threshold - equations.T1_OVERDRIVE),
-            "vcasc":   _number(node_a - equations.PFET_T2.threshold - equations.T2_OVERDRIVE),
+            "vcasc":   _number(vcasc),
+            "cl":      _number(vcasc),
             "a":       _number(node_a),
             "d":       _number(anode + room.t3),
             "anode":   _number(anode)}
@@ -170,14 +197,18 @@ def render(point, corner, candidates, names=None, merge=True, header=None):
     names = list(VARIABLES) if names is None else list(names)
     led = equations.led_fit()
     template = netlist.environment().get_template("batch.sp.j2")
-    rows = [{"index": index, "sizes": {name: _number(values[name]) for name in names}}
+    fixed = point["bias"]["iref_ua"]
+    rows = [{"index": index, "sizes": {name: _number(values[name]) for name in names},
+             "iref_ua": _number(values.get("iref_ua", fixed))}
             for index, values in enumerate(candidates)]
+    start = start_values(point, names)
+    start.setdefault("iref_ua", fixed)
     return template.render(
         corner=corner.name, header=corner.header() if header is None else header,
         cells=cells(point, names, merge),
         guess=guess(corner.vdd),
-        start={name: _number(value) for name, value in start_values(point, names).items()},
-        candidates=rows, iref_ua=point["bias"]["iref_ua"],
+        start={name: _number(value) for name, value in start.items()},
+        candidates=rows, row_copies=ROW_COPIES,
         led_is=f"{led.saturation_current:.6e}", led_nvt=f"{led.emission_voltage:.6f}",
         led_c_ff=f"{equations.LED_COUNT * equations.LED_CAPACITANCE * 1e15:.1f}",
         off_ns=OFF_NS, on_ns=ON_NS, edge_ps=EDGE_PS, step_ps=STEP_PS, strap_mv=STRAP_MV,
@@ -208,6 +239,14 @@ def settle_figures(time, current, ctrl, node_a, final, vcore, settle=SETTLE_NS *
         "a_peak_v":      float(np.max(node_a[after])),
         "ctrl_fall_ns":  edge * 1e9,
     }
+
+
+def worse_case(alone, edge):
+    """The pixel alone and at a row edge, the worse of each figure."""
+    found = {key: max(alone[key], edge[key]) for key in ("err_3ns_pct", "overshoot_pct", "a_peak_v")}
+    found["ctrl_fall_ns"] = alone["ctrl_fall_ns"]
+    found["edge_err_3ns_pct"] = edge["err_3ns_pct"]
+    return found
 
 
 # --------------------------------------------------------------------------
@@ -256,11 +295,14 @@ def read_candidate(lines, folder, index, corner):
                 return Outcome(failure=f"unreadable figure: {line.strip()}")
     try:
         figures = {name: waves.figure(found, name) for name in FIGURES}
-        table = waves.read_table(Path(folder) / f"settle_{index}.txt")
-        figures.update(settle_figures(
-            waves.vector(table, "time"), waves.vector(table, "i(vjunction)"),
-            waves.vector(table, "v(xdut.ctrl)"), waves.vector(table, "v(xdut.a)"),
-            figures["ion_near_ua"] * 1e-6, corner.params["vcore"]))
+        cases = []
+        for case in ("settle", "edge"):
+            table = waves.read_table(Path(folder) / f"{case}_{index}.txt")
+            cases.append(settle_figures(
+                waves.vector(table, "time"), waves.vector(table, "i(vjunction)"),
+                waves.vector(table, "v(xdut.ctrl)"), waves.vector(table, "v(xdut.a)"),
+                figures["ion_near_ua"] * 1e-6, corner.params["vcore"]))
+        figures.update(worse_case(*cases))
     except waves.MeasureError as error:
         return Outcome(failure=str(error))
     figures["kick_room_v"] = corner.vdd - figures["t1_vdsat"] - figures["a_peak_v"]

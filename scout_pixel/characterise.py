@@ -1,5 +1,5 @@
 # ==========================================================================
-# characterise.py : Ccomp C-V and t1, t2 figures from ngspice
+# characterise.py : Ccomp C-V, t1, t2 and cn from ngspice
 # ==========================================================================
 
 import json
@@ -35,7 +35,7 @@ def render(point, corner):
     template = netlist.environment().get_template("characterise.sp.j2")
     return template.render(
         corner=corner.name, header=corner.header(), biases=SWING,
-        ccomp=pixel["ccomp"], t1=pixel["t1"], t2=pixel["t2"],
+        ccomp=pixel["ccomp"], t1=pixel["t1"], t2=pixel["t2"], cn=pixel["cn"],
         t1_vsd=f"{room.t1:.4g}", t2_vsd=f"{room.t2:.4g}", t2_well=f"{room.t1:.4g}",
         current_ua=f"{equations.ION_UA:g}")
 
@@ -61,7 +61,9 @@ def read(log, corner_name):
         devices = {device: {name: waves.figure(figures, f"{device}_{name}")
                             for name in DEVICE_FIGURES}
                    for device in ("t1", "t2")}
-        devices["t1"]["cgd_ff"] = waves.figure(figures, "t1_cgd_ff")
+        for device in ("t1", "t2"):
+            devices[device]["cgd_ff"] = waves.figure(figures, f"{device}_cgd_ff")
+        devices["cn"] = {"c_ff": waves.figure(figures, "cn_ff")}
     except waves.MeasureError as error:
         raise CharacteriseError(f"{corner_name}: {error}") from error
     if any(abs(a - b) > 1e-6 for a, b in zip(bias, SWING)):
@@ -86,20 +88,22 @@ def summary(point, results):
             f"{name:8s} Ccomp {min(cv):6.1f} to {max(cv):6.1f} fF "
             f"({min(cv) / area:.3f} to {max(cv) / area:.3f} fF/um2), "
             f"t1 Vdsat {t1['vdsat'] * 1e3:4.0f} mV Cgd {t1['cgd_ff']:5.1f} fF, "
-            f"t2 Vdsat {t2['vdsat'] * 1e3:4.0f} mV")
+            f"t2 Vdsat {t2['vdsat'] * 1e3:4.0f} mV Cgd {t2['cgd_ff']:5.1f} fF, "
+            f"cn {result['cn']['c_ff']:5.1f} fF")
     return "\n".join(lines)
 
 
 def sizes(point):
     return {name: {key: point["pixel"][name][key] for key in ("model", "w", "l", "nf")}
-            for name in ("t1", "t2", "ccomp")}
+            for name in ("t1", "t2", "ccomp", "cn")}
 
 
 def record(point, results):
     return {
         "generated_by": GENERATOR,
-        "about": "Ccomp accumulation C-V over the swing of A over B, and t1 and t2 "
-                 "at the nominal ON current with their planned source-drain voltages",
+        "about": "Ccomp accumulation C-V over the swing of A over B, t1 and t2 "
+                 "at the nominal ON current with their planned source-drain voltages, "
+                 "and the neutraliser cn",
         "current_ua": equations.ION_UA,
         "t1_vsd": equations.headroom().t1,
         "t2_vsd": equations.headroom().t2,
@@ -118,7 +122,7 @@ def load(path=RESULT):
         try:
             values = result["ccomp"]["c_ff"]
             numbers = values + [result[d][k] for d in ("t1", "t2") for k in DEVICE_FIGURES]
-            numbers.append(result["t1"]["cgd_ff"])
+            numbers += [result["t1"]["cgd_ff"], result["t2"]["cgd_ff"], result["cn"]["c_ff"]]
         except (KeyError, TypeError) as error:
             raise CharacteriseError(f"{path}: corner {name} lacks {error}") from error
         if len(values) != len(SWING) or not all(

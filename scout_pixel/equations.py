@@ -215,8 +215,36 @@ DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=16)
 ISOLATION = {
     "rc":  device("res_xhigh_po_0p35", 0.35, 0.71, 1),
     "ccl": device("cap_mim_m3_1", 9.85, 9.85, 1),
-    "cn":  device("cap_mim_m3_1", 5.33, 5.33, 1),
 }
+
+# Neutraliser cn, square MIM, kept in ratio to the overlap capacitance of t2.
+# The drain step over the CTRL step alone gives 2.3 / 1.8 = 1.28; the study
+# drew 60 fF against 180 um of t2, and its runs held the operating point there.
+T2_OVERLAP_FF_UM   = 0.216
+NEUTRALISER_RATIO  = 60.0 / (T2_OVERLAP_FF_UM * 180.0)
+MIM_FF_UM2         = 2.0
+MIM_SHRINK_UM      = 0.15
+
+
+def neutraliser_ff(t2_width_um):
+    return NEUTRALISER_RATIO * T2_OVERLAP_FF_UM * t2_width_um
+
+
+def neutraliser_side(t2_width_um):
+    # the kit's MIM is ca x (w + dw) x (l + dw); dw is 0.15 um at nominal
+    return round(math.sqrt(neutraliser_ff(t2_width_um) / MIM_FF_UM2) - MIM_SHRINK_UM, 2)
+
+
+def neutraliser_expression(width, fingers):
+    """neutraliser_side for ngspice, with t2's finger width a parameter."""
+    return (f"sqrt({NEUTRALISER_RATIO * T2_OVERLAP_FF_UM / MIM_FF_UM2:.6g}*{width}*{fingers})"
+            f"-{MIM_SHRINK_UM:g}")
+
+
+def neutraliser(t2):
+    side = neutraliser_side(t2["w"] * t2["nf"])
+    return device("cap_mim_m3_1", side, side, 1)
+
 MIRROR     = device("nfet_g5v0d10v5", 10.0, 2.0, 1)
 
 # Enable hold of the generator. The shifter input, in series with a device
@@ -300,6 +328,7 @@ def size():
                      cascode_length, cascode_fingers, copies=CASCODE_UNITS)
 
     pixel = {"t1": t1, "t2": t2, "t3": t3, **SWITCHES, "ccomp": cap, **ISOLATION,
+             "cn": neutraliser(t2),
              "logic": {"cell": LOGIC_CELL}}
     bias = {"iref_ua": round(iref * 1e6, 1), "rep1": rep1, "rep2": rep2,
             "mn_ref": mn_ref, "mn_out": mn_out, "mn_casc": mn_casc, "mp_casc": mp_casc,

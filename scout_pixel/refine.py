@@ -23,20 +23,30 @@ CORNERS   = ("tt", "ss_cold", "ff_hot")
 # Search
 SEED        = 20240611
 POPSIZE     = 4
-GENERATIONS = 80
-NAMES       = ("t1_w", "t1_l", "t2_w", "t2_l", "t3_w", "ccomp_l", "mpcasc_w")
+GENERATIONS = 39
+NAMES       = ("t1_w", "t1_l", "t2_w", "t2_l", "t3_w", "ccomp_l", "mpcasc_w", "iref_ua")
 
-# Bounds in um; Ccomp's length comes from its capacitance range
+# Bounds in um and uA; Ccomp's length comes from its capacitance range.
+# t1 keeps its 12 fingers and never passes the 10 um of the bias-line
+# remedy, because its gate-drain capacitance carries every neighbour's
+# kick onto VSOURCE and the supply bench is not in the cost.
 BOUNDS = {
-    "t1_w":     (4.0, 12.0),
+    "t1_w":     (4.0, 10.0),
     "t1_l":     (0.5, 1.5),
     "t2_w":     (4.0, 14.0),
     "t2_l":     (0.5, 1.2),
     "t3_w":     (4.0, 12.0),
     "mpcasc_w": (5.0, 25.0),
+    "iref_ua":  (360.0, 440.0),
 }
 CCOMP_RANGE = (0.5, 1.3)
 GRID        = 0.05
+
+# The schematic has no wiring. After extraction the pixel loses about 3.4 %
+# of its ON current to its own VDDA wiring (5 mV over 13 ohm); the far
+# pixel's 5.3 mV strap is already in the batch.
+WIRING_LOSS_PCT  = 3.4
+CENTRE_WEIGHT    = 0.05
 
 # Margins on the rows that the transient judges
 ION_MARGIN_PCT   = 2.0
@@ -65,12 +75,26 @@ class Row:
         return ROW_MARGINS[self.name](figures)
 
 
+def extracted_ion(figures):
+    """Near and far ON current less the wiring of the extracted pixel."""
+    keep = 1 - WIRING_LOSS_PCT / 100
+    return figures["ion_near_ua"] * keep, figures["ion_far_ua"] * keep
+
+
 def _ion_margin(figures):
     low = equations.ION_MIN_UA * (1 + ION_MARGIN_PCT / 100)
     high = equations.ION_MAX_UA * (1 - ION_MARGIN_PCT / 100)
-    currents = (figures["ion_near_ua"], figures["ion_far_ua"])
-    return min(min(current - low, high - current) for current in currents)
+    return min(min(current - low, high - current) for current in extracted_ion(figures))
 
+
+def centring(figures_by_corner):
+    """Distance of the middle of the ON-current spread over every corner
+    from 384 uA, in tenths of the row's half-width."""
+    currents = [current for figures in figures_by_corner.values()
+                for current in extracted_ion(figures)]
+    middle = (max(currents) + min(currents)) / 2
+    half_width = (equations.ION_MAX_UA - equations.ION_MIN_UA) / 2
+    return abs(middle - equations.ION_UA) / half_width
 
 ROW_MARGINS = {
     "on_current": _ion_margin,
@@ -81,7 +105,8 @@ ROW_MARGINS = {
 }
 
 ROWS = (
-    Row("on_current", f"near and far ON current inside 345.6 to 422.4 uA less {ION_MARGIN_PCT} %, uA", 1.0),
+    Row("on_current", f"near and far ON current less {WIRING_LOSS_PCT} % of wiring, inside "
+                      f"345.6 to 422.4 uA less {ION_MARGIN_PCT} %, uA", 1.0),
     Row("settling", f"err_3ns_pct under {SETTLE_LIMIT - SETTLE_MARGIN} %, %", 1.0),
     Row("overshoot", f"overshoot_pct under {SETTLE_LIMIT - SETTLE_MARGIN} %, %", 1.0),
     Row("kick", f"peak of node A {KICK_MARGIN_V * 1e3:.0f} mV below VDDA - Vdsat(t1), V", 0.01),
@@ -125,8 +150,9 @@ SCALES = {row.name: row.scale for row in ROWS} | {"mismatch": 0.001}
 def cost(point, figures_by_corner, reference_area):
     """Area over the starting area, plus one and the scaled shortfall for
     every row that misses its margin, so that a candidate holding every
-    row always costs less than one that does not."""
-    total = area(point) / reference_area
+    row always costs less than one that does not. A small term centres the
+    ON current, which IREF moves at no cost in area."""
+    total = area(point) / reference_area + CENTRE_WEIGHT * centring(figures_by_corner)
     for corner, rows in margins(point, figures_by_corner).items():
         for name, value in rows.items():
             if value < 0:
@@ -151,14 +177,27 @@ def bounds(point, characterised):
     return {**BOUNDS, "ccomp_l": ccomp_bounds(point, characterised)}
 
 
+# IREF is set to 0.1 uA and is not a drawn size, so it is only rounded.
+CURRENT_GRID = 0.1
+
+
+def _snap(name, value):
+    if name == "iref_ua":
+        return round(round(value / CURRENT_GRID) * CURRENT_GRID, 1)
+    return round(round(value / GRID) * GRID, 2)
+
+
 def drawable(values):
-    return {name: round(round(value / GRID) * GRID, 2) for name, value in values.items()}
+    return {name: _snap(name, value) for name, value in values.items()}
 
 
 def grid_neighbours(values):
-    """Every combination of the grid points below and above each value."""
+    """Every combination of the grid points below and above each size."""
     choices = []
     for name, value in values.items():
+        if name == "iref_ua":
+            choices.append([(name, _snap(name, value))])
+            continue
         low = round(math.floor(value / GRID + 1e-9) * GRID, 2)
         high = round(math.ceil(value / GRID - 1e-9) * GRID, 2)
         choices.append([(name, low)] if low == high else [(name, low), (name, high)])
@@ -208,7 +247,9 @@ class Evaluator:
                 continue
             figures = {name: outcome.figures for name, outcome in outcomes.items()}
             value = cost(point, figures, self.reference_area)
-            results.append((value, value < area(point) / self.reference_area + 1e-12, figures))
+            held = all(margin >= 0 for rows in margins(point, figures).values()
+                       for margin in rows.values())
+            results.append((value, held, figures))
         return results
 
     def __call__(self, _function, population):
@@ -288,12 +329,15 @@ def _rounded(value, digits=5):
     return value
 
 
+CHOSEN_DEVICES = {"t1": "pixel", "t2": "pixel", "t3": "pixel", "ccomp": "pixel", "cn": "pixel",
+                  "rep1": "bias", "rep2": "bias", "mp_casc": "bias"}
+
+
 def chosen_sizes(point):
-    return {name: {key: point[group][device][key] for key in ("w", "l", "nf")}
-            for name, (group, device) in
-            {"t1": ("pixel", "t1"), "t2": ("pixel", "t2"), "t3": ("pixel", "t3"),
-             "ccomp": ("pixel", "ccomp"), "rep1": ("bias", "rep1"), "rep2": ("bias", "rep2"),
-             "mp_casc": ("bias", "mp_casc")}.items()}
+    sizes = {name: {key: point[group][name][key] for key in ("w", "l", "nf")}
+             for name, group in CHOSEN_DEVICES.items()}
+    sizes["iref_ua"] = point["bias"]["iref_ua"]
+    return sizes
 
 
 def record(evaluator, limits, start, best, chosen, point, figures, differences,
@@ -324,6 +368,10 @@ def record(evaluator, limits, start, best, chosen, point, figures, differences,
         "rows": {row.name: row.about for row in ROWS}
                 | {"mismatch": "sigma of the ON current by the equations' budget, "
                                f"under {equations.MISMATCH_BUDGET * 100} %, at tt"},
+        "wiring_loss_pct": WIRING_LOSS_PCT,
+        "on_current_extracted_estimate_ua": {corner: extracted_ion(values)
+                                             for corner, values in figures.items()},
+        "centring": centring(figures),
         "margins": table,
         "figures": {corner: {key: value for key, value in values.items()}
                     for corner, values in figures.items()},
@@ -359,8 +407,12 @@ def agreement(point, data):
     """Differences between a design point and the record's chosen sizes."""
     found = []
     for name, sizes in data["design_point"].items():
-        group = "bias" if name in ("rep1", "rep2", "mp_casc") else "pixel"
-        entry = point[group].get(name)
+        if name == "iref_ua":
+            if point["bias"]["iref_ua"] != sizes:
+                found.append(f"iref_ua is {point['bias']['iref_ua']!r} in the design point "
+                             f"and {sizes!r} in the record")
+            continue
+        entry = point[CHOSEN_DEVICES.get(name, "pixel")].get(name)
         if entry is None:
             found.append(f"{name} is missing from the design point")
             continue

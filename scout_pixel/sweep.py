@@ -42,9 +42,10 @@ def run_lengths(point, characterised):
 
 def render(point, characterised):
     shaped = batch.parametric(point, ["ccomp_l"])
-    # the replicas follow t1 and t2 of the design point itself
-    cells = batch.with_diffusion(netlist.render(shaped, "led_bias")
-                                 + netlist.render(shaped, "led_pixel"))
+    # the replicas follow t1 and t2 of the design point itself; parallel
+    # fingers are merged as in the batches, so that a reset stays short
+    cells = batch.merge_parallel(batch.with_diffusion(netlist.render(shaped, "led_bias")
+                                                      + netlist.render(shaped, "led_pixel")))
     led = equations.led_fit()
     template = netlist.environment().get_template("ccomp_sweep.sp.j2")
     return template.render(
@@ -52,7 +53,7 @@ def render(point, characterised):
         led_is=f"{led.saturation_current:.6e}", led_nvt=f"{led.emission_voltage:.6f}",
         led_c_ff=f"{equations.LED_COUNT * equations.LED_CAPACITANCE * 1e15:.1f}",
         off_ns=batch.OFF_NS, on_ns=batch.ON_NS, edge_ps=batch.EDGE_PS, step_ps=batch.STEP_PS,
-        settle_ns=f"{batch.SETTLE_NS:g}")
+        settle_ns=f"{batch.SETTLE_NS:g}", row_copies=batch.ROW_COPIES)
 
 
 def write(point, characterised, path=DECK):

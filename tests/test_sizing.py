@@ -248,6 +248,52 @@ def test_replicas_follow_t1_and_t2(point):
     assert chosen["bias"]["rep1"]["nf"] == point["bias"]["rep1"]["nf"]
 
 
+def test_neutraliser_against_hand_figure():
+    # 1.543 x 0.216 fF/um x 180 um = 60 fF; sqrt(60 / 2) - 0.15 = 5.327 um
+    assert equations.neutraliser_ff(180.0) == pytest.approx(60.0)
+    assert equations.neutraliser_side(180.0) == 5.33
+    assert equations.neutraliser_side(90.0) == pytest.approx(math.sqrt(15.0) - 0.15, abs=0.005)
+
+
+def test_cn_follows_t2_width(point):
+    chosen = batch.apply(point, {"t2_w": 8.0})
+    side = equations.neutraliser_side(8.0 * point["pixel"]["t2"]["nf"])
+    assert chosen["pixel"]["cn"]["w"] == chosen["pixel"]["cn"]["l"] == side
+    assert batch.apply(point, {"t3_w": 8.0})["pixel"]["cn"] == point["pixel"]["cn"]
+
+
+def test_cn_expression_matches_the_formula(point):
+    shaped = batch.parametric(point, ["t2_w"])
+    expression = shaped["pixel"]["cn"]["w"].strip("{}")
+    value = eval(expression, {"sqrt": math.sqrt, "t2_w": 7.5})
+    assert value == pytest.approx(equations.neutraliser_side(7.5 * point["pixel"]["t2"]["nf"]),
+                                  abs=0.005)
+
+
+def test_iref_is_a_deck_parameter(point):
+    corner = spice.corners(ROOT / spice.LIMITS)["tt"]
+    start = batch.start_values(point, batch.VARIABLES)
+    deck = batch.render(point, corner, [dict(start, iref_ua=401.5)])
+    assert "{iref_ua*1e-6}" in deck and "alterparam iref_ua = 401.5\n" in deck
+    assert "alter iref dc = 401.5u" in deck
+
+
+def test_refinement_keeps_t1_within_the_remedy(point):
+    # 12 fingers of at most 10 um: t1's gate-drain capacitance never grows
+    assert refine.BOUNDS["t1_w"][1] <= 10.0 and point["pixel"]["t1"]["nf"] == 12
+    assert all(path[-1] != "nf" for path in batch.VARIABLES.values())
+
+
+@pytest.mark.parametrize("first, second", [("alone", "edge"), ("edge", "alone")])
+def test_worse_case_takes_each_figure_from_either_case(first, second):
+    figures = {"alone": {"err_3ns_pct": 3.0, "overshoot_pct": 5.0, "a_peak_v": 3.0, "ctrl_fall_ns": 10.3},
+               "edge": {"err_3ns_pct": 4.0, "overshoot_pct": 1.0, "a_peak_v": 3.1, "ctrl_fall_ns": 10.4}}
+    found = batch.worse_case(figures["alone"], figures["edge"])
+    assert found["err_3ns_pct"] == 4.0 and found["overshoot_pct"] == 5.0 and found["a_peak_v"] == 3.1
+    assert found["edge_err_3ns_pct"] == 4.0
+    assert batch.worse_case(figures[first], figures[second])["err_3ns_pct"] == 4.0
+
+
 def test_unknown_variable_fails(point):
     with pytest.raises(batch.BatchError, match="no variable"):
         batch.parametric(point, ["t9_w"])
@@ -257,7 +303,8 @@ def test_deck_steps_candidates_with_alterparam(point):
     corner = spice.corners(ROOT / spice.LIMITS)["tt"]
     start = batch.start_values(point, batch.VARIABLES)
     deck = batch.render(point, corner, [start, dict(start, ccomp_l=9.0)])
-    assert deck.count("\nreset\n") == 2 and "alterparam ccomp_l = 9\n" in deck
+    # one reset for the candidate and one for its row edge
+    assert deck.count("\nreset\n") == 4 and "alterparam ccomp_l = 9\n" in deck
     assert ".lib " not in deck and deck.count(".include ") >= 10
 
 
@@ -291,7 +338,8 @@ def test_candidate_cut_short_fails(tmp_path):
 # --------------------------------------------------------------------------
 
 def held_figures():
-    return {"ion_near_ua": 395.0, "ion_far_ua": 375.0, "err_3ns_pct": 5.0,
+    # an extracted spread of 391.3 to 371.9 uA, centred on 381.6 uA
+    return {"ion_near_ua": 405.0, "ion_far_ua": 385.0, "err_3ns_pct": 5.0,
             "overshoot_pct": 5.0, "kick_room_v": 0.1, "t2_room_droop_v": 0.1,
             "t1_vsg": 1.2, "t1_vth": 0.9}
 
@@ -305,31 +353,52 @@ def corner_figures(**changes):
 
 
 def test_held_candidate_costs_its_area(point):
-    assert refine.cost(point, corner_figures(), refine.area(point)) == pytest.approx(1.0)
+    off_centre = refine.CENTRE_WEIGHT * refine.centring(corner_figures())
+    assert off_centre < 0.005
+    assert refine.cost(point, corner_figures(), refine.area(point)) == pytest.approx(1.0 + off_centre)
 
 
 LOW_ION = equations.ION_MIN_UA * (1 + refine.ION_MARGIN_PCT / 100)
 HIGH_ION = equations.ION_MAX_UA * (1 - refine.ION_MARGIN_PCT / 100)
 BAR = refine.SETTLE_LIMIT - refine.SETTLE_MARGIN
+KEEP = 1 - refine.WIRING_LOSS_PCT / 100
 
 
 @pytest.mark.parametrize("key, inside, past", [
     ("ss_cold__err_3ns_pct", BAR - 0.01, BAR + 0.01),
     ("ff_hot__overshoot_pct", BAR - 0.01, BAR + 0.01),
-    ("tt__ion_far_ua", LOW_ION + 0.01, LOW_ION - 0.01),
-    ("ff_hot__ion_near_ua", HIGH_ION - 0.01, HIGH_ION + 0.01),
+    ("tt__ion_far_ua", LOW_ION / KEEP + 0.01, LOW_ION / KEEP - 0.01),
+    ("ff_hot__ion_near_ua", HIGH_ION / KEEP - 0.01, HIGH_ION / KEEP + 0.01),
     ("tt__kick_room_v", refine.KICK_MARGIN_V + 1e-4, refine.KICK_MARGIN_V - 1e-4),
     ("ss_cold__t2_room_droop_v", refine.T2_MARGIN_V + 1e-4, refine.T2_MARGIN_V - 1e-4),
 ])
 def test_margin_just_past_costs_more_than_any_area(point, key, inside, past):
     reference = refine.area(point)
-    assert refine.cost(point, corner_figures(**{key: inside}), reference) == pytest.approx(1.0)
+    assert refine.cost(point, corner_figures(**{key: inside}), reference) < 1.1
     assert refine.cost(point, corner_figures(**{key: past}), reference) > 2.0
 
 
 @pytest.mark.parametrize("near, far", [(400.0, LOW_ION - 1), (LOW_ION - 1, 400.0)])
 def test_ion_margin_takes_the_worse_pixel_in_both_orders(near, far):
-    assert refine._ion_margin({"ion_near_ua": near, "ion_far_ua": far}) == pytest.approx(-1.0)
+    figures = {"ion_near_ua": near / KEEP, "ion_far_ua": far / KEEP}
+    assert refine._ion_margin(figures) == pytest.approx(-1.0)
+
+
+def test_ion_margin_counts_the_wiring():
+    # 3.4 % below 365 uA on the schematic is 352.59 uA, just past 352.51 uA
+    figures = {"ion_near_ua": 400.0, "ion_far_ua": 365.0}
+    assert refine.extracted_ion(figures)[1] == pytest.approx(352.59)
+    assert refine._ion_margin(figures) == pytest.approx(352.59 - LOW_ION, abs=1e-6)
+    assert refine._ion_margin(dict(figures, ion_far_ua=364.9)) < 0
+
+
+@pytest.mark.parametrize("low, high", [(350.0, 410.0), (410.0, 350.0)])
+def test_centring_against_hand_figure(low, high):
+    # extracted spread 338.1 to 396.06 uA, middle 367.08 uA, 16.92 / 38.4 off
+    figures = {"tt": {"ion_near_ua": high, "ion_far_ua": low},
+               "ff_hot": {"ion_near_ua": low, "ion_far_ua": low}}
+    middle = (350.0 + 410.0) / 2 * KEEP
+    assert refine.centring(figures) == pytest.approx((384.0 - middle) / 38.4)
 
 
 def test_mismatch_margin_against_hand_figure(point):
@@ -347,8 +416,9 @@ def test_drawable_rounds_to_the_grid():
 
 
 def test_grid_neighbours_cover_floor_and_ceiling():
-    found = refine.grid_neighbours({"t1_w": 6.236, "ccomp_l": 8.8, "t3_w": 4.381})
+    found = refine.grid_neighbours({"t1_w": 6.236, "ccomp_l": 8.8, "t3_w": 4.381, "iref_ua": 391.26})
     assert len(found) == 4
+    assert {item["iref_ua"] for item in found} == {391.3}
     assert {item["t1_w"] for item in found} == {6.2, 6.25}
     assert {item["t3_w"] for item in found} == {4.35, 4.4}
     assert {item["ccomp_l"] for item in found} == {8.8}
@@ -405,6 +475,13 @@ def test_agreement_names_a_changed_size(point):
     assert any(item.startswith("rep2.w") for item in found)
 
 
+def test_agreement_names_a_changed_current(point):
+    data = record_case()
+    chosen = batch.apply(point, {name: data["variables"][name]["chosen"] for name in refine.NAMES})
+    moved = batch.apply(chosen, {"iref_ua": data["variables"]["iref_ua"]["chosen"] + 0.1})
+    assert [item for item in refine.agreement(moved, data) if item.startswith("iref_ua")]
+
+
 def test_agreement_names_an_unreadable_margin(point):
     data = record_case()
     data["margins"]["tt"]["settling"] = "n/a"
@@ -422,7 +499,7 @@ def characterise_log(drop=None, capacitance=650.0):
         lines += [f"cv_v_{index} = {bias}", f"cv_ff_{index} = {capacitance}"]
     for device in ("t1", "t2"):
         lines += [f"{device}_{name} = 0.2" for name in characterise.DEVICE_FIGURES]
-    lines += ["t1_cgd_ff = 55.0", "done = 1"]
+    lines += ["t1_cgd_ff = 55.0", "t2_cgd_ff = 38.0", "cn_ff = 60.0", "done = 1"]
     return "\n".join(line for line in lines if not (drop and line.startswith(drop + " ")))
 
 
@@ -431,7 +508,7 @@ def test_characterise_log_reads():
     assert found["t1"]["cgd_ff"] == 55.0 and len(found["ccomp"]["c_ff"]) == len(characterise.SWING)
 
 
-@pytest.mark.parametrize("drop", ["cv_ff_3", "t2_vdsat", "t1_cgd_ff", "done"])
+@pytest.mark.parametrize("drop", ["cv_ff_3", "t2_vdsat", "t1_cgd_ff", "t2_cgd_ff", "cn_ff", "done"])
 def test_characterise_log_missing_figure_fails(drop):
     with pytest.raises(characterise.CharacteriseError):
         characterise.read(characterise_log(drop=drop), "tt")
@@ -491,6 +568,20 @@ def test_t1_cgd_against_overlap(characterised):
     assert characterised["corners"]["tt"]["t1"]["cgd_ff"] == pytest.approx(hand, rel=0.2)
 
 
+def test_t2_cgd_against_the_neutraliser_overlap(characterised):
+    # the equations' 0.216 fF/um, cgdo with cgdl and the fringe
+    t2 = characterised["devices"]["t2"]
+    hand = equations.T2_OVERLAP_FF_UM * t2["w"] * t2["nf"]
+    assert characterised["corners"]["tt"]["t2"]["cgd_ff"] == pytest.approx(hand, rel=0.1)
+
+
+def test_cn_against_mim_area(characterised):
+    # 2 fF/um2 over the drawn side plus 0.15 um at the nominal cap corner
+    cn = characterised["devices"]["cn"]
+    hand = 2.0 * (cn["w"] + 0.15) * (cn["l"] + 0.15)
+    assert characterised["corners"]["tt"]["cn"]["c_ff"] == pytest.approx(hand, rel=0.01)
+
+
 @pytest.mark.parametrize("device, law", [("t1", equations.PFET_T1), ("t2", equations.PFET_T2)])
 def test_saturation_voltage_against_square_law(characterised, device, law):
     entry = characterised["devices"][device]
@@ -500,8 +591,6 @@ def test_saturation_voltage_against_square_law(characterised, device, law):
     assert 0.65 * hand < measured < 1.35 * hand
 
 
-@pytest.mark.xfail(reason="design/characterise.json was made for the old circuit until "
-                          "make characterise reruns", strict=True)
 def test_characterised_sizes_are_the_first_sizes(characterised, point):
     assert characterised["devices"] == characterise.sizes(point)
 

@@ -6,6 +6,8 @@ PYTHON     ?= python3
 KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG     := signoff/led_pixel.toml
 PIXEL_GDS  := build/gds/led_pixel.gds
+RUNS       ?=
+RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 
 .PHONY: all design characterise refine sweep benchmark netlists benches layout build guard-ring signoff test check check-long clean
 
@@ -23,18 +25,18 @@ design:
 # --------------------------------------------------------------------------
 
 characterise: design
-	$(PYTHON) -m scout_pixel characterise
+	$(PYTHON) -m scout_pixel characterise $(RUNS_FLAG)
 
 refine: characterise
-	$(PYTHON) -m scout_pixel refine
+	$(PYTHON) -m scout_pixel refine $(RUNS_FLAG)
 	$(PYTHON) -m scout_pixel netlist
 	$(PYTHON) -m scout_pixel benches
 
 sweep:
-	$(PYTHON) -m scout_pixel sweep
+	$(PYTHON) -m scout_pixel sweep $(RUNS_FLAG)
 
 benchmark:
-	$(PYTHON) -m scout_pixel benchmark
+	$(PYTHON) -m scout_pixel benchmark $(RUNS_FLAG)
 
 netlists:
 	$(PYTHON) -m scout_pixel netlist

@@ -22,9 +22,9 @@ def run_layout(_):
         raise design.DesignError(f"layout: {error}") from error
 
 
-def run_characterise(_):
+def run_characterise(arguments):
     from scout_pixel import characterise
-    characterise.main()
+    characterise.main(runs=arguments.runs or characterise.RUNS)
 
 
 def run_refine(arguments):
@@ -58,7 +58,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="scout_pixel")
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("--runs", default=None,
-                        help="folder for the ngspice run folders (refine, sweep, benchmark)")
+                        help="folder for the ngspice run folders (characterise, refine, sweep, benchmark)")
     arguments = parser.parse_args(argv)
     try:
         STEPS[arguments.step](arguments)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from scout_pixel import batch, characterise, design, equations, spice
+from scout_pixel import batch, characterise, design, equations, layout, spice
 
 RECORD    = Path("design/led_pixel.refine.json")
 BENCHMARK = Path("design/led_pixel.benchmark.json")
@@ -23,7 +23,7 @@ CORNERS   = ("tt", "ss_cold", "ff_hot")
 # Search
 SEED        = 20240611
 POPSIZE     = 4
-GENERATIONS = 39
+GENERATIONS = 50
 NAMES       = ("t1_w", "t1_l", "t2_w", "t2_l", "t3_w", "ccomp_l", "mpcasc_w", "iref_ua")
 
 # Bounds in um and uA; Ccomp's length comes from its capacitance range.
@@ -47,6 +47,10 @@ GRID        = 0.05
 # pixel's 5.3 mV strap is already in the batch.
 WIRING_LOSS_PCT  = 3.4
 CENTRE_WEIGHT    = 0.05
+
+# The drawn area moves in steps of whole rows and bands, so the gate area
+# breaks its ties; it weighs less than any missed row.
+GATE_WEIGHT      = 0.1
 
 # Margins on the rows that the transient judges
 ION_MARGIN_PCT   = 2.0
@@ -129,11 +133,34 @@ def mismatch_margin(tt_figures, t1):
 # --------------------------------------------------------------------------
 
 AREA_DEVICES = ("t1", "t2", "t3", "t4", "t7", "t5", "t6", "ccomp")
+AREA_LIMIT   = 1200.0
+
+
+def gate_area(point):
+    return sum(entry["w"] * entry["l"] * entry["nf"]
+               for name, entry in point["pixel"].items() if name in AREA_DEVICES)
+
+
+def drawn(point):
+    """The layout writer's floorplan of the point: (area in um2, None), or
+    (None, the reason) when the writer cannot place it. Planning draws
+    nothing and takes milliseconds."""
+    try:
+        pixel = layout.Pixel(point)
+    except layout.LayoutError as error:
+        return None, str(error)
+    return pixel.width * pixel.height, None
 
 
 def area(point):
-    return sum(entry["w"] * entry["l"] * entry["nf"]
-               for name, entry in point["pixel"].items() if name in AREA_DEVICES)
+    found, reason = drawn(point)
+    if found is None:
+        raise RefineError(f"the layout writer cannot place the point: {reason}")
+    return found
+
+
+def area_margin(area_um2):
+    return AREA_LIMIT - area_um2
 
 
 def margins(point, figures_by_corner):
@@ -141,18 +168,22 @@ def margins(point, figures_by_corner):
     table = {corner: {row.name: row.margin(figures) for row in ROWS}
              for corner, figures in figures_by_corner.items()}
     table["tt"]["mismatch"] = mismatch_margin(figures_by_corner["tt"], point["pixel"]["t1"])
+    table["tt"]["area"] = area_margin(area(point))
     return table
 
 
-SCALES = {row.name: row.scale for row in ROWS} | {"mismatch": 0.001}
+SCALES = {row.name: row.scale for row in ROWS} | {"mismatch": 0.001, "area": 10.0}
 
 
-def cost(point, figures_by_corner, reference_area):
-    """Area over the starting area, plus one and the scaled shortfall for
+def cost(point, figures_by_corner, reference_area, reference_gate=None):
+    """Drawn area over the starting area, plus one and the scaled shortfall for
     every row that misses its margin, so that a candidate holding every
-    row always costs less than one that does not. A small term centres the
-    ON current, which IREF moves at no cost in area."""
-    total = area(point) / reference_area + CENTRE_WEIGHT * centring(figures_by_corner)
+    row always costs less than one that does not. Small terms weigh the
+    gate area and centre the ON current, which IREF moves at no cost in
+    area."""
+    reference_gate = gate_area(point) if reference_gate is None else reference_gate
+    total = (area(point) / reference_area + GATE_WEIGHT * gate_area(point) / reference_gate
+             + CENTRE_WEIGHT * centring(figures_by_corner))
     for corner, rows in margins(point, figures_by_corner).items():
         for name, value in rows.items():
             if value < 0:
@@ -211,7 +242,27 @@ def choose_drawable(evaluator, best):
     results = evaluator.evaluate(neighbours, "rounding")
     evaluator.rounding = len(neighbours)
     index = min(range(len(neighbours)), key=lambda item: (results[item][0], item))
+    evaluator.chosen_cost = results[index][0]
     return neighbours[index]
+
+
+CCOMP_STEPS = 16
+
+
+def shorten_ccomp(evaluator, values, low):
+    """Ccomp shortened on the grid with every other value held. The drawn
+    area is flat in Ccomp, so the search leaves it where it first held
+    every row; the cheapest of these holds every row at the least length."""
+    lengths = [round(values["ccomp_l"] - GRID * step, 2) for step in range(1, CCOMP_STEPS + 1)]
+    candidates = [dict(values, ccomp_l=length) for length in lengths if length >= low]
+    if not candidates:
+        return values
+    results = evaluator.evaluate(candidates, "ccomp_line")
+    evaluator.line = len(candidates)
+    held = [(value, index) for index, (value, holds, _) in enumerate(results) if holds]
+    if not held or min(held)[0] >= evaluator.chosen_cost:
+        return values
+    return candidates[min(held)[1]]
 
 
 class Evaluator:
@@ -222,31 +273,45 @@ class Evaluator:
         self.corners = corners
         self.runs = Path(runs)
         self.reference_area = reference_area
+        self.reference_gate = gate_area(point)
         self.batches = 0
         self.candidates = 0
         self.simulations = 0
         self.loads = 0
         self.seconds = 0.0
         self.failures = 0
+        self.undrawable = 0
         self.rounding = 0
+        self.line = 0
+        self.chosen_cost = None
         self.best = None
         self.started = time.monotonic()
 
     def evaluate(self, candidates, label):
-        runs = batch.evaluate(self.point, self.corners, candidates, self.runs / label, NAMES)
+        # a point that the layout writer cannot place is never simulated
+        placed = [index for index, values in enumerate(candidates)
+                  if drawn(batch.apply(self.point, values))[0] is not None]
+        self.undrawable += len(candidates) - len(placed)
+        runs = {}
+        if placed:
+            runs = batch.evaluate(self.point, self.corners, [candidates[index] for index in placed],
+                                  self.runs / label, NAMES)
         self.loads += len(runs)
         self.seconds += sum(run.seconds for run in runs.values())
-        self.simulations += len(candidates) * len(runs)
+        self.simulations += len(placed) * len(runs)
         results = []
         for index, values in enumerate(candidates):
-            outcomes = {name: run.outcomes[index] for name, run in runs.items()}
+            if index not in placed:
+                results.append((FAILED_COST, False, None))
+                continue
+            outcomes = {name: run.outcomes[placed.index(index)] for name, run in runs.items()}
             point = batch.apply(self.point, values)
             if any(outcome.failure for outcome in outcomes.values()):
                 self.failures += 1
                 results.append((FAILED_COST, False, None))
                 continue
             figures = {name: outcome.figures for name, outcome in outcomes.items()}
-            value = cost(point, figures, self.reference_area)
+            value = cost(point, figures, self.reference_area, self.reference_gate)
             held = all(margin >= 0 for rows in margins(point, figures).values()
                        for margin in rows.values())
             results.append((value, held, figures))
@@ -356,7 +421,9 @@ def record(evaluator, limits, start, best, chosen, point, figures, differences,
         "batches": evaluator.batches,
         "candidates": evaluator.candidates,
         "rounding_candidates": evaluator.rounding,
+        "ccomp_line_candidates": evaluator.line,
         "failed_candidates": evaluator.failures,
+        "undrawable_candidates": evaluator.undrawable,
         "model_loads": evaluator.loads,
         "simulations": evaluator.simulations,
         "ngspice_seconds": evaluator.seconds,
@@ -367,7 +434,8 @@ def record(evaluator, limits, start, best, chosen, point, figures, differences,
                              "chosen": chosen[name]} for name in NAMES},
         "rows": {row.name: row.about for row in ROWS}
                 | {"mismatch": "sigma of the ON current by the equations' budget, "
-                               f"under {equations.MISMATCH_BUDGET * 100} %, at tt"},
+                               f"under {equations.MISMATCH_BUDGET * 100} %, at tt",
+                   "area": f"the layout writer's floorplan under {AREA_LIMIT} um2, um2"},
         "wiring_loss_pct": WIRING_LOSS_PCT,
         "on_current_extracted_estimate_ua": {corner: extracted_ion(values)
                                              for corner, values in figures.items()},
@@ -376,7 +444,9 @@ def record(evaluator, limits, start, best, chosen, point, figures, differences,
         "figures": {corner: {key: value for key, value in values.items()}
                     for corner, values in figures.items()},
         "merged_against_full": differences,
-        "area_um2": {"start": evaluator.reference_area, "chosen": area(point)},
+        "area_um2": {"start": evaluator.reference_area, "chosen": area(point),
+                     "limit": AREA_LIMIT},
+        "gate_area_um2": {"start": gate_area(design.load(first_sizes)), "chosen": gate_area(point)},
         "ccomp": {
             "chosen_ff": chosen_ff,
             "accumulation_ff_um2": characterise.accumulation_ff_um2(characterised),
@@ -457,6 +527,7 @@ def main(first_sizes=equations.FIRST_SIZES, runs=None, path=RECORD, design_path=
 
     evaluator, limits, start, best = search(point, characterised, runs, corners)
     chosen = choose_drawable(evaluator, best)
+    chosen = shorten_ccomp(evaluator, chosen, limits["ccomp_l"][0])
     refined = batch.apply(point, chosen)
     try:
         figures, differences, seconds = check_point(point, chosen, corners, runs, "chosen")

@@ -157,7 +157,8 @@ def test_passives_drawn_from_the_kit(point, tmp_path):
     text = (tmp_path / "a.tcl").read_text()
     assert re.search(r"^device rc sky130_fd_pr__res_xhigh_po_0p35 \S+ \S+ l 0.71 guard 0", text, re.M)
     assert re.search(r"^mim ccl sky130_fd_pr__cap_mim_m3_1 h \S+ \S+ w 9.85 l 9.85$", text, re.M)
-    assert re.search(r"^device cn sky130_fd_pr__cap_mim_m3_1 \S+ \S+ w 5.33 l 5.33$", text, re.M)
+    side = point["pixel"]["cn"]["w"]
+    assert re.search(rf"^device cn sky130_fd_pr__cap_mim_m3_1 \S+ \S+ w {side:g} l {side:g}$", text, re.M)
 
 
 def test_mim_plates_keep_their_spacing(point):

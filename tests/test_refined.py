@@ -10,10 +10,6 @@ from scout_pixel import batch, characterise, design, equations, refine, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The committed record and sweep were made for the circuit before the
-# bias-line remedy. make characterise, refine and sweep rewrite them.
-pytestmark = pytest.mark.xfail(reason="refinement record of the old circuit", strict=False)
-
 
 @pytest.fixture(scope="module")
 def point():
@@ -47,6 +43,15 @@ def test_record_follows_the_committed_search(record):
     assert record["corners"] == list(refine.CORNERS)
 
 
+def test_cn_tracks_t2(point):
+    assert point["pixel"]["cn"] == equations.neutraliser(point["pixel"]["t2"])
+
+
+def test_t1_within_the_remedy(point):
+    t1 = point["pixel"]["t1"]
+    assert t1["nf"] == 12 and t1["w"] <= 10.0
+
+
 def test_every_row_holds_its_margin(record):
     rows = {row.name for row in refine.ROWS}
     for corner in refine.CORNERS:
@@ -78,14 +83,16 @@ def test_chosen_ccomp_within_one_sweep_step(point):
 
 
 def test_sweep_figures_agree_with_record_at_the_chosen_length(point, record):
-    # ngspice's meas in the sweep and the tool's own measure, on the same point
+    # ngspice's meas in the sweep and the tool's own measure, on the same point.
+    # reltol 1e-3 lets the two decks' operating points differ by 0.1 %, which
+    # moves either figure by about 0.1 point.
     data = sweep.load(ROOT / sweep.RESULT)
     for corner in refine.CORNERS:
         row = data["chosen_rows"][corner]
         assert row["ccomp_l"] == point["pixel"]["ccomp"]["l"]
         figures = record["figures"][corner]
-        assert row["err_3ns_pct"] == pytest.approx(figures["err_3ns_pct"], abs=0.05)
-        assert row["overshoot_pct"] == pytest.approx(figures["overshoot_pct"], abs=0.05)
+        assert row["err_3ns_pct"] == pytest.approx(figures["err_3ns_pct"], abs=0.15)
+        assert row["overshoot_pct"] == pytest.approx(figures["overshoot_pct"], abs=0.15)
 
 
 def test_benchmark_record_meets_its_bar():

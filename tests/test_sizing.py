@@ -355,7 +355,8 @@ def corner_figures(**changes):
 def test_held_candidate_costs_its_area(point):
     off_centre = refine.CENTRE_WEIGHT * refine.centring(corner_figures())
     assert off_centre < 0.005
-    assert refine.cost(point, corner_figures(), refine.area(point)) == pytest.approx(1.0 + off_centre)
+    assert refine.cost(point, corner_figures(), refine.area(point)) == \
+        pytest.approx(1.0 + refine.GATE_WEIGHT + off_centre)
 
 
 LOW_ION = equations.ION_MIN_UA * (1 + refine.ION_MARGIN_PCT / 100)
@@ -374,8 +375,8 @@ KEEP = 1 - refine.WIRING_LOSS_PCT / 100
 ])
 def test_margin_just_past_costs_more_than_any_area(point, key, inside, past):
     reference = refine.area(point)
-    assert refine.cost(point, corner_figures(**{key: inside}), reference) < 1.1
-    assert refine.cost(point, corner_figures(**{key: past}), reference) > 2.0
+    assert refine.cost(point, corner_figures(**{key: inside}), reference) < 1.2
+    assert refine.cost(point, corner_figures(**{key: past}), reference) > 2.1
 
 
 @pytest.mark.parametrize("near, far", [(400.0, LOW_ION - 1), (LOW_ION - 1, 400.0)])
@@ -409,6 +410,45 @@ def test_mismatch_margin_against_hand_figure(point):
     assert refine.mismatch_margin(figures, t1) == pytest.approx(0.0, abs=1e-4)
     assert refine.mismatch_margin(figures, dict(t1, l=0.99)) < 0
     assert refine.mismatch_margin(figures, dict(t1, l=1.01)) > 0
+
+
+def test_area_row_against_the_limit():
+    assert refine.area_margin(1199.9) > 0 and refine.area_margin(1200.1) < 0
+
+
+def test_first_sizes_are_drawn_within_the_area(point):
+    found, reason = refine.drawn(point)
+    assert reason is None and 1000.0 < found < refine.AREA_LIMIT
+
+
+def test_undrawable_point_names_its_reason(point):
+    # a t1 longer than t2 leaves no room for rc beside the t1 well
+    longer = batch.apply(point, {"t1_l": 0.6})
+    found, reason = refine.drawn(longer)
+    assert found is None and "rc" in reason
+    with pytest.raises(refine.RefineError, match="cannot place"):
+        refine.area(longer)
+
+
+class LineEvaluator:
+    # held below 10.8 um, cost falling with the length
+    chosen_cost = 1.5
+    line = 0
+
+    def evaluate(self, candidates, label):
+        return [(1.0 + item["ccomp_l"] / 100, item["ccomp_l"] >= 10.8, None) for item in candidates]
+
+
+def test_ccomp_line_takes_the_least_held_length():
+    found = refine.shorten_ccomp(LineEvaluator(), {"ccomp_l": 11.05, "t1_w": 8.5}, 5.4)
+    assert found == {"ccomp_l": 10.8, "t1_w": 8.5}
+
+
+def test_ccomp_line_keeps_the_point_when_nothing_shorter_holds():
+    evaluator = LineEvaluator()
+    evaluator.chosen_cost = 1.0
+    assert refine.shorten_ccomp(evaluator, {"ccomp_l": 11.05}, 5.4) == {"ccomp_l": 11.05}
+    assert refine.shorten_ccomp(LineEvaluator(), {"ccomp_l": 10.8}, 10.8) == {"ccomp_l": 10.8}
 
 
 def test_drawable_rounds_to_the_grid():

@@ -4,10 +4,13 @@ led_pixel sizing study
 
 The sizing tool takes the pixel and its generator from the first sizes of the equations to the design
 point in three steps of its own: characterise, refine and a brute sweep of Ccomp beside the refinement.
-Every figure below comes from ngspice 45 with the kit's sky130 models, one thread a run, on the schematic
-netlists with an ideal IREF. The refinement and the sweep add to every kit device the diffusion areas that
-the layout writer's extraction gives (section 3.1). Each figure names the command and the committed file
-that hold it.
+The circuit is that of the bias-line study: each pixel drives the gate of t2 from its own node CL, fed
+from VCASC through rc and held by ccl against VSS, with cn from CTRL cancelling the drain step of t2,
+and t1 at 12 fingers beside a generator of 24 replica copies. Every figure below comes from ngspice 45
+with the kit's sky130 models, one thread a run, on the schematic netlists with an ideal IREF, unless a
+section says otherwise. The refinement and the sweep add to every transistor the diffusion areas that
+the layout writer's extraction gives (section 3.1). Each figure names the command and the committed
+file that hold it.
 
 1. Flow
 =======
@@ -38,12 +41,15 @@ Each step reads the file that the step before it wrote, as listed below.
      - design/led_pixel.benchmark.json
 
 None of these runs in ``make check``. CI rebuilds from the committed design point, and the tests hold the
-design point, the netlists, the refinement record, the sweep and the benchmark record together.
+design point, the netlists, the refinement record, the sweep and the benchmark record together. The run
+folders go under build/ unless ``RUNS=folder`` is given to make. The figures below come from one run of
+each step in that order, with ``RUNS=/work/scratch/sizing``, on a machine shared with other sign-off runs.
 
-Models come from the corner's section of libs.tech/combined/sky130.lib.spice. The tool reads the section
-and writes its .param and .include lines into the deck, following any .lib line inside it. A corner with
-res and cap high or low takes the lines that the hh or ll section changes against tt, so ss_cold reads the
-ss devices with the resistors and capacitors of hh, which is the header that signoff writes.
+Models come from the corner's section of libs.tech/combined/sky130.lib.spice. One reader, in the tool's
+spice module, expands the section into its .param and .include lines, following any .lib line inside it.
+A corner with res and cap high or low takes the lines that the hh or ll section changes against tt, so
+ss_cold reads the ss devices with the resistors and capacitors of hh, which is the header that signoff
+writes. The batches, the characterisation, the sweep and the 32-pixel supply test all use this reader.
 
 2. Characterisation
 ===================
@@ -52,8 +58,9 @@ The characterisation measures the first sizes at the three corners of the limits
 device with its gate on node A and its diffusions and n-well on node B, swept from 0.9 V to 2.7 V in 0.1 V
 steps with a 1 MHz AC source. t1 and t2 are biased at 384 µA with their planned source-drain voltages
 (0.50 V and 0.51 V, t2's n-well 0.5 V above its source). The saturation voltage is the model's own vdsat
-at that point, and Cgd of t1 is the gate current for an AC drain voltage. The table gives the results of
-``make characterise`` (design/characterise.json) beside the hand figures of the test.
+at that point, and Cgd is the gate current for an AC drain voltage. cn is the MIM of the first sizes with
+an AC source across it. The table gives the results of ``make characterise`` (design/characterise.json)
+beside the hand figures of the tests.
 
 .. list-table::
    :header-rows: 1
@@ -75,25 +82,42 @@ at that point, and Cgd of t1 is the gate current for an AC drain voltage. The ta
      - 659.7
      - as above
    * - t1 Vdsat, mV
-     - 153
-     - 129
-     - 170
-     - square-law Vov 196 mV at tt
+     - 214
+     - 181
+     - 237
+     - square-law overdrive, within 35 %
    * - t1 Cgd, fF
-     - 55.3
-     - 53.2
-     - 57.5
-     - cgdo·W = 0.194 fF/µm × 260 µm = 50.5 fF
+     - 25.5
+     - 24.5
+     - 26.5
+     - cgdo·W = 0.194 fF/µm × 120 µm = 23.3 fF
    * - t2 Vdsat, mV
      - 190
      - 161
      - 211
-     - square-law Vov 235 mV at tt
+     - square-law overdrive, within 35 %
+   * - t2 Cgd, fF
+     - 38.2
+     - 36.7
+     - 39.7
+     - 0.216 fF/µm × 180 µm = 38.9 fF
+   * - cn, fF
+     - 60.1
+     - 69.3
+     - 51.6
+     - 2 fF/µm² × (5.33 µm + 0.15 µm)² = 60.1 fF
+   * - cn over t2 Cgd
+     - 1.57
+     - 1.89
+     - 1.30
+     - 1.54 by the formula of section 3.1
 
-The accumulation capacitance stays within 4 % over the swing and within 1 % over the corners, at
-2.75 fF/µm² to 2.87 fF/µm². The mean over the swing at tt, 2.81 fF/µm², converts Ccomp's length to
-capacitance everywhere below. The model's saturation voltage is about 0.8 of the square-law overdrive.
-A Cgd of 55 fF with node A falling by about 1.2 V at turn-off moves about 66 fC onto VSOURCE.
+The accumulation capacitance stays within 4 % over the swing and within 1 % over the corners. The mean
+over the swing at tt, 2.81 fF/µm², converts Ccomp's length to capacitance everywhere below. At 12
+fingers t1 has less than half the gate-drain capacitance of the 26-finger t1 before the bias-line
+remedy (55.3 fF at tt in the characterisation of the first study, commit 78031b1). cn follows the cap corner of the MIM and t2's overlap follows its oxide, so
+their ratio moves from about 1.3 at ff_hot to about 1.9 at ss_cold. The formula of section 3.1 keeps
+the ratio fixed at each corner as t2 changes, and cannot remove this spread.
 
 3. Refinement
 =============
@@ -102,25 +126,31 @@ A Cgd of 55 fF with node A falling by about 1.2 V at turn-off moves about 66 fC 
 ----------
 
 The refinement varies the entries below. Finger counts stay as the equations set them, so the netlist
-keeps its instance counts, and the generator's replicas follow t1 and t2. The search is scipy's
-differential evolution with a fixed seed and a fixed count of candidates: seed 20240611, 4 × 7 = 28 candidates a batch, 81 batches and 2268 candidates, none of which failed to simulate (0 failures). The best candidate's 128 neighbours on the 0.05 µm grid (every combination of the grid points below and above each value) are then run, and the cheapest becomes the design point, so that rounding cannot give away a margin.
+keeps its instance counts, and the generator's replicas follow t1 and t2. t1 keeps its 12 fingers and
+its finger width stays at most 10 µm, because its gate-drain capacitance carries every neighbour's
+turn-off onto VSOURCE and the supply bench is not in the cost. cn is not a variable. It follows the
+width of t2 by the equations' neutraliser formula: cn = 1.543 × 0.216 fF/µm × W2, drawn as a square MIM
+of side √(cn / 2 fF/µm²) - 0.15 µm. The factor 1.543 is the ratio that the bias-line study drew (60 fF
+against 180 µm of t2), of which 2.3 V / 1.8 V = 1.28 is the drain step over the CTRL step. In the batch
+decks the side of cn is a parameter expression of t2's finger width, so it moves with every alterparam.
+The table gives the range, the first size and the chosen value of each entry, sizes in µm and IREF in µA.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 14 14 14 14
+   :widths: 14 30 12 12 16 16
 
    * - Entry
      - Device
-     - Low, µm
-     - High, µm
-     - First size, µm
-     - Chosen, µm
+     - Low
+     - High
+     - First size
+     - Chosen
    * - t1_w
-     - t1 finger width
+     - t1 finger width (12 fingers)
      - 4
-     - 12
      - 10
-     - 5.6
+     - 10
+     - 8.5
    * - t1_l
      - t1 length
      - 0.5
@@ -128,11 +158,11 @@ differential evolution with a fixed seed and a fixed count of candidates: seed 2
      - 0.5
      - 0.5
    * - t2_w
-     - t2 finger width
+     - t2 finger width (18 fingers)
      - 4
      - 14
      - 10
-     - 12.85
+     - 10.25
    * - t2_l
      - t2 length
      - 0.5
@@ -144,49 +174,64 @@ differential evolution with a fixed seed and a fixed count of candidates: seed 2
      - 4
      - 12
      - 10
-     - 4.2
+     - 8.9
    * - ccomp_l
      - Ccomp length
      - 5.4
      - 15.52
      - 11.55
-     - 9.2
+     - 10.55
    * - mpcasc_w
      - mp_casc finger width
      - 5
      - 25
-     - 10.43
-     - 12.1
+     - 10.36
+     - 10.7
+   * - iref_ua
+     - reference current, µA
+     - 360
+     - 440
+     - 390.8
+     - 404.5
 
 Ccomp's range is 0.5 × 607 fF (Ccomp0 at 1.89 V) to 1.3 × 671 fF (Ccomp0 at 1.71 V), over the
-characterised 2.81 fF/µm². Every figure of section 3.3 comes from the chosen point on the grid.
+characterised 2.81 fF/µm². IREF is set to 0.1 µA and the sizes to 0.05 µm.
+
+The search is scipy's differential evolution with a fixed seed and a fixed count of candidates: seed
+20240611, 32 candidates a batch and 51 batches (1632 candidates). The count of batches
+was cut from the 81 of the first study so that the run fitted its time. Every candidate is first planned
+by the layout writer, which draws nothing and takes milliseconds. A candidate that the writer cannot
+place is given the cost of a failed simulation and is never simulated. 785 candidates of the
+search and its last two steps were of that kind, and 0 of the others failed to simulate. The best candidate's
+128 grid neighbours (every combination of the grid points below and above each size) are then
+run, and the cheapest is kept, so that rounding cannot give away a margin. Because the drawn area does not
+change with Ccomp's length inside the range, a last step runs 16 shorter lengths of Ccomp with every
+other value held, and keeps the cheapest that still holds every row.
 
 Each batch runs one ngspice process for each corner, at most two at a time. A process loads the models
-once and steps through the batch with alterparam and reset. Each candidate gets the ON operating point
-of the near pixel and of the far pixel (VDDA 5.3 mV lower), two operating points at the droop (VDDA
-3.135 V at generator and pixel, IREF scaled so that the pixel carries 422.4 µA), and the settle transient:
-OFF for 10 ns, then CTRL falls and stays low for 15 ns. err_3ns_pct and overshoot_pct are measured as the
-settle bench defines them, against the near pixel's operating-point current of the same deck.
+once and steps through the batch with alterparam and reset. Each candidate gets the ON operating point of
+the near pixel and of the far pixel (VDDA 5.3 mV lower), two operating points at the droop (VDDA 3.135 V
+at generator and pixel, IREF scaled so that the pixel carries 422.4 µA), and the settle transient twice:
+OFF for 10 ns, then CTRL falls and stays low for 15 ns, once for the pixel alone and once at a row edge,
+where the pixel's own currents into VSOURCE and VCASC are drawn 31 more times from the lines, as in the
+settle bench. err_3ns_pct, overshoot_pct and the peak of node A are the worse of the two cases, measured
+as the settle bench defines them against the near pixel's operating-point current of the same deck.
 
-Identical kit devices in parallel (the fingers of one device, and the replica copies of the generator) are
-one instance with m = count in the batch decks. They share every node and every parameter, so it is the
-same circuit with 25 instances to expand at each reset instead of 289. The chosen point is run on both
-netlists at every corner, and the refinement stops if any figure differs by more than its tolerance.
-At the chosen point the largest difference between the two was 7.6e-09 in any figure and
-corner (design/led_pixel.refine.json, merged_against_full).
-
-The schematic netlists carry no diffusion areas. A scratch run of the first refined point, whose decks had
-none either, rose from 8.0 % to 15.1 % of err_3ns_pct at tt once every finger was given the diffusion that the
-layout writer's extraction gives (ad = 0.145 µm × W, pd = W + 0.29 µm), so the batch and sweep decks now add
-those areas to every kit device of the two cells.
+Identical kit devices in parallel are one instance with m = count in the batch and sweep decks. They share
+every node and every parameter, so it is the same circuit with far fewer instances to expand at each reset.
+The chosen point is run on both netlists at every corner, and the refinement stops if any figure differs
+by more than its tolerance. At the chosen point the largest difference between the two was 1.4e-08
+in any figure and corner (design/led_pixel.refine.json, merged_against_full).
 
 3.2 Rows and margins
 --------------------
 
-The cost holds each row below at every corner with the margin shown, and then minimises the gate area of
-the pixel with Ccomp. A candidate that misses a margin costs one plus the scaled shortfall on top of its
-area, so that any candidate that holds every row costs less than any that does not. The OFF row is not in
-the cost, because its margin belongs to the LED model.
+The cost holds each row below at every corner with the margin shown, and then minimises the pixel's area
+as the layout writer plans it. A candidate that misses a margin costs one plus the scaled shortfall on top
+of its area, so that any candidate that holds every row costs less than any that does not. The drawn area
+moves only when a row or a band of the floorplan grows, so a term of 0.1 × the gate area of the pixel with
+Ccomp over its starting value breaks the ties. The OFF row is not in the cost, because its margin belongs
+to the LED model.
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +241,13 @@ the cost, because its margin belongs to the LED model.
      - Held
      - Margin
    * - on_current
-     - near and far ON current between 345.6 µA and 422.4 µA
+     - near and far ON current, less 3.4 % for the wiring, between 345.6 µA and 422.4 µA
      - 2 % of each limit
    * - settling
-     - err_3ns_pct under 10 %
+     - err_3ns_pct under 10 %, alone and at a row edge
      - 2 points (8 %)
    * - overshoot
-     - overshoot_pct under 10 %
+     - overshoot_pct under 10 %, alone and at a row edge
      - 2 points (8 %)
    * - kick (finding 5)
      - peak of node A after CTRL falls below VDDA minus t1's Vdsat at the ON point
@@ -211,18 +256,31 @@ the cost, because its margin belongs to the LED model.
      - t2's VSD above its Vdsat at VDDA 3.135 V and 422.4 µA
      - 25 mV
    * - mismatch (tt)
-     - (2/Vov)·√(σ1² + σ1²/4) of the equations, with the candidate's own Vov and gate area
+     - (2/Vov)·√(σ1² + σ1²/24) of the equations, with the candidate's own Vov and gate area
      - none, the 1.5 % budget itself
+   * - area (tt)
+     - the layout writer's floorplan under 1200 µm²
+     - none, the floorplan is the drawing
+
+The schematic has no wiring, while the extracted pixel loses about 3.4 % of its ON current to its own
+VDDA wiring (about 5 mV over 13 Ω) and the far pixel another 3.5 % to the 5.3 mV strap. The batch already
+runs the far pixel 5.3 mV down, so the ON row takes both schematic currents times 0.966 and holds them
+2 % inside the row. IREF is a variable of the search, and since it moves the current and not the area, a
+further term of 0.05 × the distance of the middle of that spread over all corners from 384 µA, in units
+of the row's half-width (38.4 µA), centres the ON current. The chosen point sits 0.029 of a
+half-width from the middle.
 
 3.3 Result
 ----------
 
 The table gives the margin of every row of the chosen point at each corner, from the full netlist, as
-written by ``make refine`` (design/led_pixel.refine.json). A positive margin is held.
+written by ``make refine`` (design/led_pixel.refine.json). A positive margin is held. The first sizes,
+which are the design point of the bias-line remedy, missed the t2 row at ff_hot by 6 mV in the same
+batch (the first candidate of the run).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 16 16 16
+   :widths: 24 16 20 20 20
 
    * - Row
      - Unit
@@ -231,34 +289,39 @@ written by ``make refine`` (design/led_pixel.refine.json). A positive margin is 
      - ff_hot
    * - on_current
      - µA
-     - 20.36
-     - 21.15
-     - 19.41
+     - 24.5
+     - 22.5
+     - 23.1
    * - settling
      - points
-     - 0.86
-     - 1.29
-     - 1.17
+     - 1.50
+     - 4.95
+     - 0.04
    * - overshoot
      - points
-     - 7.61
-     - 7.60
-     - 7.60
+     - 7.91
+     - 8.00
+     - 7.98
    * - kick
      - mV
-     - 22.0
-     - 34.3
-     - 8.0
+     - 63.7
+     - 110.1
+     - 20.1
    * - t2_droop
      - mV
-     - 85.3
-     - 198.5
-     - 1.5
+     - 88.1
+     - 206.9
+     - 0.9
    * - mismatch
      - points
-     - 0.15
-     - not run
-     - not run
+     - 0.30
+     - at tt only
+     - at tt only
+   * - area
+     - µm²
+     - 61.0
+     - at tt only
+     - at tt only
 
 The figures behind the margins are these.
 
@@ -271,53 +334,54 @@ The figures behind the margins are these.
      - ss_cold
      - ff_hot
    * - ON current, near pixel, µA
-     - 393.6
-     - 392.8
-     - 394.5
+     - 403.1
+     - 402.7
+     - 404.6
    * - ON current, far pixel, µA
-     - 378.0
-     - 375.3
-     - 379.7
-   * - err_3ns_pct, %
-     - 7.14
-     - 6.71
-     - 6.83
-   * - overshoot_pct, %
-     - 0.39
-     - 0.40
-     - 0.40
+     - 390.3
+     - 388.2
+     - 392.0
+   * - the same less 3.4 % of wiring, near and far, µA
+     - 389.4, 377.0
+     - 389.0, 375.0
+     - 390.8, 378.6
+   * - err_3ns_pct, worse case, %
+     - 6.50
+     - 3.05
+     - 7.96
+   * - err_3ns_pct at the row edge, %
+     - 6.05
+     - 2.71
+     - 7.64
+   * - overshoot_pct, worse case, %
+     - 0.09
+     - 0.00
+     - 0.02
    * - peak of node A, V
-     - 3.046
-     - 3.062
-     - 3.040
+     - 2.974
+     - 2.961
+     - 2.995
    * - t1 Vdsat, mV
-     - 207
-     - 178
-     - 227
-   * - t1 VSD at the ON point, mV
-     - 470
-     - 396
-     - 526
-   * - t2 VSD at the droop, mV
-     - 295
-     - 375
      - 237
+     - 203
+     - 260
+   * - t1 VSD at the ON point, mV
+     - 497
+     - 418
+     - 557
+   * - t2 VSD at the droop, mV
+     - 317
+     - 399
+     - 260
    * - t2 Vdsat at the droop, mV
-     - 184
-     - 152
-     - 210
+     - 204
+     - 168
+     - 234
 
-The gate area of the pixel with Ccomp falls from 533.0 µm² at the first sizes to 413.8 µm².
-The binding rows are those whose margins above are near zero. t1 and t2 end at the minimum length of 0.5 µm.
-t1 keeps the mismatch budget through a higher overdrive on a smaller gate, and t3 is narrower than the
-equations' 40 mV drop asks, which the t2 row at the droop accepts.
-
-The signoff settle and dc benches were run on the schematic of the chosen point (``signoff sim`` with
-``--schematic``, three corners, 30 samples of dc at tt). The pixel alone gave err_3ns_pct of 4.51 %, 3.98 % and
-4.51 % and overshoot_pct of 0.40 %, 0.41 % and 0.39 % at tt, ss_cold and ff_hot, below the refinement's own
-figures because the schematic has no diffusion areas. The row-edge case gave 53.1 %, 66.7 % and 46.3 % of
-err_3ns_pct and up to 9.80 % of overshoot_pct at ss_cold. The ON current was 392.8 µA to 394.6 µA, the OFF
-current 199.95 nA and the mismatch sigma 1.19 % of the mean.
+The planned area of the pixel falls from 1177.6 µm² at the first sizes to 1139.0 µm², and its gate area
+with Ccomp from 462.9 µm² to 428.5 µm². The narrower t1 makes the upper row of the ring band lower,
+which is where the area is saved. IREF rises so that the extracted ON current, after the wiring loss,
+lands near 384 µA at every corner.
 
 4. Ccomp
 ========
@@ -338,15 +402,15 @@ is never a pass mark.
    * - Ccomp0, the same charge over VCORE = 1.8 V
      - 637.5 fF
      - 1.000
-   * - chosen, 10 µm × 9.2 µm × 2 at 2.81 fF/µm²
-     - 517.0 fF
-     - 0.811
+   * - chosen, 10 µm × 10.55 µm × 2 at 2.81 fF/µm²
+     - 592.9 fF
+     - 0.930
    * - reference's tuned ratio, 860 fF / 960 fF
      - 
      - 0.896
 
 The chosen Ccomp lies below Ccomp0 because t1 charges the LED during the 3 ns as well, as it does in the
-reference, and because the area is minimised once the settling row holds its margin.
+reference, and because Ccomp is the least that holds the settling row with its margin.
 
 5. Brute Ccomp sweep
 ====================
@@ -354,15 +418,16 @@ reference, and because the area is minimised once the settling row holds its mar
 benches/ccomp_sweep.sp is one plain deck, rendered from its template with the design point's other sizes
 and committed. It holds no models and no standard cell. ``make sweep`` puts each corner's model lines and
 the logic cell in front and runs it, and a .control loop steps Ccomp's length with alterparam and reset,
-with no Python in the loop. It prints err_3ns_pct and overshoot_pct for every length, measured by ngspice's
-meas over the same window as the refinement. The best point is the shortest length whose two figures are
-under 8 % at every corner, which is the refinement's own rule for Ccomp. The centred point has the least
-worst-corner figure. The table gives a part of the sweep of ``make sweep`` (design/ccomp_sweep.json), which
-runs 5.25 µm to 15.75 µm in 0.25 µm steps (14.1 fF a step).
+with no Python in the loop. For every length it runs the pixel alone and at a row edge and prints the worse
+err_3ns_pct and overshoot_pct, measured by ngspice's meas over the same window as the refinement. The best
+point is the shortest length whose two figures are under 8 % at every corner, which is the refinement's
+own rule for Ccomp. The centred point has the least worst-corner figure. The table gives a part of the
+sweep of ``make sweep`` (design/ccomp_sweep.json), which runs 5.25 µm to 15.75 µm in 0.25 µm
+steps (14.1 fF a step).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 17 17 17 17
+   :widths: 14 14 18 18 18 18
 
    * - Length, µm
      - Ccomp, fF
@@ -370,68 +435,68 @@ runs 5.25 µm to 15.75 µm in 0.25 µm steps (14.1 fF a step).
      - ss_cold err / over, %
      - ff_hot err / over, %
      - Point
-   * - 8.25
-     - 463.7
-     - 11.72 / 0.34
-     - 11.59 / 0.34
-     - 11.17 / 0.34
-     - 
-   * - 8.5
-     - 477.7
-     - 10.42 / 0.35
-     - 10.22 / 0.35
-     - 9.93 / 0.35
-     - 
-   * - 8.75
-     - 491.8
-     - 9.19 / 0.36
-     - 8.92 / 0.37
-     - 8.77 / 0.36
-     - 
-   * - 9
-     - 505.8
-     - 8.02 / 0.37
-     - 7.67 / 0.38
-     - 7.67 / 0.37
-     - 
-   * - 9.25
-     - 519.9
-     - 6.93 / 0.39
-     - 6.48 / 0.40
-     - 6.64 / 0.39
-     - best
-   * - 9.5
-     - 533.9
-     - 5.88 / 0.40
-     - 5.32 / 0.41
-     - 5.67 / 0.40
-     - 
    * - 9.75
      - 548.0
-     - 4.89 / 0.41
-     - 4.22 / 0.43
-     - 4.76 / 0.41
+     - 10.59 / 0.00
+     - 7.34 / 0.00
+     - 11.92 / 0.04
      - 
+   * - 10
+     - 562.0
+     - 9.30 / 0.00
+     - 5.98 / 0.00
+     - 10.63 / 0.04
+     - 
+   * - 10.25
+     - 576.1
+     - 8.04 / 0.00
+     - 4.63 / 0.00
+     - 9.38 / 0.03
+     - 
+   * - 10.5
+     - 590.1
+     - 6.82 / 0.00
+     - 3.30 / 0.00
+     - 8.18 / 0.03
+     - 
+   * - 10.75
+     - 604.1
+     - 5.63 / 0.00
+     - 1.99 / 0.00
+     - 7.02 / 0.02
+     - best
    * - 11
      - 618.2
-     - 0.53 / 0.53
-     - 0.95 / 0.95
-     - 0.83 / 0.50
+     - 4.47 / 0.00
+     - 0.70 / 0.00
+     - 5.89 / 0.02
+     - 
+   * - 11.25
+     - 632.2
+     - 3.33 / 0.00
+     - 1.00 / 1.01
+     - 4.80 / 0.01
+     - 
+   * - 11.5
+     - 646.3
+     - 2.22 / 0.00
+     - 2.30 / 2.66
+     - 3.74 / 0.01
      - centred
 
-The refinement chose 9.2 µm, 0.05 µm from the sweep's best point of 9.25 µm, which is
-within the one step that the test allows. The deck also runs the chosen length itself, and its err_3ns_pct
-there (7.15 %, 6.71 % and 6.85 % at tt, ss_cold and ff_hot) agrees with the
-refinement's own measure within 0.05 points. The centred point at 11 µm keeps every figure under
-0.95 % at every corner for 36 µm² more gate area.
+The refinement chose 10.55 µm, and the sweep's best point is 10.75 µm, within the one step that the
+test allows. The deck also runs the chosen length itself, and its err_3ns_pct there (6.58 %, 3.04 %, 7.94 % at tt,
+ss_cold and ff_hot) agrees with the refinement's own measure (6.50 %, 3.05 %, 7.96 %) within 0.1 point, the reach
+of ngspice's reltol of 1e-3 on the operating points of two decks. The chosen length lies between two
+grid points of the sweep, at which ff_hot gives 8.18 % (10.5 µm) and 7.02 % (10.75 µm). Above 11 µm the
+kick overshoots, most at ss_cold, and the centred point is 11.5 µm.
 
 6. Run time
 ===========
 
-The refinement of ``make refine`` ran 7194 candidate simulations (a candidate at one corner) in
-252 ngspice runs, each of which loaded the models once, for 36.0 minutes of ngspice time at
-one thread a run: 200 simulations per core-minute. The machine was shared with
-other sign-off runs at the time.
+The refinement of ``make refine`` ran 2979 candidate simulations (a candidate at one corner, both
+settle cases included) in 165 ngspice runs, each of which loaded the models once, for 28.4
+minutes of ngspice time at one thread a run: 105 simulations per core-minute on the shared machine.
 
 ``make benchmark`` (design/led_pixel.benchmark.json) runs the same 8 candidates at tt three ways, one
 after the other, and compares their figures. The table gives the times of that run.
@@ -444,32 +509,118 @@ after the other, and compares their figures. The table gives the times of that r
      - Time, s
      - Naive over this
    * - the tool's batch: one ngspice run, models from the expanded section, merged netlist
-     - 2.0
-     - 52.8
+     - 3.3
+     - 169.0
    * - the same batch on the full netlist
-     - 27.8
-     - 3.9
+     - 342.6
+     - 1.6
    * - naive: one ngspice run a candidate, models through .lib, full netlist
-     - 107.9
+     - 555.9
      - 1.0
 
-The tool's batch is 53 times faster than the naive loop, against a bar of 5. Loading the section's own
-files instead of .lib and stepping with alterparam give 3.9 of it, and merging the parallel devices
-the rest, because a reset expands every kit instance again. The largest difference in any figure between
-the naive loop and either batch was 3e-06.
+The tool's batch is 169 times faster than the naive loop, against a bar of 5. With 24 replica copies
+the full netlist of led_bias holds 926 kit instances, and a reset expands every one of them again, so the batch on the full netlist gains little over reloading the models. Merging the parallel
+devices gives most of the ratio. The largest difference in any figure between the naive loop and either
+batch was 2.2e-08.
 
-7. Limits of the study
+7. Drawn point
+==============
+
+The chosen point was drawn by ``make layout`` and checked by ``signoff run signoff/led_pixel.toml --only
+drc,lvs,pex -v`` (signoff 1.6c, commit 35a862f). DRC found no violation in either cell, LVS matched 66
+devices and 10 ports of led_pixel and 926 devices and 7 ports of led_bias, and extraction gave led_pixel
+948 resistors and 297.6 fF of wiring. The pixel measures 30.83 µm × 36.95 µm (1139 µm²), as the
+floorplan of the refinement planned.
+
+The benches were then run one corner at a time, dc and settle on the extracted netlists with
+``signoff sim signoff/led_pixel.toml dc settle --corner C -j 1`` and supply on the schematics with
+``signoff sim signoff/led_pixel.toml supply --corner C --schematic -j 1``. The dc runs took 30 mismatch
+samples at their own corner. These runs are not a sign-off run. The table sets them beside the limits and
+beside the extracted figures of the bias-line remedy (bias-line study, section 7.1, commit a8513da, with
+the sink gates of the generator at 4 fingers and IREF at 390.8 µA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 17 22
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Remedy, worst corner
+   * - on_current, far pixel (µA)
+     - 373.68
+     - 370.08
+     - 376.10
+     - 345.6 to 422.4
+     - 340.06 at ff_hot
+   * - on_current, near pixel (µA)
+     - 386.12
+     - 383.65
+     - 387.96
+     - 345.6 to 422.4
+     - 
+   * - off_current (nA)
+     - 199.94
+     - 199.94
+     - 199.93
+     - at most 200
+     - 199.94
+   * - settling, worse case (%)
+     - 6.07
+     - 2.36
+     - 8.51
+     - at most 10
+     - 6.87 at ff_hot
+   * - overshoot, worse case (%)
+     - 0.00
+     - 2.36
+     - 0.09
+     - at most 10
+     - 5.76 at ss_cold
+   * - mismatch, sigma/mean of 30 samples (%)
+     - 0.84
+     - 0.92
+     - 0.79
+     - at most 2
+     - 1.02 at tt
+   * - supply, schematic (%)
+     - 1.14
+     - 1.61
+     - 1.17
+     - at most 2
+     - 1.66 at ff_hot (schematic, commit 840ecbc), 5.17 extracted
+   * - area (µm²)
+     - 1139
+     -
+     -
+     - at most 1200
+     - 1177.6
+
+Every row of the three dc and settle runs is met. The extracted pixel loses 4.1 % (ff_hot) to 4.7 % (ss_cold)
+of the near pixel's schematic current, more than the 3.4 % that the cost assumed, so the far pixel sits
+8 µA to 14 µA below 384 µA and keeps 24 µA to 30 µA from the lower limit. Settling at
+ff_hot is the tightest row: 8.51 % extracted against 7.96 % in the refinement, because Ccomp is the least
+that holds the 8 % bar before extraction. The supply row on the schematic gives 1.14 %,
+1.61 % and 1.17 %, against 1.16 %, 1.50 % and 1.66 % for the remedy's point in the same bench
+(bias-line study, section 1, commit 840ecbc). The worst symbol is the droop at tt and ss_cold and an
+aggressor edge at ff_hot, as for the remedy's point. The supply bench was not run on the extracted netlists, where the remedy's point gave 5.17 %,
+so that row stays open.
+
+
+8. Limits of the study
 ======================
 
-The study holds the rows that one pixel's turn-on can judge. The items below are outside it.
+The study holds the rows that one pixel's turn-on and its operating points can judge. The items below
+are outside it.
 
-* The row-edge case of the settle bench, with the pixel's own line currents copied 31 more times, is not in
-  the cost. It belongs to the bias-line remedy, and the settling row fails in that case at every size.
-* The supply, power-up and alternation rows are not in the cost.
-* The diffusion areas are those of the layout writer's extraction of the first sizes. Wiring capacitance,
-  the n-well of Ccomp on node B and the extracted resistance are not in the decks, so the extracted
-  figures will differ. The settling margin at the chosen point is small, and the refinement should be rerun
-  on an extracted view once the layout writer draws the chosen point.
-* The search is a fixed count of candidates. Two runs of the same flow with other settings ended at other
-  sizes within a few per cent of the same area, so the landscape is flat near the optimum and the point is
-  a good one rather than the best.
+* The supply, power-up and alternation rows are not in the cost. t1 is held at or below the gate-drain
+  capacitance of the bias-line remedy and cn follows t2, so the refinement does not add to the coupling
+  that the supply row measures, but no supply figure of the search exists.
+* The wiring loss of 3.4 % is one figure from the extraction of the bias-line remedy, applied at every
+  corner. The diffusion areas are those of the layout writer's drawing. Wiring capacitance, the n-well of
+  Ccomp on node B and the extracted resistance are not in the decks, so the extracted figures differ
+  (section 7).
+* The search is a fixed count of candidates, cut to fit its time. The point is a good one rather than the
+  best, and several margins (t2 at the droop at ff_hot, the mismatch budget) end near zero.

@@ -605,7 +605,7 @@ ff_hot is the tightest row: 8.51 % extracted against 7.96 % in the refinement, b
 that holds the 8 % bar before extraction. The supply row on the schematic gives 1.14 %,
 1.61 % and 1.17 %, against 1.16 %, 1.50 % and 1.66 % for the remedy's point in the same bench
 (bias-line study, section 1, commit 840ecbc). The worst symbol is the droop at tt and ss_cold and an
-aggressor edge at ff_hot, as for the remedy's point. The supply bench was not run on the extracted netlists, where the remedy's point gave 5.17 %,
+aggressor edge at ff_hot. The supply bench was not run on the extracted netlists, where the remedy's point gave 5.17 %,
 so that row stays open.
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 
 from scout_pixel.figures import cases
-from scout_pixel.waves import MeasureError, crossing, vector
+from scout_pixel.waves import MeasureError, crossing
 
 SYMBOL = 3e-9
 SYMBOLS = 8
@@ -43,8 +43,4 @@ RULES = {"on_err_pct": "max", "off_residue_pct": "max"}
 
 
 def figures(folder):
-    per_case = {}
-    for case, (table, final) in cases.load(folder, "alternate").items():
-        per_case[case] = measure(vector(table, "time"), vector(table, "i(vjunction)"),
-                                 vector(table, "v(xdut.ctrl)"), cases.core_level(table), final)
-    return cases.worse(per_case, RULES)
+    return cases.measure_cases(folder, "alternate", measure, cases.VECTORS, RULES)

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from scout_pixel.waves import MeasureError, extreme, figure, read_log, read_table, vector
 
-CASES = ("alone", "edge")
+CASES   = ("alone", "edge")
+VECTORS = ("time", "i(vjunction)", "v(xdut.ctrl)")
 
 
 def load(folder, bench):
@@ -55,3 +56,12 @@ def worse(per_case, rules):
         for name in rules:
             result[case_name(name, case)] = per_case[case][name]
     return result
+
+
+def measure_cases(folder, bench, measure, names, rules):
+    # measure each case on its named vectors, CTRL level and final current
+    per_case = {}
+    for case, (table, final) in load(folder, bench).items():
+        waves = [vector(table, name) for name in names]
+        per_case[case] = measure(*waves, core_level(table), final)
+    return worse(per_case, rules)

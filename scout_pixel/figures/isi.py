@@ -3,7 +3,7 @@
 # ==========================================================================
 
 from scout_pixel.figures import cases
-from scout_pixel.waves import crossing, vector, window_means
+from scout_pixel.waves import crossing, window_means
 
 SYMBOL = 3e-9
 
@@ -20,8 +20,4 @@ RULES = {"step_err_pct": "signed", "hold_err_pct": "signed"}
 
 
 def figures(folder):
-    per_case = {}
-    for case, (table, final) in cases.load(folder, "isi").items():
-        per_case[case] = measure(vector(table, "time"), vector(table, "i(vjunction)"),
-                                 vector(table, "v(xdut.ctrl)"), cases.core_level(table), final)
-    return cases.worse(per_case, RULES)
+    return cases.measure_cases(folder, "isi", measure, cases.VECTORS, RULES)

@@ -5,7 +5,7 @@
 import numpy as np
 
 from scout_pixel.figures import cases
-from scout_pixel.waves import MeasureError, crossing, vector
+from scout_pixel.waves import MeasureError, crossing
 
 SETTLE_DELAY = 3e-9
 
@@ -42,9 +42,5 @@ RULES = {
 
 
 def figures(folder):
-    per_case = {}
-    for case, (table, final) in cases.load(folder, "settle").items():
-        per_case[case] = measure(vector(table, "time"), vector(table, "i(vjunction)"),
-                                 vector(table, "v(xdut.ctrl)"), vector(table, "v(xdut.a)"),
-                                 vector(table, "v(vdda)"), cases.core_level(table), final)
-    return cases.worse(per_case, RULES)
+    names = cases.VECTORS + ("v(xdut.a)", "v(vdda)")
+    return cases.measure_cases(folder, "settle", measure, names, RULES)

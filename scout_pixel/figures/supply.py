@@ -15,10 +15,14 @@ def grid(start=benches.T_START, stop=benches.T_STOP):
     return [(start + k * benches.SYMBOL) * 1e-9 for k in range(count)]
 
 
+def symbol_start(time):
+    return benches.T_START + ((time - benches.T_START) // benches.SYMBOL) * benches.SYMBOL
+
+
 def parts():
     # each part starts with the symbol that holds its first edge
-    droop = benches.T_START + ((benches.T_DROOP - benches.T_START) // benches.SYMBOL) * benches.SYMBOL
-    recover = benches.T_START + ((benches.T_RECOVER - benches.T_START) // benches.SYMBOL) * benches.SYMBOL
+    droop = symbol_start(benches.T_DROOP)
+    recover = symbol_start(benches.T_RECOVER)
     return {"aggressors": (benches.T_START, droop), "droop": (droop, recover),
             "recovery": (recover, benches.T_STOP)}
 

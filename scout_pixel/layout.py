@@ -1146,13 +1146,13 @@ class Pixel:
 # Entry points
 # --------------------------------------------------------------------------
 
-def write_tcl(point, path=TCL, gds=GDS):
-    pixel = Pixel(point)
-    text = pixel.draw().replace("$gds_path", str(Path(gds).resolve()))
+def write_tcl(point, path=TCL, gds=GDS, cell=Pixel):
+    drawing = cell(point)
+    text = drawing.draw().replace("$gds_path", str(Path(gds).resolve()))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    return pixel
+    return drawing
 
 
 def run_magic(tcl=TCL, gds=GDS):

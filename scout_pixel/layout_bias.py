@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from scout_pixel import design
+from scout_pixel import design, layout
 from scout_pixel.layout import (BAR, DEVICE_GAP, EPILOGUE, MV_TAP_DIFF, NDIFF_NWELL,
                                 PROLOGUE, TAP_WIDTH, WELL_MV, Device, LayoutError, Tcl, run_magic,
                                 snap)
@@ -222,12 +222,7 @@ class Bias:
 # --------------------------------------------------------------------------
 
 def write_tcl(point, path=TCL, gds=GDS):
-    bias = Bias(point)
-    text = bias.draw().replace("$gds_path", str(Path(gds).resolve()))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return bias
+    return layout.write_tcl(point, path, gds, cell=Bias)
 
 
 def main(design_path=design.DESIGN):

@@ -112,21 +112,15 @@ def test_ring_open_by_a_hair_fails(tmp_path, capsys):
     assert code == 1 and "ring open" in text
 
 
-def test_thin_device_inside_fails(tmp_path, capsys):
+@pytest.mark.parametrize("x, code, message", [(4.6, 1, "logic device inside the ring"),
+                                             (7.3, 0, "pass")])
+def test_thin_device_inside_fails_just_outside_passes(tmp_path, capsys, x, code, message):
     case = pixel_like(tmp_path)
-    case.box(DIFF, 4.6, 2.0, 5.6, 6.0)
-    case.box(POLY, 5.0, 1.5, 5.2, 6.5)
-    code, text = run(case.write(tmp_path / "thin.gds"), capsys)
-    assert code == 1
-    assert "logic device inside the ring" in text
-
-
-def test_thin_device_just_outside_passes(tmp_path, capsys):
-    case = pixel_like(tmp_path)
-    case.box(DIFF, 7.3, 2.0, 8.3, 6.0)
-    case.box(POLY, 7.7, 1.5, 7.9, 6.5)
-    code, text = run(case.write(tmp_path / "outside.gds"), capsys)
-    assert code == 0, text
+    case.box(DIFF, x, 2.0, x + 1.0, 6.0)
+    case.box(POLY, x + 0.4, 1.5, x + 0.6, 6.5)
+    found, text = run(case.write(tmp_path / "thin.gds"), capsys)
+    assert found == code, text
+    assert message in text
 
 
 def test_anode_device_outside_every_ring_fails(tmp_path, capsys):

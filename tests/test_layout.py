@@ -66,11 +66,14 @@ def test_anode_devices_inside_logic_outside_the_ring(point):
     assert pixel.ay - layout.A21O_WIDTH > inner[3]
 
 
-@pytest.mark.parametrize("name, model", [("t5", "sky130_fd_pr__nfet_01v8"),
-                                         ("t6", "sky130_fd_pr__pfet_01v8"),
-                                         ("t4", "sky130_fd_pr__nfet_01v8"),
-                                         ("t1", "sky130_fd_pr__nfet_g5v0d10v5")])
-def test_wrong_device_type_refused(point, name, model):
+@pytest.mark.parametrize("name, model", [("t5",  "sky130_fd_pr__nfet_01v8"),
+                                         ("t6",  "sky130_fd_pr__pfet_01v8"),
+                                         ("t4",  "sky130_fd_pr__nfet_01v8"),
+                                         ("t1",  "sky130_fd_pr__nfet_g5v0d10v5"),
+                                         ("ccl", "sky130_fd_pr__cap_mim_m3_2"),
+                                         ("cn",  "sky130_fd_pr__pfet_g5v0d10v5"),
+                                         ("rc",  "sky130_fd_pr__res_high_po_0p35")])
+def test_wrong_model_refused(point, name, model):
     changed = copy.deepcopy(point)
     changed["pixel"][name]["model"] = model
     with pytest.raises(layout.LayoutError, match=name):
@@ -181,16 +184,6 @@ def test_t1_too_wide_for_rc_refused(point):
     changed = copy.deepcopy(point)
     changed["pixel"]["t1"]["nf"] = 18
     with pytest.raises(layout.LayoutError, match="no room for rc"):
-        layout.Pixel(changed)
-
-
-@pytest.mark.parametrize("name, model", [("ccl", "sky130_fd_pr__cap_mim_m3_2"),
-                                         ("cn", "sky130_fd_pr__pfet_g5v0d10v5"),
-                                         ("rc", "sky130_fd_pr__res_high_po_0p35")])
-def test_wrong_passive_refused(point, name, model):
-    changed = copy.deepcopy(point)
-    changed["pixel"][name]["model"] = model
-    with pytest.raises(layout.LayoutError, match=name):
         layout.Pixel(changed)
 
 

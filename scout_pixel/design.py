@@ -9,7 +9,7 @@ DESIGN = Path("design/led_pixel.toml")
 
 PIXEL_DEVICES = ("t1", "t2", "t3", "t4", "t7", "t5", "t6", "ccomp", "rc", "ccl", "cn")
 BIAS_DEVICES  = ("rep1", "rep2", "mn_ref", "mn_out", "mn_casc", "mp_casc",
-                 "dec_source", "dec_casc", "shift_input", "shift_core", "shift_load",
+                 "dec_source", "dec_casc", "dec_iref", "shift_input", "shift_core", "shift_load",
                  "shift_inv_p", "shift_inv_n", "gate_source", "gate_casc", "hold_source",
                  "hold_casc")
 

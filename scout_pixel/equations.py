@@ -210,6 +210,11 @@ SWITCHES = {
 LOGIC_CELL = "sky130_fd_sc_hd__a21o_2"
 DECOUPLING = device("pfet_g5v0d10v5", 10.0, 10.0, 1, copies=16)
 
+# The drain of every sink follows VSOURCE or VCASC, so a droop or a line kick
+# reaches the mirror gate through the sinks' gate-drain capacitance. About
+# 28 pF on the gate holds it (bias-line study, section 7).
+MIRROR_DECOUPLING = device("nfet_g5v0d10v5", 10.0, 10.0, 1, copies=96)
+
 # Local cascode gate of each pixel, from the bias-line study (doc/bias_line_study.rst).
 # cn cancels the drain step of t2 on CL; ccl holds CL against VSS during a VDDA droop.
 ISOLATION = {
@@ -304,6 +309,7 @@ def size():
     bias = {"iref_ua": round(iref * 1e6, 1), "rep1": rep1, "rep2": rep2,
             "mn_ref": mn_ref, "mn_out": mn_out, "mn_casc": mn_casc, "mp_casc": mp_casc,
             "dec_source": dict(DECOUPLING), "dec_casc": dict(DECOUPLING),
+            "dec_iref": dict(MIRROR_DECOUPLING),
             **{name: dict(entry) for name, entry in ENABLE.items()}}
     return Sizing(near * 1e6, far * 1e6, iref * 1e6, t1_overdrive, t2_overdrive,
                   room - PFET_T2.overdrive(ION_MAX_UA * 1e-6, t2_ratio), t3_drop,

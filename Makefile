@@ -7,7 +7,7 @@ KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG     := signoff/led_pixel.toml
 PIXEL_GDS  := build/gds/led_pixel.gds
 
-.PHONY: all design netlists benches layout build guard-ring signoff test check check-long clean
+.PHONY: all design netlists benches layout build guard-ring signoff test check check-long crossings clean
 
 all: design build signoff
 
@@ -48,6 +48,11 @@ check: test build guard-ring
 # The 32-pixel supply deck takes many minutes on one thread.
 check-long:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m long tests
+
+# The crossings study runs outside CI, on the extracted cells when present.
+crossings: build
+	signoff extract $(CONFIG) led_pixel led_bias
+	$(PYTHON) -m scout_pixel crossings
 
 clean:
 	rm -rf build

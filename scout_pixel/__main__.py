@@ -22,18 +22,31 @@ def run_layout(_):
         raise design.DesignError(f"layout: {error}") from error
 
 
+def run_crossings(arguments):
+    from scout_pixel import crossings, spice
+    from scout_pixel.waves import MeasureError
+    try:
+        crossings.main(arguments.rest)
+    except (spice.SpiceError, MeasureError) as error:
+        raise design.DesignError(f"crossings: {error}") from error
+
+
 STEPS = {
     "equations": run_equations,
     "netlist":   lambda _: netlist.main(),
     "benches":   lambda _: benches.main(),
     "layout":    run_layout,
+    "crossings": run_crossings,
 }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scout_pixel")
     parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("rest", nargs=argparse.REMAINDER, help="options of the crossings step")
     arguments = parser.parse_args(argv)
+    if arguments.rest and arguments.step != "crossings":
+        parser.error(f"step {arguments.step} takes no options")
     try:
         STEPS[arguments.step](arguments)
     except design.DesignError as error:

@@ -26,9 +26,8 @@ WORKERS = 2
 # --------------------------------------------------------------------------
 # The three sign-off corners come first, to compare with signoff's runs.
 # Then every combination of the range's ends for ss and ff devices, the
-# crossings of the brief first, and the skewed devices where the kick
-# inverter t5 (a PMOS) is weakest or strongest.
-
+# crossings of the brief first, and a few skewed ones. The kit's sf section
+# slows the PMOS devices (t5 of the kick, t1 to t3) and fs speeds them up.
 VDDA = (3.135, 3.3)
 VCORE = (1.71, 1.89)
 TEMPS = (-40, 85)
@@ -42,10 +41,11 @@ FIRST = (
     ("ff", -40, "low", 3.3, 1.89),
 )
 SKEWED = (
-    ("fs", -40, "high", 3.135, 1.71),
-    ("fs", 85, "high", 3.135, 1.71),
-    ("sf", -40, "low", 3.3, 1.89),
-    ("sf", 85, "low", 3.3, 1.89),
+    ("sf", -40, "high", 3.135, 1.71),
+    ("sf", 85, "high", 3.135, 1.71),
+    ("fs", -40, "low", 3.3, 1.89),
+    ("fs", 85, "low", 3.3, 1.89),
+    ("fs", 85, "low", 3.135, 1.71),
 )
 
 
@@ -102,22 +102,23 @@ def measure(bench, folder):
     return {key: found[key] for key in keys}
 
 
-def run_crossing(corner, root, cells, scratch, reuse=False):
-    # reuse takes the figures of an earlier run of the same decks
+def run_crossing(corner, root, cells, scratch, made, reuse=False):
+    # (figures, the run that made them); reuse takes the figures of an
+    # earlier run of the same decks
     saved = scratch / corner["name"] / "figures.json"
     decks = {bench: deck((root / "benches" / f"{bench}.sp").read_text(), corner, cells)
              for bench in BENCHES}
     if reuse and saved.is_file():
         earlier = json.loads(saved.read_text())
-        if earlier.get("decks") == decks:
-            return earlier["figures"]
+        if earlier.get("decks") == decks and "made" in earlier:
+            return earlier["figures"], earlier["made"]
     values = {}
     for bench in BENCHES:
         folder = scratch / corner["name"] / bench
         spice.run(decks[bench], folder, name="run")
         values[bench] = measure(bench, folder)
-    saved.write_text(json.dumps({"decks": decks, "figures": values}))
-    return values
+    saved.write_text(json.dumps({"decks": decks, "figures": values, "made": made}))
+    return values, made
 
 
 # --------------------------------------------------------------------------
@@ -129,7 +130,11 @@ def rows(path=spice.LIMITS):
     path = Path(path)
     if not path.is_file():
         raise spice.SpiceError(f"no limits file at {path}")
-    found = [row for row in tomllib.loads(path.read_text()).get("spec", [])
+    try:
+        specs = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise spice.SpiceError(f"{path}: {error}") from error
+    found = [row for row in specs
              if row.get("figure", "").split(".")[0] in BENCHES and "samples" not in row]
     if not found:
         raise spice.SpiceError(f"{path} has no row of the benches {', '.join(BENCHES)}")
@@ -200,23 +205,28 @@ def main(argv=None):
     limits = rows()
 
     started = datetime.datetime.now(datetime.timezone.utc)
+    commit = git(root, "rev-parse", "--short", "HEAD")
+    changed = git(root, "status", "--short", "--", "cells", "benches", "scout_pixel", "design")
+    made = {"commit": commit, "date": started.strftime("%Y-%m-%d %H:%M UTC")}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {entry["name"]: pool.submit(run_crossing, entry, root, cells, arguments.scratch.resolve(),
-                                               arguments.reuse)
+        jobs = {entry["name"]: pool.submit(run_crossing, entry, root, cells,
+                                           arguments.scratch.resolve(), made, arguments.reuse)
                 for entry in chosen}
-        results = {name: job.result() for name, job in jobs.items()}
+        done = {name: job.result() for name, job in jobs.items()}
+    results = {name: values for name, (values, _) in done.items()}
 
     # results
     summary = {
         "generator": "python3 -m scout_pixel crossings",
         "command": "python3 -m scout_pixel crossings " + " ".join(argv or []),
-        "commit": git(root, "rev-parse", "--short", "HEAD"),
-        "changed": git(root, "status", "--short", "--", "cells", "benches", "scout_pixel", "design"),
+        "commit": commit,
+        "changed": changed,
         "started": started.strftime("%Y-%m-%d %H:%M UTC"),
         "netlist": kind,
         "ngspice": (subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
                     .splitlines() or [""])[1].strip(" *"),
-        "crossings": [dict(entry, figures=results[entry["name"]]) for entry in chosen],
+        "crossings": [dict(entry, figures=done[entry["name"]][0], made=done[entry["name"]][1])
+                      for entry in chosen],
         "worst": {row["name"]: dict(zip(("crossing", "value", "margin"), worst(results, row)))
                   for row in limits},
         "misses": [dict(zip(("row", "crossing", "value"), miss)) for miss in misses(results, limits)],

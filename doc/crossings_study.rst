@@ -287,4 +287,7 @@ at every ff and fs crossing. The skewed crossings stay inside the limits, and sf
 The study ran only the dc and settle benches. The supply, alternate, isi and powerup benches and the
 mismatch run were not run at the crossings. VDDA above 3.3 V was not run, because the range gives no
 tolerance above it. IREF was the ideal 390.8 µA of the benches at every crossing. The study's runner
-was not compared with signoff's own run at the same corner for this commit.
+was compared with signoff's own run for the dc bench at tt only
+(``signoff sim signoff/led_pixel.toml dc --corner tt``, extracted netlists, same commit, 2026-12-22),
+which gave 359.566 µA, 199.936 nA and -0.092737 mV, the figures of the study's tt run in every
+digit. The settle bench was not compared.

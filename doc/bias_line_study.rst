@@ -461,8 +461,8 @@ step and the local time constant is short.
 5.1 Area
 --------
 
-The pixel footprint changes as estimated below. Nothing of it is drawn yet, and the layout writer does
-not place the new devices.
+The estimate below was made before the layout writer placed the new devices. The drawn pixel measures
+30.83 × 38.20 µm (1177.6 µm², section 7), against 1139.2 µm² for the equation point.
 
 .. list-table::
    :header-rows: 1
@@ -515,8 +515,8 @@ attempt 4 1.33 % (run full_d5, seeds 1 to 30). Both are inside the 2 % row.
   below those of the scratch deck at every corner.
 - The generator current (section 1) is the main cost. A buffered VSOURCE at lower current, or a pixel
   whose gate of t1 can be isolated without lagging VDDA, would need an architecture change.
-- The figures are on the schematic without line resistance. The pixel layout does not place rc, ccl and
-  cn yet, so no extracted figure exists.
+- The figures of sections 1 to 5 are on the schematic without line resistance. Section 7 gives the
+  extracted figures of the drawn circuit.
 - The neutralising capacitor is MIM, which moves with the cap corner (about ±12 %) while the overlap
   capacitance of t2 moves with tox (about ±4.5 %). A drawn thick-oxide overlap structure that tracks
   would need about 78 µm of nfet_g5v0d10v5 width, about 110 µm², which the area does not allow.
@@ -526,10 +526,13 @@ attempt 4 1.33 % (run full_d5, seeds 1 to 30). Both are inside the 2 % row.
 7. State in the design
 ======================
 
+7.1 First drawing
+-----------------
+
 The chosen circuit of attempt 4 was drawn by the layout writer and passed DRC, LVS and extraction with
 wiring resistance (30.83 × 38.20 µm, 1177.6 µm²). Its extracted sign-off run at tt, ss_cold and
-ff_hot (signoff 1.6c, `signoff run signoff/led_pixel.toml --only lock,spec`, 2026-12-22) gave the
-figures below.
+ff_hot (signoff 1.6c, ``signoff run signoff/led_pixel.toml --only lock,spec`` at commit a8513da,
+2026-12-22) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -541,9 +544,6 @@ figures below.
    * - on_current
      - 340.06 µA at ff_hot (340.06 to 346.33 µA)
      - missed, below 345.6 µA
-   * - off_current
-     - 199.94 nA
-     - met
    * - settling
      - 6.87 % at ff_hot, row edge included
      - met
@@ -559,12 +559,85 @@ figures below.
    * - power_up
      - 347.27 nA at ss_cold
      - missed
-   * - area
-     - 1177.6 µm²
-     - met
 
-The ON current met its row on the equation point, and a row once met must stay met, so the committed
-design point keeps the equation circuit. Before the remedy can replace it, the ON current must be
-re-centred for the extracted pixel (IREF or the width of t1), and the supply figure must come down
-from 5.17 % after extraction, against 1.66 % on the schematic, which points at the wiring of the
-local node CL and of the lines.
+7.2 Sinks of the generator
+--------------------------
+
+Both misses came from led_bias, not from the pixel's wiring. The sink gate on VSOURCE (the enable
+switch between the line and the output mirror) kept the four fingers of the equation point, sized for
+4 × IREF, while the replica at 24 copies passes 24 × IREF (9.4 mA) through it. At ff_hot it dropped
+1.72 V (VSOURCE 2.254 V, sink node 0.531 V), so the output mirror left saturation and the replica got
+about 6 % less than 24 × IREF. Each sink gate now has a finger for each IREF that its sink carries (24
+on VSOURCE, 2 on VCASC). The runs below were made with ``signoff sim`` on the remedy branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure at ff_hot
+     - 4 fingers (a8513da)
+     - 24 fingers (ce21826)
+   * - dc, near and far pixel, schematic (µA)
+     - 367.46 / 354.24
+     - 391.31 / 377.71
+   * - dc, near and far pixel, extracted (µA)
+     - 352.50 / 340.06
+     - 
+   * - supply ion_shift_pct, extracted
+     - 5.17
+     - 1.61
+
+The extracted pixel still loses about 5 mV between its VDDA pin and the sources of t1 (13 Ω at
+352 µA, from an operating point of the extracted dc deck), which costs about 3.4 % of ON current at
+t1's overdrive of 0.3 V. No row needs it back.
+
+7.3 Droop after extraction
+--------------------------
+
+With the sinks mended, the extracted supply bench at commit ce21826 gave 1.86 % at tt (droop symbol),
+2.29 % at ss_cold (droop symbol) and 1.61 % at ff_hot (first aggressor edge), so ss_cold missed on the
+droop, against 1.50 % on the schematic. The droop symbol is followed by a tail of -1.2 % to -1.4 % for
+about 10 ns. Scratch runs at ss_cold on copies of the extracted bench deck split the causes. Each ran
+to 200 ns and reports the 3 ns means of the droop symbol (169 ns) and the next one (172 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Deck at ss_cold
+     - 169 ns (%)
+     - 172 ns (%)
+   * - both cells extracted
+     - -2.29
+     - -1.25
+   * - extracted pixel, schematic generator
+     - -2.19
+     - -0.92
+   * - schematic pixel, extracted generator
+     - -0.94
+     - -1.56
+   * - extracted pixel without its wiring capacitance, schematic generator
+     - -1.74
+     - -0.82
+   * - both extracted, 35 fF more from CL to VDDA in every pixel
+     - -2.02
+     - -1.22
+   * - both extracted, 10 pF on the mirror gate
+     - -2.06
+     - -0.33
+   * - both extracted, 30 pF on the mirror gate
+     - -1.98
+     - +0.11
+
+The tail is the mirror gate. The drain of every sink follows VSOURCE or VCASC, so the droop reaches the
+gate through the gate-drain capacitance of 104 sink devices (and 91 fF of extracted wiring between the
+gate and the sink node), and the gate relaxes with its own time constant of a few nanoseconds. The
+design now holds the gate with 96 thick-oxide MOS capacitors of 10 × 10 µm (about 28 pF), which
+grows led_bias from 329.5 × 131.4 µm to 329.5 × 177.7 µm. The droop symbol itself comes mostly from the
+pixel. Removing its wiring capacitance gains 0.45 points and a capacitor from CL to VDDA about 0.27
+points for 35 fF, which the drawn pixel has no room for.
+
+7.4 Extracted sign-off
+----------------------
+
+FINAL_TABLE

@@ -200,3 +200,37 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - powerup bench: 309.97 nA at tt and 449.47 nA at ff_hot extracted, because the VDDA ramp with
        VCORE absent lifts node D through the n-well junctions and t4 has no gate drive (listed in
        signoff/pending)
+
+4. Findings on the drawn remedy
+===============================
+
+Extracting the bias-line remedy and running the crossings study gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The sink gate of VSOURCE kept four fingers while the replica grew to 24 copies, so it dropped
+       1.7 V and the output mirror left saturation: 6 % less ON current and 5.17 % on supply extracted.
+     - high
+     - Each sink gate has a finger for each IREF that its sink carries.
+     - dc bench, row on_current; supply bench (bias-line study, section 7.2)
+   * - 22
+     - The sink drains follow the lines, so a droop or a line kick moves the mirror gate through the
+       sinks' gate-drain capacitance and leaves a tail of about -1.3 % for 10 ns.
+     - medium
+     - About 28 pF of thick-oxide MOS holds the mirror gate.
+     - supply bench (bias-line study, section 7.3)
+   * - 23
+     - The kick is centred between ss at 1.71 V and ff at 1.89 V, but ff devices at VCORE 1.71 V
+       under-kick, a pairing that no sign-off corner makes.
+     - medium
+     - None yet. Ccomp must be centred against ff at the low VCORE as well.
+     - crossings study (doc/crossings_study.rst): settling 13.49 % at ff, 85 °C, resistors and
+       capacitors low, both supplies low; listed in signoff/pending

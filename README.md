@@ -64,6 +64,11 @@ tests/cases/supply_32.sp, is compared with it symbol by symbol by `make check-lo
 of `make check` because the 32-pixel deck runs for about 40 minutes on one thread. On the equation
 point at tt (schematic, 93 symbols) the two agreed within 0.001 percentage points.
 
+Two studies run outside `make check`. The bias-line study (doc/bias_line_study.rst) records how the
+pixel keeps its switching charge off VSOURCE and VCASC. `make crossings` runs dc and settle on the
+extracted cells at 40 crossings of the operating range and writes doc/crossings.json, which the
+crossings study (doc/crossings_study.rst) reports.
+
 ## 4. Results
 
 `signoff run signoff/led_pixel.toml` (signoff 1.6c) on the equation point ends in SIGNOFF OPEN. The

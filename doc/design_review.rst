@@ -148,8 +148,9 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - The supply bench carries one real aggressor and 30 copies of its line currents. The pixel must
        keep its switching charge off the shared lines or cancel it.
      - supply bench: 35.37 % at tt, 37.97 % at ss_cold, 34.45 % at ff_hot on the schematic of the
-       equation point (`signoff sim ... supply --schematic`), listed in signoff/pending until the
-       bias-line remedy is built; the 32-pixel comparison in tests/test_supply_line.py
+       equation point (`signoff sim ... supply --schematic`); 1.62 %, 1.99 % and 1.63 % extracted
+       with the bias-line remedy (bias-line study, section 7.4); the 32-pixel comparison in
+       tests/test_supply_line.py
    * - 14
      - The far pixel of a column sees its VDDA 5.3 mV below the generator's.
      - medium
@@ -160,8 +161,8 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - medium
      - Neutralise the step on the local VCASC node, or keep the local time constant short against the
        symbol.
-     - the bias-line study (doc/bias_line_study.rst, four attempts); its remedy is not in the design
-       point, as signoff/pending says
+     - the bias-line study (doc/bias_line_study.rst, four attempts), whose remedy is in the design
+       point: the current 25 ns after turn-on equals the operating point, and settle meets its rows
    * - 16
      - With ROW low at power-up, node B rises with VCORE and Ccomp lifts node A above VDDA, so holding
        VCASC does not stop the charge.
@@ -183,23 +184,24 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
      - settle, alternate and isi run a row-edge case. The supply aggressors are driven through COL and
        hold each state for 60 ns after toggling.
      - supply bench for the aggressors; settle, alternate and isi for the row edge, whose settling
-       error is 58.88 % at tt extracted on the equation point (listed in signoff/pending)
+       error was 58.88 % at tt extracted on the equation point and is 6.29 % at ss_cold with the
+       bias-line remedy
    * - 19
      - Two of the four remedies cannot reach the supply row alone, and the area budget has no room for
        the other two.
      - high
      - Only configurations that a hand estimate shows able to reach 2 % count as attempts, and the study
        budgets area and headroom together.
-     - the bias-line study (doc/bias_line_study.rst, four attempts); its remedy is not in the design
-       point, as signoff/pending says
+     - the bias-line study (doc/bias_line_study.rst, four attempts), whose fourth attempt is in the
+       design point
    * - 20
      - The power-up figure was zero by construction in the VCORE-first order and blind at power-down.
      - medium
      - junction_max_na is taken whenever EN is low or a supply is outside its range, in both orders up
        and down.
-     - powerup bench: 309.97 nA at tt and 449.47 nA at ff_hot extracted, because the VDDA ramp with
-       VCORE absent lifts node D through the n-well junctions and t4 has no gate drive (listed in
-       signoff/pending)
+     - powerup bench: 309.97 nA at tt and 449.47 nA at ff_hot extracted on the equation point, and
+       297.47 nA to 346.95 nA with the bias-line remedy, because the VDDA ramp with VCORE absent lifts
+       node D through the n-well junctions and t4 has no gate drive (listed in signoff/pending)
 
 4. Findings on the drawn remedy
 ===============================

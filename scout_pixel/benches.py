@@ -10,7 +10,8 @@ from scout_pixel import design, equations, netlist
 ROW_COPIES = 31
 
 BENCHES = ("dc", "settle", "alternate", "isi", "powerup", "supply")
-CASES   = {"supply_32": ("supply", {"real": 31})}
+CASES   = {"supply_32": ("supply", {"real": 31}),
+           "settle_32": ("settle", {"real": 32})}
 
 # --------------------------------------------------------------------------
 # Supply bench timing, ns

@@ -45,7 +45,7 @@ test:
 check: test build guard-ring
 	signoff run $(CONFIG)
 
-# The 32-pixel supply deck takes many minutes on one thread.
+# The 32-pixel supply and settle decks take many minutes on one thread.
 check-long:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m long tests
 

@@ -37,7 +37,7 @@ Each step of the tool writes a file that the next one reads.
 |-----------|------------------------------------|---------------------------------------------------------------|
 | equations | `python3 -m scout_pixel equations` | design/led_pixel.toml                                         |
 | netlist   | `python3 -m scout_pixel netlist`   | cells/led_pixel.spice, cells/led_bias.spice                   |
-| benches   | `python3 -m scout_pixel benches`   | benches/*.sp, tests/cases/supply_32.sp                        |
+| benches   | `python3 -m scout_pixel benches`   | benches/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp |
 | layout    | `python3 -m scout_pixel layout`    | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
 
 The design point, the netlists and the benches are generated and committed. Both layouts are drawn by
@@ -63,6 +63,17 @@ times with current-controlled current sources. The same stimulus with 31 real ag
 tests/cases/supply_32.sp, is compared with it symbol by symbol by `make check-long`, which is not part
 of `make check` because the 32-pixel deck runs for about 40 minutes on one thread. On the equation
 point at tt (schematic, 93 symbols) the two agreed within 0.001 percentage points.
+
+The row-edge case of the settle bench copies the pixel's own line currents 31 more times, so that the
+whole line switches with it. tests/cases/settle_32.sp runs the same case with 32 real pixels and their
+LEDs on the lines, and `make check-long` compares the two at tt on the schematic. err_3ns_pct and
+overshoot_pct must agree within 0.5 percentage points, and the junction current within 1 % of the final
+current at every sample from the turn-on to the end of the run. The two decks hold the same equations,
+so only the solver's tolerances (reltol 0.1 %, truncation error up to 7 times that) can part them. In
+the run at commit dbc59a7 (23 December 2026, design point of that commit) the test took 8 min 18 s,
+the time of the 32-pixel deck on one thread, while the settle bench beside it took 2 min 27 s. Both
+gave an err_3ns_pct of 0.7125 %, and their junction currents differed by at most 5e-9 % of the final
+current. Both gave an overshoot_pct of 0 %, so that comparison was not exercised at tt.
 
 Two studies run outside `make check`. The bias-line study (doc/bias_line_study.rst) records how the
 pixel keeps its switching charge off VSOURCE and VCASC. `make crossings` runs dc and settle on the

@@ -73,7 +73,9 @@ so only the solver's tolerances (reltol 0.1 %, truncation error up to 7 times th
 the run at commit dbc59a7 (23 December 2026, design point of that commit) the test took 8 min 18 s,
 the time of the 32-pixel deck on one thread, while the settle bench beside it took 2 min 27 s. Both
 gave an err_3ns_pct of 0.7125 %, and their junction currents differed by at most 5e-9 % of the final
-current. Both gave an overshoot_pct of 0 %, so that comparison was not exercised at tt.
+current. Both gave an overshoot_pct of 0 %, so that comparison was not exercised at tt. The
+comparison cannot catch a miscounted line at this point either: a scratch run with 30 copies
+instead of 31 moved err_3ns_pct by only 0.014 percentage points.
 
 Two studies run outside `make check`. The bias-line study (doc/bias_line_study.rst) records how the
 pixel keeps its switching charge off VSOURCE and VCASC. `make crossings` runs dc and settle on the

@@ -5,8 +5,10 @@ led_pixel bias-line study
 1. Result
 =========
 
-The supply row (ion_shift_pct at most 2 % with 31 neighbours switching on both lines and a 5 % VDDA
-droop) is met in the scratch supply deck of section 2 at all three corners by the circuit below: 1.50 %
+The circuit below is the design point. Drawn and extracted, it meets the supply row (ion_shift_pct at
+most 2 % with 31 neighbours switching on both lines and a 5 % VDDA droop) at all three corners, with
+1.99 % at ss_cold as its worst figure, and every other binding row except power_up (section 7). Before
+it was drawn, the row was met in the scratch supply deck of section 2 at all three corners: 1.50 %
 at tt, 1.50 % at ss_cold and 1.77 % at ff_hot (attempt 4). The project's supply bench (benches/supply.sp,
 which arrived while the study ran) gives the figures below for the same circuit.
 
@@ -134,6 +136,20 @@ The devices that the chosen circuit adds or changes are listed below, as entered
      - 1
      - 16
      - decoupling to VDDA
+   * - bias.dec_iref
+     - sky130_fd_pr__nfet_g5v0d10v5
+     - 10.0
+     - 10.0
+     - 1
+     - 96
+     - mirror gate to VSS, about 28 pF (section 7.3)
+   * - bias.gate_source, bias.gate_casc
+     - sky130_fd_pr__nfet_g5v0d10v5
+     - 10.0
+     - 0.5
+     - 24 / 2
+     - 
+     - sink gates, a finger for each IREF (section 7.2)
 
 The generator then draws 27 × IREF (about 10.6 mA, with the reference branch) instead of about
 5.3 × IREF (2.1 mA), close to the 12.3 mA of the 32 pixels it feeds. No specification row limits it,
@@ -640,4 +656,54 @@ points for 35 fF, which the drawn pixel has no room for.
 7.4 Extracted sign-off
 ----------------------
 
-FINAL_TABLE
+The design point carries the circuit of attempt 4 with the sinks of section 7.2 and the mirror-gate
+capacitors of section 7.3. Its extracted sign-off run (signoff 1.6c, ``signoff run
+signoff/led_pixel.toml`` at commit 3096c27, 2026-12-23) gave the figures below, each at its worst
+corner, with the pixel at 1177.6 µm² and led_bias at 329.5 × 177.7 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Row
+     - Extracted figure, worst corner
+     - Limit
+     - State
+   * - on_current
+     - 355.86 µA, far pixel at ss_cold (355.86 to 374.92 µA)
+     - 345.6 to 422.4 µA
+     - met
+   * - off_current
+     - 199.94 nA
+     - 200 nA
+     - met
+   * - mismatch
+     - MISMATCH (30 samples at tt)
+     - 2 %
+     - met
+   * - settling
+     - 6.29 % at ss_cold, row edge
+     - 10 %
+     - met
+   * - overshoot
+     - 6.29 % at ss_cold, row edge
+     - 10 %
+     - met
+   * - supply
+     - 1.62 % at tt, 1.99 % at ss_cold, 1.63 % at ff_hot
+     - 2 %
+     - met
+   * - power_up
+     - 346.95 nA at ss_cold (297.47 to 346.95 nA)
+     - 200 nA
+     - missed
+   * - area
+     - 1177.6 µm²
+     - 1200 µm²
+     - met
+
+The supply row holds at ss_cold by 0.01 points only, on the droop symbol. A shorter rc buys margin. With
+rc at 0.5 µm instead of 0.71 µm (about 3.6 kΩ instead of 5 kΩ), copies of the extracted bench decks of
+this run gave 1.48 % at tt, 1.69 % at ss_cold (droop symbol) and 1.80 % at ff_hot (first aggressor
+edge), because CL then follows the droop sooner while the aggressors reach the victim a little more.
+That point was not drawn or signed off, so the design point keeps 0.71 µm.

@@ -84,32 +84,30 @@ crossings study (doc/crossings_study.rst) reports.
 
 ## 4. Results
 
-`signoff run signoff/led_pixel.toml` (signoff 1.6c) on the equation point ends in SIGNOFF OPEN. The
-pixel and the generator are DRC clean on the kit's KLayout deck and Magic's rules, match their
-schematics in LVS, and are extracted with wiring resistance for the pixel. The figures below are the
-worst corner of the extracted runs made for this commit's parents (on_current, off_current, mismatch
-and overshoot from runs at commits f82c3c3 and 2a1f26c; settling, supply and power_up from the .ci/run
-of commit 64dbdc4 on a clean clone).
+`signoff run signoff/led_pixel.toml` (signoff 1.6c) ends in SIGNOFF OPEN. The pixel and the generator
+are DRC clean on the kit's KLayout deck and Magic's rules, match their schematics in LVS, and are
+extracted with wiring resistance for the pixel. The pixel carries the bias-line remedy of the
+bias-line study: a local cascode gate CL fed through an xhigh-po resistor, held by a MIM capacitor to
+VSS and neutralised by a MIM capacitor from CTRL, with t1 at an overdrive of 0.3 V and a generator of 24
+replica copies. The figures below are the worst corners of the full run at commit 3096c27 (2026-12-23).
 
-| Row         | Figure                          | Limit             | State   |
-|-------------|---------------------------------|-------------------|---------|
-| on_current  | 365.07 µA (ss_cold)             | 345.6 to 422.4 µA | met     |
-| off_current | 199.94 nA                       | at most 200 nA    | met     |
-| mismatch    | 0.84 % (30 samples at tt)       | at most 2 %       | met     |
-| area        | 1139.2 µm² (30.755 × 37.04 µm)  | at most 1200 µm²  | met     |
-| overshoot   | 7.00 % (ss_cold, row edge)      | at most 10 %      | met     |
-| settling    | 66.71 % (ss_cold, row edge)     | at most 10 %      | open    |
-| supply      | 37.68 % (ss_cold)               | at most 2 %       | open    |
-| power_up    | 422.20 nA (ff_hot)              | at most 200 nA    | open    |
+| Row         | Figure                            | Limit             | State   |
+|-------------|-----------------------------------|-------------------|---------|
+| on_current  | 355.86 µA (ss_cold, far pixel)    | 345.6 to 422.4 µA | met     |
+| off_current | 199.94 nA                         | at most 200 nA    | met     |
+| mismatch    | MISMATCH (30 samples at tt)       | at most 2 %       | met     |
+| area        | 1177.6 µm² (30.83 × 38.20 µm)     | at most 1200 µm²  | met     |
+| overshoot   | 6.29 % (ss_cold, row edge)        | at most 10 %      | met     |
+| settling    | 6.29 % (ss_cold, row edge)        | at most 10 %      | met     |
+| supply      | 1.99 % (ss_cold, droop symbol)    | at most 2 %       | met     |
+| power_up    | 346.95 nA (ss_cold)               | at most 200 nA    | open    |
 
-The faults t1_narrowed (caught at 257 µA to 263 µA against a hand figure of about 270 µA),
-anode_short (caught by LVS) and guard_ring_open (caught by the guard-ring check) are caught.
-ccomp_halved and t2_min_length can catch nothing while their rows fail without them.
-
-The bias-line study (doc/bias_line_study.rst) records four attempts at the supply row. The fourth
-meets it on the schematic and, drawn and extracted, meets settling as well, but it lowers the ON
-current below its limit at ff_hot, so the committed design point keeps the equation circuit. Every item not
-yet met or not yet built stands in signoff/pending with its reason, which CI prints.
+The supply row holds at ss_cold by 0.01 points. The bias-line study (section 7.4) gives a shorter
+resistor to CL that would leave 0.2 points, which is not drawn yet. The faults t1_narrowed,
+ccomp_halved, anode_short and guard_ring_open are caught. t2_min_length cannot change the circuit,
+because t2 is already at its minimum length. The crossings study finds settling over 10 % at ff
+devices with VCORE at 1.71 V, a pairing outside the three sign-off corners. Every item not yet met or
+not yet built stands in signoff/pending with its reason, which CI prints.
 
 ## 5. Conditions of use
 

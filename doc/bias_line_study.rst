@@ -678,7 +678,7 @@ corner, with the pixel at 1177.6 µm² and led_bias at 329.5 × 177.7 µm.
      - 200 nA
      - met
    * - mismatch
-     - MISMATCH (30 samples at tt)
+     - 1.07 % (30 samples at tt)
      - 2 %
      - met
    * - settling

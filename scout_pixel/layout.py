@@ -741,10 +741,13 @@ class Pixel:
         if hi < lo:
             raise LayoutError("no room for rc between the t1 well and t4")
         rc.x = snap((lo + hi) / 2)
-        rc.y = snap((t1.y + t1.top) / 2)
-        if rc.y - rc.half_h < self.row1_top + WELL_MV + RES_SPACE or \
-           rc.y + rc.half_h > self.ring_inner_top - 0.5:
+
+        # beside the middle of t1, kept inside the row when t1 is short
+        low = self.row1_top + WELL_MV + RES_SPACE + rc.half_h
+        high = self.ring_inner_top - 0.5 - rc.half_h
+        if high < low:
             raise LayoutError("rc does not fit the upper row")
+        rc.y = snap(min(max((t1.y + t1.top) / 2, low), high))
         self.vcasc_y = snap(t2.gate_y + VCASC_RISE)
 
     @staticmethod

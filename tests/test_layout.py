@@ -136,7 +136,7 @@ def test_other_logic_cell_refused(point):
 @pytest.mark.parametrize("name, key, value", [("t1", "nf", 10), ("t2", "l", 1.0), ("t2", "nf", 22),
                                               ("t3", "nf", 10), ("t3", "nf", 20), ("t4", "nf", 4),
                                               ("t7", "nf", 4), ("t5", "nf", 3), ("ccomp", "nf", 1),
-                                              ("ccomp", "l", 5.775)])
+                                              ("ccomp", "l", 5.775), ("t1", "w", 7.0)])
 def test_other_design_points_draw(point, name, key, value, tmp_path):
     # The test holds the plan only; drc and lvs were run on the design point alone.
     changed = copy.deepcopy(point)
@@ -178,6 +178,25 @@ def test_rc_on_the_substrate_inside_the_ring(point):
     assert rc.x - layout.RES_URPM_X - pixel.well_upper_x1 >= layout.RES_SPACE - 1e-9
     assert t4.x - rc.x - layout.RES_URPM_X >= layout.RES_SPACE - 1e-9
     assert rc.y + rc.half_h < pixel.ring_inner_top
+
+
+def test_rc_stays_in_the_row_beside_a_short_t1(point):
+    # t1 at 7 um fingers is the t1_narrowed fault; rc would leave the row at t1's middle
+    changed = copy.deepcopy(point)
+    changed["pixel"]["t1"]["w"] = 7.0
+    pixel = layout.Pixel(changed)
+    rc = pixel.pas["rc"]
+    assert rc.y - rc.half_h >= pixel.row1_top + layout.WELL_MV + layout.RES_SPACE - 1e-9
+    assert rc.y + rc.half_h <= pixel.ring_inner_top - 0.5 + 1e-9
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with 8 or 9 fingers of t1 the VSS drop of ccl "
+                                       "meets the node A riser, and the writer refuses the point")
+@pytest.mark.parametrize("fingers", [8, 9])
+def test_t1_with_fewer_fingers_draws(point, fingers):
+    changed = copy.deepcopy(point)
+    changed["pixel"]["t1"]["nf"] = fingers
+    layout.Pixel(changed).draw()
 
 
 def test_t1_too_wide_for_rc_refused(point):

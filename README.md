@@ -95,7 +95,7 @@ replica copies. The figures below are the worst corners of the full run at commi
 |-------------|-----------------------------------|-------------------|---------|
 | on_current  | 355.86 µA (ss_cold, far pixel)    | 345.6 to 422.4 µA | met     |
 | off_current | 199.94 nA                         | at most 200 nA    | met     |
-| mismatch    | MISMATCH (30 samples at tt)       | at most 2 %       | met     |
+| mismatch    | 1.07 % (30 samples at tt)         | at most 2 %       | met     |
 | area        | 1177.6 µm² (30.83 × 38.20 µm)     | at most 1200 µm²  | met     |
 | overshoot   | 6.29 % (ss_cold, row edge)        | at most 10 %      | met     |
 | settling    | 6.29 % (ss_cold, row edge)        | at most 10 %      | met     |
@@ -103,9 +103,11 @@ replica copies. The figures below are the worst corners of the full run at commi
 | power_up    | 346.95 nA (ss_cold)               | at most 200 nA    | open    |
 
 The supply row holds at ss_cold by 0.01 points. The bias-line study (section 7.4) gives a shorter
-resistor to CL that would leave 0.2 points, which is not drawn yet. The faults t1_narrowed,
-ccomp_halved, anode_short and guard_ring_open are caught. t2_min_length cannot change the circuit,
-because t2 is already at its minimum length. The crossings study finds settling over 10 % at ff
+resistor to CL that would leave 0.2 points, which is not drawn yet. The faults ccomp_halved (51 % to
+57 % settling error), anode_short and guard_ring_open were caught in that run. t1_narrowed could not be
+drawn there, because rc left the shorter row, and the layout writer now keeps rc inside it; a
+scratch run of dc at tt with the fault applied gave 264.88 µA extracted, against about 250 µA by the
+width ratio. t2_min_length cannot change the circuit, because t2 is already at its minimum length. The crossings study finds settling over 10 % at ff
 devices with VCORE at 1.71 V, a pairing outside the three sign-off corners. Every item not yet met or
 not yet built stands in signoff/pending with its reason, which CI prints.
 

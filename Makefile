@@ -9,7 +9,7 @@ PIXEL_GDS  := build/gds/led_pixel.gds
 RUNS       ?=
 RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 
-.PHONY: all design characterise refine sweep benchmark netlists benches layout build guard-ring signoff test check check-long clean
+.PHONY: all design characterise refine sweep benchmark netlists benches layout build guard-ring signoff test check check-long crossings clean
 
 all: design build signoff
 
@@ -65,9 +65,14 @@ test:
 check: test build guard-ring
 	signoff run $(CONFIG)
 
-# The 32-pixel supply deck takes many minutes on one thread.
+# The 32-pixel supply and settle decks take many minutes on one thread.
 check-long:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m long tests
+
+# The crossings study runs outside CI, on the extracted cells when present.
+crossings: build
+	signoff extract $(CONFIG) led_pixel led_bias
+	$(PYTHON) -m scout_pixel crossings
 
 clean:
 	rm -rf build

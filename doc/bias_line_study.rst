@@ -5,8 +5,10 @@ led_pixel bias-line study
 1. Result
 =========
 
-The supply row (ion_shift_pct at most 2 % with 31 neighbours switching on both lines and a 5 % VDDA
-droop) is met in the scratch supply deck of section 2 at all three corners by the circuit below: 1.50 %
+The circuit below is the design point. Drawn and extracted, it meets the supply row (ion_shift_pct at
+most 2 % with 31 neighbours switching on both lines and a 5 % VDDA droop) at all three corners, with
+1.99 % at ss_cold as its worst figure, and every other binding row except power_up (section 7). Before
+it was drawn, the row was met in the scratch supply deck of section 2 at all three corners: 1.50 %
 at tt, 1.50 % at ss_cold and 1.77 % at ff_hot (attempt 4). The project's supply bench (benches/supply.sp,
 which arrived while the study ran) gives the figures below for the same circuit.
 
@@ -134,6 +136,20 @@ The devices that the chosen circuit adds or changes are listed below, as entered
      - 1
      - 16
      - decoupling to VDDA
+   * - bias.dec_iref
+     - sky130_fd_pr__nfet_g5v0d10v5
+     - 10.0
+     - 10.0
+     - 1
+     - 96
+     - mirror gate to VSS, about 28 pF (section 7.3)
+   * - bias.gate_source, bias.gate_casc
+     - sky130_fd_pr__nfet_g5v0d10v5
+     - 10.0
+     - 0.5
+     - 24 / 2
+     - 
+     - sink gates, a finger for each IREF (section 7.2)
 
 The generator then draws 27 × IREF (about 10.6 mA, with the reference branch) instead of about
 5.3 × IREF (2.1 mA), close to the 12.3 mA of the 32 pixels it feeds. No specification row limits it,
@@ -461,8 +477,8 @@ step and the local time constant is short.
 5.1 Area
 --------
 
-The pixel footprint changes as estimated below. Nothing of it is drawn yet, and the layout writer does
-not place the new devices.
+The estimate below was made before the layout writer placed the new devices. The drawn pixel measures
+30.83 × 38.20 µm (1177.6 µm², section 7), against 1139.2 µm² for the equation point.
 
 .. list-table::
    :header-rows: 1
@@ -515,8 +531,8 @@ attempt 4 1.33 % (run full_d5, seeds 1 to 30). Both are inside the 2 % row.
   below those of the scratch deck at every corner.
 - The generator current (section 1) is the main cost. A buffered VSOURCE at lower current, or a pixel
   whose gate of t1 can be isolated without lagging VDDA, would need an architecture change.
-- The figures are on the schematic without line resistance. The pixel layout does not place rc, ccl and
-  cn yet, so no extracted figure exists.
+- The figures of sections 1 to 5 are on the schematic without line resistance. Section 7 gives the
+  extracted figures of the drawn circuit.
 - The neutralising capacitor is MIM, which moves with the cap corner (about ±12 %) while the overlap
   capacitance of t2 moves with tox (about ±4.5 %). A drawn thick-oxide overlap structure that tracks
   would need about 78 µm of nfet_g5v0d10v5 width, about 110 µm², which the area does not allow.
@@ -526,10 +542,13 @@ attempt 4 1.33 % (run full_d5, seeds 1 to 30). Both are inside the 2 % row.
 7. State in the design
 ======================
 
+7.1 First drawing
+-----------------
+
 The chosen circuit of attempt 4 was drawn by the layout writer and passed DRC, LVS and extraction with
 wiring resistance (30.83 × 38.20 µm, 1177.6 µm²). Its extracted sign-off run at tt, ss_cold and
-ff_hot (signoff 1.6c, `signoff run signoff/led_pixel.toml --only lock,spec`, 2026-12-22) gave the
-figures below.
+ff_hot (signoff 1.6c, ``signoff run signoff/led_pixel.toml --only lock,spec`` at commit a8513da,
+2026-12-22) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -541,9 +560,6 @@ figures below.
    * - on_current
      - 340.06 µA at ff_hot (340.06 to 346.33 µA)
      - missed, below 345.6 µA
-   * - off_current
-     - 199.94 nA
-     - met
    * - settling
      - 6.87 % at ff_hot, row edge included
      - met
@@ -559,12 +575,135 @@ figures below.
    * - power_up
      - 347.27 nA at ss_cold
      - missed
+
+7.2 Sinks of the generator
+--------------------------
+
+Both misses came from led_bias, not from the pixel's wiring. The sink gate on VSOURCE (the enable
+switch between the line and the output mirror) kept the four fingers of the equation point, sized for
+4 × IREF, while the replica at 24 copies passes 24 × IREF (9.4 mA) through it. At ff_hot it dropped
+1.72 V (VSOURCE 2.254 V, sink node 0.531 V), so the output mirror left saturation and the replica got
+about 6 % less than 24 × IREF. Each sink gate now has a finger for each IREF that its sink carries (24
+on VSOURCE, 2 on VCASC). The runs below were made with ``signoff sim`` on the remedy branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure at ff_hot
+     - 4 fingers (a8513da)
+     - 24 fingers (ce21826)
+   * - dc, near and far pixel, schematic (µA)
+     - 367.46 / 354.24
+     - 391.31 / 377.71
+   * - dc, near and far pixel, extracted (µA)
+     - 352.50 / 340.06
+     - 
+   * - supply ion_shift_pct, extracted
+     - 5.17
+     - 1.61
+
+The extracted pixel still loses about 5 mV between its VDDA pin and the sources of t1 (13 Ω at
+352 µA, from an operating point of the extracted dc deck), which costs about 3.4 % of ON current at
+t1's overdrive of 0.3 V. No row needs it back.
+
+7.3 Droop after extraction
+--------------------------
+
+With the sinks mended, the extracted supply bench at commit ce21826 gave 1.86 % at tt (droop symbol),
+2.29 % at ss_cold (droop symbol) and 1.61 % at ff_hot (first aggressor edge), so ss_cold missed on the
+droop, against 1.50 % on the schematic. The droop symbol is followed by a tail of -1.2 % to -1.4 % for
+about 10 ns. Scratch runs at ss_cold on copies of the extracted bench deck split the causes. Each ran
+to 200 ns and reports the 3 ns means of the droop symbol (169 ns) and the next one (172 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Deck at ss_cold
+     - 169 ns (%)
+     - 172 ns (%)
+   * - both cells extracted
+     - -2.29
+     - -1.25
+   * - extracted pixel, schematic generator
+     - -2.19
+     - -0.92
+   * - schematic pixel, extracted generator
+     - -0.94
+     - -1.56
+   * - extracted pixel without its wiring capacitance, schematic generator
+     - -1.74
+     - -0.82
+   * - both extracted, 35 fF more from CL to VDDA in every pixel
+     - -2.02
+     - -1.22
+   * - both extracted, 10 pF on the mirror gate
+     - -2.06
+     - -0.33
+   * - both extracted, 30 pF on the mirror gate
+     - -1.98
+     - +0.11
+
+The tail is the mirror gate. The drain of every sink follows VSOURCE or VCASC, so the droop reaches the
+gate through the gate-drain capacitance of 104 sink devices (and 91 fF of extracted wiring between the
+gate and the sink node), and the gate relaxes with its own time constant of a few nanoseconds. The
+design now holds the gate with 96 thick-oxide MOS capacitors of 10 × 10 µm (about 28 pF), which
+grows led_bias from 329.5 × 131.4 µm to 329.5 × 177.7 µm. The droop symbol itself comes mostly from the
+pixel. Removing its wiring capacitance gains 0.45 points and a capacitor from CL to VDDA about 0.27
+points for 35 fF, which the drawn pixel has no room for.
+
+7.4 Extracted sign-off
+----------------------
+
+The design point carries the circuit of attempt 4 with the sinks of section 7.2 and the mirror-gate
+capacitors of section 7.3. Its extracted sign-off run (signoff 1.6c, ``signoff run
+signoff/led_pixel.toml`` at commit 3096c27, 2026-12-23) gave the figures below, each at its worst
+corner, with the pixel at 1177.6 µm² and led_bias at 329.5 × 177.7 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Row
+     - Extracted figure, worst corner
+     - Limit
+     - State
+   * - on_current
+     - 355.86 µA, far pixel at ss_cold (355.86 to 374.92 µA)
+     - 345.6 to 422.4 µA
+     - met
+   * - off_current
+     - 199.94 nA
+     - 200 nA
+     - met
+   * - mismatch
+     - 1.07 % (30 samples at tt)
+     - 2 %
+     - met
+   * - settling
+     - 6.29 % at ss_cold, row edge
+     - 10 %
+     - met
+   * - overshoot
+     - 6.29 % at ss_cold, row edge
+     - 10 %
+     - met
+   * - supply
+     - 1.62 % at tt, 1.99 % at ss_cold, 1.63 % at ff_hot
+     - 2 %
+     - met
+   * - power_up
+     - 346.95 nA at ss_cold (297.47 to 346.95 nA)
+     - 200 nA
+     - missed
    * - area
      - 1177.6 µm²
+     - 1200 µm²
      - met
 
-The ON current met its row on the equation point, and a row once met must stay met, so the committed
-design point keeps the equation circuit. Before the remedy can replace it, the ON current must be
-re-centred for the extracted pixel (IREF or the width of t1), and the supply figure must come down
-from 5.17 % after extraction, against 1.66 % on the schematic, which points at the wiring of the
-local node CL and of the lines.
+The supply row holds at ss_cold by 0.01 points only, on the droop symbol. A shorter rc buys margin. With
+rc at 0.5 µm instead of 0.71 µm (about 3.6 kΩ instead of 5 kΩ), copies of the extracted bench decks of
+this run gave 1.48 % at tt, 1.69 % at ss_cold (droop symbol) and 1.80 % at ff_hot (first aggressor
+edge), because CL then follows the droop sooner while the aggressors reach the victim a little more.
+That point was not drawn or signed off, so the design point keeps 0.71 µm.

@@ -42,6 +42,15 @@ def run_benchmark(arguments):
     refine.benchmark(runs=arguments.runs)
 
 
+def run_crossings(arguments):
+    from scout_pixel import crossings, spice
+    from scout_pixel.waves import MeasureError
+    try:
+        crossings.main(arguments.rest)
+    except (spice.SpiceError, MeasureError) as error:
+        raise design.DesignError(f"crossings: {error}") from error
+
+
 STEPS = {
     "equations": run_equations,
     "characterise": run_characterise,
@@ -51,6 +60,7 @@ STEPS = {
     "netlist":   lambda _: netlist.main(),
     "benches":   lambda _: benches.main(),
     "layout":    run_layout,
+    "crossings": run_crossings,
 }
 
 
@@ -59,7 +69,10 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("--runs", default=None,
                         help="folder for the ngspice run folders (characterise, refine, sweep, benchmark)")
-    arguments = parser.parse_args(argv)
+    # the crossings step takes options of its own, which this parser leaves alone
+    arguments, arguments.rest = parser.parse_known_args(argv)
+    if arguments.rest and arguments.step != "crossings":
+        parser.error(f"step {arguments.step} takes no options")
     try:
         STEPS[arguments.step](arguments)
     except design.DesignError as error:

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from scout_pixel import design
+from scout_pixel import design, layout
 from scout_pixel.layout import (BAR, DEVICE_GAP, EPILOGUE, MV_TAP_DIFF, NDIFF_NWELL,
                                 PROLOGUE, TAP_WIDTH, WELL_MV, Device, LayoutError, Tcl, run_magic,
                                 snap)
@@ -27,6 +27,10 @@ N_ROWS = (
     ("IREF",    (("mn_ref", 0, 1, "VSS", "IREF"), ("mn_out", 0, 1, "VSS", "SINK"),
                  ("mn_casc", 0, 1, "VSS", "CSINK"))),
     ("EN_HV",   (("gate_source", 0, 1, "SINK", "VSOURCE"), ("gate_casc", 0, 1, "CSINK", "VCASC"))),
+    ("IREF",    (("dec_iref", 0, 4, "VSS", "VSS"),)),
+    ("IREF",    (("dec_iref", 1, 4, "VSS", "VSS"),)),
+    ("IREF",    (("dec_iref", 2, 4, "VSS", "VSS"),)),
+    ("IREF",    (("dec_iref", 3, 4, "VSS", "VSS"),)),
     ("EN",      (("shift_input", 0, 1, "SHIFT", "HOLD"),)),
     ("VCORE",   (("shift_core", 0, 1, "VSS", "SHIFT"),)),
     ("HOLD",    (("shift_inv_n", 0, 1, "VSS", "EN_HV"),)),
@@ -222,12 +226,7 @@ class Bias:
 # --------------------------------------------------------------------------
 
 def write_tcl(point, path=TCL, gds=GDS):
-    bias = Bias(point)
-    text = bias.draw().replace("$gds_path", str(Path(gds).resolve()))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return bias
+    return layout.write_tcl(point, path, gds, cell=Bias)
 
 
 def main(design_path=design.DESIGN):

@@ -105,9 +105,10 @@ replica copies. The figures below are the worst corners of the full run at commi
 The supply row holds at ss_cold by 0.01 points. The bias-line study (section 7.4) gives a shorter
 resistor to CL that would leave 0.2 points, which is not drawn yet. The faults ccomp_halved (51 % to
 57 % settling error), anode_short and guard_ring_open were caught in that run. t1_narrowed could not be
-drawn there, because rc left the shorter row, and the layout writer now keeps rc inside it; a
-scratch run of dc at tt with the fault applied gave 264.88 µA extracted, against about 250 µA by the
-width ratio. t2_min_length cannot change the circuit, because t2 is already at its minimum length. The crossings study finds settling over 10 % at ff
+drawn there, because rc left the shorter row, and the layout writer now keeps rc inside it. In the
+.ci/run of commit 819857f on a clean clone it was caught at 261.71 µA to 267.63 µA, against about
+250 µA by the width ratio. t2_min_length cannot change the circuit, because t2 is already at its
+minimum length. The crossings study finds settling over 10 % at ff
 devices with VCORE at 1.71 V, a pairing outside the three sign-off corners. Every item not yet met or
 not yet built stands in signoff/pending with its reason, which CI prints.
 

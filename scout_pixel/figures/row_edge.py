@@ -28,8 +28,7 @@ def load(folder):
 
 
 def edge_figures(table, final):
-    names = cases.VECTORS + ("v(xdut.a)", "v(vdda)")
-    return settle.measure(*[vector(table, name) for name in names], cases.core_level(table), final)
+    return settle.measure(*[vector(table, name) for name in settle.VECTORS], cases.core_level(table), final)
 
 
 def turn_on(table):

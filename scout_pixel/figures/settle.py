@@ -41,6 +41,8 @@ RULES = {
 }
 
 
+VECTORS = cases.VECTORS + ("v(xdut.a)", "v(vdda)")
+
+
 def figures(folder):
-    names = cases.VECTORS + ("v(xdut.a)", "v(vdda)")
-    return cases.measure_cases(folder, "settle", measure, names, RULES)
+    return cases.measure_cases(folder, "settle", measure, VECTORS, RULES)

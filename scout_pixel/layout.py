@@ -582,9 +582,12 @@ class Pixel:
                 snap(t1.top + WELL_PAD)),
         ]
         self.well_vdda_top = snap(t1.top + WELL_PAD)
+        # a short t1 leaves the upper row too low for rc, which stands in it
+        rc = self.pas["rc"]
         self.ring_inner_top = snap(max(t1.top + PTAP_MVDIFF,
                                        self.well_vdda_top + PTAP_NWELL,
-                                       t4.top + PTAP_MVNDIFF))
+                                       t4.top + PTAP_MVNDIFF,
+                                       self.row1_top + WELL_MV + RES_SPACE + 2 * rc.half_h + 0.5))
         self.ring_top = snap(self.ring_inner_top + RING_WIDTH)
         self.ring_min_right = snap(max(lower_right + PTAP_MVDIFF,
                                        t7.right + PTAP_MVNDIFF) + ring)

@@ -12,13 +12,20 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from scout_pixel import batch, characterise, design, equations, layout, spice
+from scout_pixel import batch, characterise, crossings, design, equations, layout, spice
 
 RECORD    = Path("design/led_pixel.refine.json")
 BENCHMARK = Path("design/led_pixel.benchmark.json")
 RUNS      = Path("build/refine")
 GENERATOR = "python3 -m scout_pixel refine"
 CORNERS   = ("tt", "ss_cold", "ff_hot")
+
+# Two crossings of the operating range beyond the sign-off corners, the
+# ones nearest the settle limit in the crossings study: the under-kick at ff
+# devices with both supplies low, and the overkick at ss devices with VCORE
+# high. Only the two settle rows are held there.
+CROSSINGS     = ("ff_hot_rclow_3135_1710", "ss_cold_rchigh_3300_1890")
+CROSSING_ROWS = ("settling", "overshoot")
 
 # Search
 SEED        = 20240611
@@ -92,10 +99,10 @@ def _ion_margin(figures):
 
 
 def centring(figures_by_corner):
-    """Distance of the middle of the ON-current spread over every corner
-    from 384 uA, in tenths of the row's half-width."""
-    currents = [current for figures in figures_by_corner.values()
-                for current in extracted_ion(figures)]
+    """Distance of the middle of the ON-current spread over the sign-off
+    corners from 384 uA, in tenths of the row's half-width."""
+    currents = [current for corner, figures in figures_by_corner.items()
+                if corner not in CROSSINGS for current in extracted_ion(figures)]
     middle = (max(currents) + min(currents)) / 2
     half_width = (equations.ION_MAX_UA - equations.ION_MIN_UA) / 2
     return abs(middle - equations.ION_UA) / half_width
@@ -164,8 +171,10 @@ def area_margin(area_um2):
 
 
 def margins(point, figures_by_corner):
-    """Margin of every row at every corner, positive when held."""
-    table = {corner: {row.name: row.margin(figures) for row in ROWS}
+    """Margin of every row at every corner, and of the settle rows at the
+    crossings, positive when held."""
+    table = {corner: {row.name: row.margin(figures) for row in ROWS
+                      if corner not in CROSSINGS or row.name in CROSSING_ROWS}
              for corner, figures in figures_by_corner.items()}
     table["tt"]["mismatch"] = mismatch_margin(figures_by_corner["tt"], point["pixel"]["t1"])
     table["tt"]["area"] = area_margin(area(point))
@@ -429,6 +438,8 @@ def record(evaluator, limits, start, best, chosen, point, figures, differences,
         "ngspice_seconds": evaluator.seconds,
         "simulations_per_core_minute": evaluator.simulations / core_minutes,
         "corners": list(CORNERS),
+        "crossings": list(CROSSINGS),
+        "crossing_rows": list(CROSSING_ROWS),
         "variables": {name: {"low": limits[name][0], "high": limits[name][1],
                              "start": start[name], "found": best[name],
                              "chosen": chosen[name]} for name in NAMES},
@@ -510,11 +521,16 @@ def write_point(point, path=design.DESIGN):
 
 
 def corner_set():
+    """The sign-off corners of the limits file, then the crossings."""
     corners = spice.corners()
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise RefineError(f"the limits file has no corner {', '.join(missing)}")
-    return [corners[name] for name in CORNERS]
+    every = {entry["name"]: entry for entry in crossings.crossings()}
+    missing = [name for name in CROSSINGS if name not in every]
+    if missing:
+        raise RefineError(f"the crossings study has no crossing {', '.join(missing)}")
+    return [corners[name] for name in CORNERS] + [spice.Corner(**every[name]) for name in CROSSINGS]
 
 
 def main(first_sizes=equations.FIRST_SIZES, runs=None, path=RECORD, design_path=design.DESIGN):

@@ -181,20 +181,30 @@ def test_rc_on_the_substrate_inside_the_ring(point):
     assert rc.y + rc.half_h < pixel.ring_inner_top
 
 
-def test_rc_stays_in_the_row_beside_a_short_t1(point):
-    # t1 at 7 um fingers is the t1_narrowed fault; rc would leave the row at t1's middle
+@pytest.mark.parametrize("scale", [0.7, 0.5])
+def test_rc_stays_in_the_row_beside_a_short_t1(point, scale):
+    # 0.7 of t1's finger width is the t1_narrowed fault; rc would leave the row
+    # at t1's middle, and at half the width the row itself is lower than rc
     changed = copy.deepcopy(point)
-    changed["pixel"]["t1"]["w"] = 7.0
+    changed["pixel"]["t1"]["w"] = round(point["pixel"]["t1"]["w"] * scale, 2)
     pixel = layout.Pixel(changed)
+    pixel.draw()
     rc = pixel.pas["rc"]
     assert rc.y - rc.half_h >= pixel.row1_top + layout.WELL_MV + layout.RES_SPACE - 1e-9
     assert rc.y + rc.half_h <= pixel.ring_inner_top - 0.5 + 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with 8 or 9 fingers of t1 the VSS drop of ccl "
+@pytest.mark.xfail(strict=True, reason="listed miss: with 7 or 8 fingers of t1 the VSS drop of ccl "
                                        "meets the node A riser, and the writer refuses the point")
-@pytest.mark.parametrize("fingers", [8, 9])
+@pytest.mark.parametrize("fingers", [7, 8])
 def test_t1_with_fewer_fingers_draws(point, fingers):
+    changed = copy.deepcopy(point)
+    changed["pixel"]["t1"]["nf"] = fingers
+    layout.Pixel(changed).draw()
+
+
+@pytest.mark.parametrize("fingers", [6, 9, 10, 11])
+def test_t1_at_other_finger_counts_draws(point, fingers):
     changed = copy.deepcopy(point)
     changed["pixel"]["t1"]["nf"] = fingers
     layout.Pixel(changed).draw()

@@ -41,6 +41,8 @@ def test_record_follows_the_committed_search(record):
     assert record["seed"] == refine.SEED
     assert record["candidates"] == refine.POPSIZE * len(refine.NAMES) * (refine.GENERATIONS + 1)
     assert record["corners"] == list(refine.CORNERS)
+    assert record["crossings"] == list(refine.CROSSINGS)
+    assert record["crossing_rows"] == list(refine.CROSSING_ROWS)
 
 
 def test_cn_tracks_t2(point):
@@ -59,6 +61,10 @@ def test_every_row_holds_its_margin(record):
         for name, value in record["margins"][corner].items():
             assert value >= 0, f"{name} at {corner} misses its margin by {-value}"
     assert "mismatch" in record["margins"]["tt"]
+    for crossing in refine.CROSSINGS:
+        assert set(record["margins"][crossing]) == set(refine.CROSSING_ROWS)
+        for name, value in record["margins"][crossing].items():
+            assert value >= 0, f"{name} at {crossing} misses its margin by {-value}"
 
 
 def test_record_reports_ccomp_beside_the_reference(record, point):
@@ -87,7 +93,7 @@ def test_sweep_figures_agree_with_record_at_the_chosen_length(point, record):
     # reltol 1e-3 lets the two decks' operating points differ by 0.1 %, which
     # moves either figure by about 0.1 point.
     data = sweep.load(ROOT / sweep.RESULT)
-    for corner in refine.CORNERS:
+    for corner in refine.CORNERS + refine.CROSSINGS:
         row = data["chosen_rows"][corner]
         assert row["ccomp_l"] == point["pixel"]["ccomp"]["l"]
         figures = record["figures"][corner]

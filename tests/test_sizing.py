@@ -345,7 +345,7 @@ def held_figures():
 
 
 def corner_figures(**changes):
-    figures = {name: held_figures() for name in refine.CORNERS}
+    figures = {name: held_figures() for name in refine.CORNERS + refine.CROSSINGS}
     for key, value in changes.items():
         corner, name = key.split("__")
         figures[corner] = dict(figures[corner], **{name: value})
@@ -377,6 +377,52 @@ def test_margin_just_past_costs_more_than_any_area(point, key, inside, past):
     reference = refine.area(point)
     assert refine.cost(point, corner_figures(**{key: inside}), reference) < 1.2
     assert refine.cost(point, corner_figures(**{key: past}), reference) > 2.1
+
+
+@pytest.mark.parametrize("key, inside, past", [
+    ("ff_hot_rclow_3135_1710__err_3ns_pct", BAR - 0.01, BAR + 0.01),
+    ("ss_cold_rchigh_3300_1890__overshoot_pct", BAR - 0.01, BAR + 0.01),
+])
+def test_crossing_settle_rows_cost_like_a_corner(point, key, inside, past):
+    reference = refine.area(point)
+    assert refine.cost(point, corner_figures(**{key: inside}), reference) < 1.2
+    assert refine.cost(point, corner_figures(**{key: past}), reference) > 2.1
+
+
+@pytest.mark.parametrize("key, value", [
+    ("ff_hot_rclow_3135_1710__kick_room_v", 0.0),
+    ("ss_cold_rchigh_3300_1890__t2_room_droop_v", 0.0),
+    ("ff_hot_rclow_3135_1710__ion_far_ua", 300.0),
+])
+def test_crossings_hold_only_the_settle_rows(point, key, value):
+    figures = corner_figures(**{key: value})
+    table = refine.margins(point, figures)
+    for crossing in refine.CROSSINGS:
+        assert set(table[crossing]) == set(refine.CROSSING_ROWS)
+    assert refine.cost(point, figures, refine.area(point)) < 1.2
+
+
+def test_crossings_leave_the_centring_out():
+    figures = {"tt": {"ion_near_ua": 400.0, "ion_far_ua": 390.0},
+               refine.CROSSINGS[0]: {"ion_near_ua": 300.0, "ion_far_ua": 300.0}}
+    alone = {"tt": figures["tt"]}
+    assert refine.centring(figures) == refine.centring(alone)
+
+
+def test_corner_set_adds_the_crossings_with_their_supplies():
+    corners = refine.corner_set()
+    assert [corner.name for corner in corners] == list(refine.CORNERS + refine.CROSSINGS)
+    under, over = corners[3], corners[4]
+    assert (under.process, under.temp, under.res, under.cap, under.vdd, under.params["vcore"]) == \
+        ("ff", 85, "low", "low", 3.135, 1.71)
+    assert (over.process, over.temp, over.res, over.cap, over.vdd, over.params["vcore"]) == \
+        ("ss", -40, "high", "high", 3.3, 1.89)
+
+
+def test_corner_set_without_a_crossing_fails(monkeypatch):
+    monkeypatch.setattr(refine, "CROSSINGS", ("nokit_hot_rclow_3135_1710",))
+    with pytest.raises(refine.RefineError, match="no crossing nokit_hot"):
+        refine.corner_set()
 
 
 @pytest.mark.parametrize("near, far", [(400.0, LOW_ION - 1), (LOW_ION - 1, 400.0)])

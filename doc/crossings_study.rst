@@ -8,7 +8,9 @@ led_pixel crossings study
 The locked limits sign off led_pixel and led_bias at three corners only. This study runs the two
 shortest benches, dc and settle, on the extracted cells at the crossings that the operating range
 allows, and holds each figure against the same limits. The pixel is the one with the local cascode gate
-CL (branch remedy, commit ce21826).
+CL (branch remedy, commit ce21826). Section 7 repeats the study on the refined design point of the
+sizing study (commit be007b2), whose refinement holds the settle rows at the two crossings that this
+run found nearest the limit.
 
 Every row holds at every crossing except settling. ON current stays between 353.67 µA and 362.16 µA
 (limit 345.6 µA to 422.4 µA), OFF current at or below 199.952 nA (200 nA), and overshoot at or below
@@ -290,4 +292,111 @@ tolerance above it. IREF was the ideal 390.8 µA of the benches at every crossin
 was compared with signoff's own run for the dc bench at tt only
 (``signoff sim signoff/led_pixel.toml dc --corner tt``, extracted netlists, same commit, 2026-12-22),
 which gave 359.566 µA, 199.936 nA and -0.092737 mV, the figures of the study's tt run in every
-digit. The settle bench was not compared.
+digit. The settle bench was not compared in this run (section 7 compares both).
+
+7. Refined design point
+=======================
+
+The sizing study's refinement held settling and overshoot under 8 % at ff_hot_rclow_3135_1710 and
+ss_cold_rchigh_3300_1890 on its batch decks, beside the sign-off corners, and chose t1 at 12 × 7.8 µm,
+t2 at 18 × 11.25 µm, Ccomp at 11.5 µm and IREF at 405.8 µA (sizing study, section 3). The study step was
+run again on that point, with the same crossings and figures, on the cells of commit be007b2 extracted by
+``signoff extract signoff/led_pixel.toml led_pixel led_bias``:
+
+.. code-block:: text
+
+   python3 -m scout_pixel crossings --scratch /work/scratch/s14/crossings
+
+It ran from 04:30 UTC on 2026-12-23, two crossings at a time, beside a whole sign-off run of the same
+commit, and doc/crossings.json now holds its figures; the run of sections 3 to 5 is that file at commit
+366a9ad. Its tt, ss_cold and ff_hot runs gave the figures of signoff's own dc and settle runs of the same
+commit to the digits that signoff prints (for example err_3ns_pct 9.2328 % at ss_cold), so the study's
+runner agrees with signoff on both benches at this point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 18 18 12
+
+   * - Row
+     - Worst crossing
+     - Figure
+     - Limit
+     - State
+   * - on_current
+     - ff_cold_rclow_3135_1710
+     - 369.48 µA
+     - 345.6 µA to 422.4 µA
+     - met
+   * - off_current
+     - ff_cold_rclow_3300_1890
+     - 199.952 nA
+     - at most 200 nA
+     - met
+   * - settling
+     - ss_cold_rchigh_3300_1890
+     - 10.57 %
+     - at most 10 %
+     - missed at one crossing
+   * - overshoot
+     - ss_cold_rchigh_3300_1890
+     - 11.21 %
+     - at most 10 %
+     - missed at one crossing
+
+The under-kick at ff with VCORE at 1.71 V is gone: ff_hot_rclow_3135_1710 reads 8.69 % against 13.49 %,
+and no ff or fs crossing exceeds it. The miss has moved to the other side. At ss_cold_rchigh_3300_1890
+(ss devices at -40 °C, resistors and capacitors high, VDDA 3.3 V, VCORE 1.89 V) the kick overshoots
+by 11.21 % at the row edge, where the refinement's batch deck gave 5.39 % for the same point. The
+extracted pixel overshoots more than the batch deck at every ss crossing: at ss_cold, 9.23 % against
+3.17 %. The batch decks carry the diffusion areas of the drawing but not its wiring, and a scratch run of
+the ss_cold batch deck with the 17 largest wiring capacitances of the extracted pixel between its nodes
+gave 1.91 %, less than without them, so the wiring capacitance alone does not explain the shift (design
+review finding 24). The ON current rises by 15 µA to 17 µA against section 5, because the refinement
+raised IREF to 405.8 µA.
+
+The figures of every crossing of this run are listed below, in the units of section 4.
+
+========================  ======  =======  =========  ========  ==========  =========  ========  =========
+Crossing                  ion_ua  ioff_na  err alone  err edge  over alone  over edge  A margin  anode off
+========================  ======  =======  =========  ========  ==========  =========  ========  =========
+tt                        375.38   199.94       2.45      2.73        2.45       2.73       396     -0.093
+ss_cold                   371.84   199.94       8.81      9.23        8.81       9.23       381     -0.086
+ff_hot                    377.71   199.93       1.47      1.43        0.75       0.66       398     -0.096
+ss_cold_rchigh_3135_1710  370.26   199.94       7.45      7.83        7.45       7.83       377     -0.086
+ff_hot_rclow_3135_1710    375.69   199.93       8.51      8.69        0.25       0.12       419     -0.107
+ff_hot_rchigh_3300_1890   377.71   199.93       1.24      1.68        1.24       1.68       453     -0.096
+ss_cold_rclow_3300_1710   371.84   199.94       5.92      5.85        5.92       5.85       332     -0.086
+ss_hot_rchigh_3135_1710   375.87   199.91       3.87      4.19        3.87       4.19       472     -0.123
+ff_cold_rclow_3300_1890   371.15   199.95       1.19      1.11        1.19       1.11       305     -0.069
+ss_cold_rclow_3135_1710   370.26   199.94       4.85      4.76        4.85       4.76       328     -0.086
+ss_cold_rclow_3135_1890   370.26   199.95       5.75      5.91        5.75       5.91       302     -0.076
+ss_cold_rclow_3300_1890   371.84   199.95       7.02      7.21        7.02       7.21       306     -0.076
+ss_cold_rchigh_3135_1890  370.26   199.95       8.82      9.29        9.08       9.57       357     -0.076
+ss_cold_rchigh_3300_1710  371.84   199.94       8.81      9.23        8.81       9.23       381     -0.086
+ss_cold_rchigh_3300_1890  371.84   199.95      10.06     10.57       10.68      11.21       362     -0.076
+ss_hot_rclow_3135_1710    375.87   199.91       2.60      2.52        2.60       2.52       425     -0.123
+ss_hot_rclow_3135_1890    375.87   199.93       3.90      4.03        3.90       4.03       394     -0.109
+ss_hot_rclow_3300_1710    377.80   199.91       3.68      3.64        3.68       3.64       430     -0.123
+ss_hot_rclow_3300_1890    377.80   199.93       5.33      5.54        5.33       5.54       400     -0.109
+ss_hot_rchigh_3135_1890   375.87   199.93       5.79      6.16        5.79       6.16       448     -0.109
+ss_hot_rchigh_3300_1710   377.80   199.91       5.37      5.89        5.37       5.89       478     -0.123
+ss_hot_rchigh_3300_1890   377.80   199.93       7.74      8.40        7.76       8.43       454     -0.109
+ff_cold_rclow_3135_1710   369.48   199.95       5.80      6.00        0.40       0.18       323     -0.076
+ff_cold_rclow_3135_1890   369.48   199.95       1.01      1.02        0.71       0.59       301     -0.069
+ff_cold_rclow_3300_1710   371.15   199.95       4.35      4.54        0.57       0.30       327     -0.076
+ff_cold_rchigh_3135_1710  369.48   199.95       2.76      2.54        0.26       0.36       375     -0.076
+ff_cold_rchigh_3135_1890  369.48   199.95       1.70      1.98        1.70       1.98       358     -0.069
+ff_cold_rchigh_3300_1710  371.15   199.95       1.39      1.13        0.69       0.85       379     -0.076
+ff_cold_rchigh_3300_1890  371.15   199.95       2.62      2.95        2.62       2.95       363     -0.069
+ff_hot_rclow_3135_1890    375.69   199.93       3.15      3.14        0.31       0.17       392     -0.096
+ff_hot_rclow_3300_1710    377.71   199.93       6.73      6.90        0.38       0.16       424     -0.107
+ff_hot_rclow_3300_1890    377.71   199.93       1.47      1.43        0.75       0.66       398     -0.096
+ff_hot_rchigh_3135_1710   375.69   199.93       5.97      5.69        0.00       0.00       469     -0.107
+ff_hot_rchigh_3135_1890   375.69   199.93       1.07      0.76        0.30       0.51       447     -0.096
+ff_hot_rchigh_3300_1710   377.71   199.93       4.17      3.80        0.01       0.16       474     -0.107
+sf_cold_rchigh_3135_1710  370.06   199.95       4.62      4.92        4.62       4.92       370     -0.074
+sf_hot_rchigh_3135_1710   375.99   199.93       2.65      2.32        1.27       1.49       460     -0.105
+fs_cold_rclow_3300_1890   371.18   199.95       2.75      2.84        2.75       2.84       314     -0.078
+fs_hot_rclow_3300_1890    377.51   199.92       2.21      2.33        2.21       2.33       410     -0.111
+fs_hot_rclow_3135_1710    375.50   199.91       3.77      3.76        0.58       0.41       436     -0.127
+========================  ======  =======  =========  ========  ==========  =========  ========  =========

@@ -206,7 +206,8 @@ power-up. Each row gives the case, the fix that the plan carries, and the run or
 4. Findings on the drawn remedy
 ===============================
 
-Extracting the bias-line remedy and running the crossings study gave the findings below.
+Extracting the bias-line remedy and running the crossings study gave the findings below, and the refined
+point of the sizing study gave finding 24.
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +234,20 @@ Extracting the bias-line remedy and running the crossings study gave the finding
      - The kick is centred between ss at 1.71 V and ff at 1.89 V, but ff devices at VCORE 1.71 V
        under-kick, a pairing that no sign-off corner makes.
      - medium
-     - None yet. Ccomp must be centred against ff at the low VCORE as well.
-     - crossings study (doc/crossings_study.rst): settling 13.49 % at ff, 85 °C, resistors and
-       capacitors low, both supplies low; listed in signoff/pending
+     - The refinement holds settling and overshoot at ff_hot_rclow_3135_1710 and
+       ss_cold_rchigh_3300_1890 beside the sign-off corners (sizing study, section 3.2); Ccomp rose
+       from 10.55 µm to 11.5 µm.
+     - crossings study, section 7: 8.69 % at ff_hot_rclow_3135_1710 extracted, against 13.49 %
+       before; the miss moved to the overshoot at ss (finding 24)
+   * - 24
+     - The extracted pixel kicks harder than the refinement's batch deck at ss: overshoot 9.23 %
+       against 3.17 % at ss_cold and 11.21 % against 5.39 % at ss_cold_rchigh_3300_1890, while ff
+       moves less (1.47 % against 3.61 % at ff_hot, both under-kicks). The batch decks carry the
+       diffusion areas but no wiring, and the wiring capacitances alone, added to the batch deck,
+       lower the overshoot to 1.91 %, so they are not the cause.
+     - medium
+     - None yet. The cause is being split on copies of the decks (diffusion areas, wiring
+       resistance, generator); until it is known the refinement cannot place Ccomp against the
+       extracted window.
+     - crossings study, section 7; settle bench at ss_cold, 9.23 % extracted against the 10 %
+       limit; listed in signoff/pending (study:crossings)

@@ -150,7 +150,7 @@ The table gives the range, the first size and the chosen value of each entry, si
      - 4
      - 10
      - 10
-     - 8.5
+     - 7.8
    * - t1_l
      - t1 length
      - 0.5
@@ -162,7 +162,7 @@ The table gives the range, the first size and the chosen value of each entry, si
      - 4
      - 14
      - 10
-     - 10.25
+     - 11.25
    * - t2_l
      - t2 length
      - 0.5
@@ -174,25 +174,25 @@ The table gives the range, the first size and the chosen value of each entry, si
      - 4
      - 12
      - 10
-     - 8.9
+     - 8.55
    * - ccomp_l
      - Ccomp length
      - 5.4
      - 15.52
      - 11.55
-     - 10.55
+     - 11.5
    * - mpcasc_w
      - mp_casc finger width
      - 5
      - 25
      - 10.36
-     - 10.7
+     - 10.75
    * - iref_ua
      - reference current, µA
      - 360
      - 440
      - 390.8
-     - 404.5
+     - 405.8
 
 Ccomp's range is 0.5 × 607 fF (Ccomp0 at 1.89 V) to 1.3 × 671 fF (Ccomp0 at 1.71 V), over the
 characterised 2.81 fF/µm². IREF is set to 0.1 µA and the sizes to 0.05 µm.
@@ -201,14 +201,15 @@ The search is scipy's differential evolution with a fixed seed and a fixed count
 20240611, 32 candidates a batch and 51 batches (1632 candidates). The count of batches
 was cut from the 81 of the first study so that the run fitted its time. Every candidate is first planned
 by the layout writer, which draws nothing and takes milliseconds. A candidate that the writer cannot
-place is given the cost of a failed simulation and is never simulated. 785 candidates of the
+place is given the cost of a failed simulation and is never simulated. 814 candidates of the
 search and its last two steps were of that kind, and 0 of the others failed to simulate. The best candidate's
 128 grid neighbours (every combination of the grid points below and above each size) are then
 run, and the cheapest is kept, so that rounding cannot give away a margin. Because the drawn area does not
 change with Ccomp's length inside the range, a last step runs 16 shorter lengths of Ccomp with every
 other value held, and keeps the cheapest that still holds every row.
 
-Each batch runs one ngspice process for each corner, at most two at a time. A process loads the models
+Each batch runs one ngspice process for each corner and crossing of section 3.2, five in all, at most
+two at a time. A process loads the models
 once and steps through the batch with alterparam and reset. Each candidate gets the ON operating point of
 the near pixel and of the far pixel (VDDA 5.3 mV lower), two operating points at the droop (VDDA 3.135 V
 at generator and pixel, IREF scaled so that the pixel carries 422.4 µA), and the settle transient twice:
@@ -220,7 +221,7 @@ as the settle bench defines them against the near pixel's operating-point curren
 Identical kit devices in parallel are one instance with m = count in the batch and sweep decks. They share
 every node and every parameter, so it is the same circuit with far fewer instances to expand at each reset.
 The chosen point is run on both netlists at every corner, and the refinement stops if any figure differs
-by more than its tolerance. At the chosen point the largest difference between the two was 1.4e-08
+by more than its tolerance. At the chosen point the largest difference between the two was 1.5e-08
 in any figure and corner (design/led_pixel.refine.json, merged_against_full).
 
 3.2 Rows and margins
@@ -267,121 +268,188 @@ VDDA wiring (about 5 mV over 13 Ω) and the far pixel another 3.5 % to the 5.3 m
 runs the far pixel 5.3 mV down, so the ON row takes both schematic currents times 0.966 and holds them
 2 % inside the row. IREF is a variable of the search, and since it moves the current and not the area, a
 further term of 0.05 × the distance of the middle of that spread over all corners from 384 µA, in units
-of the row's half-width (38.4 µA), centres the ON current. The chosen point sits 0.029 of a
-half-width from the middle.
+of the row's half-width (38.4 µA), over the three sign-off corners, centres the ON current. The chosen
+point sits 0.008 of a half-width from the middle.
+
+The cost also holds the settling and overshoot rows, with the same 2 points of margin, at two crossings of
+the operating range that the sign-off corners leave out. The crossings study (section 1) found settling at
+13.49 % on the extracted pixel of the bias-line remedy at ff_hot_rclow_3135_1710 (ff devices at 85 °C,
+resistors and capacitors low, VDDA 3.135 V, VCORE 1.71 V), where the kick is smallest against the charge
+that the fast devices need, and the largest overshoot at ss_cold_rchigh_3300_1890 (ss devices at -40 °C,
+resistors and capacitors high, VDDA 3.3 V, VCORE 1.89 V), where the kick is largest. The two bound Ccomp
+from both sides. The other rows are not held at the crossings, and the crossings do not enter the centring
+term. The search found its first candidate that held every row in batch 45 of 51. A first Ccomp sweep of
+the earlier refined point (Ccomp at 10.55 µm, a scratch run at 8 of the crossings on the schematic) showed
+why: with both crossings under 8 %, Ccomp's length must lie between about 11.5 µm and 11.75 µm, one
+fortieth of its range.
 
 3.3 Result
 ----------
 
-The table gives the margin of every row of the chosen point at each corner, from the full netlist, as
-written by ``make refine`` (design/led_pixel.refine.json). A positive margin is held. The first sizes,
-which are the design point of the bias-line remedy, missed the t2 row at ff_hot by 6 mV in the same
-batch (the first candidate of the run).
+The table gives the margin of every row of the chosen point at each corner and crossing, from the full
+netlist, as written by ``make refine`` (design/led_pixel.refine.json). A positive margin is held. The
+first sizes, which are the design point of the bias-line remedy, missed the t2 row at ff_hot by 6 mV and
+the settling row at ff_hot_rclow_3135_1710 by 3.25 points in the same batch (the first candidate of the
+run).
+
+The crossings are written ff_low_3135_1710 for ff_hot_rclow_3135_1710 and ss_high_3300_1890 for
+ss_cold_rchigh_3300_1890 in the tables.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 20 20 20
+   :widths: 20 10 14 14 14 14 14
 
    * - Row
      - Unit
      - tt
      - ss_cold
      - ff_hot
+     - ff_low_3135_1710
+     - ss_high_3300_1890
    * - on_current
      - µA
-     - 24.5
-     - 22.5
-     - 23.1
+     - 22.9
+     - 23.7
+     - 22.0
+     - not held
+     - not held
    * - settling
      - points
-     - 1.50
-     - 4.95
-     - 0.04
+     - 5.96
+     - 5.40
+     - 4.39
+     - 0.20
+     - 5.35
    * - overshoot
      - points
-     - 7.91
      - 8.00
-     - 7.98
+     - 4.83
+     - 7.99
+     - 7.94
+     - 2.61
    * - kick
      - mV
-     - 63.7
-     - 110.1
-     - 20.1
+     - 70.6
+     - 116.8
+     - 25.9
+     - not held
+     - not held
    * - t2_droop
      - mV
-     - 88.1
-     - 206.9
-     - 0.9
+     - 89.7
+     - 206.5
+     - 1.2
+     - not held
+     - not held
    * - mismatch
      - points
-     - 0.30
+     - 0.31
+     - at tt only
+     - at tt only
      - at tt only
      - at tt only
    * - area
      - µm²
-     - 61.0
+     - 51.7
+     - at tt only
+     - at tt only
      - at tt only
      - at tt only
 
-The figures behind the margins are these.
+The figures behind the margins are these. At the crossings the tool ran every figure, and only the two
+settle rows enter the cost.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ff_low_3135_1710
+     - ss_high_3300_1890
    * - ON current, near pixel, µA
-     - 403.1
-     - 402.7
-     - 404.6
+     - 404.8
+     - 404.0
+     - 405.7
+     - 403.4
+     - 404.0
    * - ON current, far pixel, µA
-     - 390.3
-     - 388.2
-     - 392.0
+     - 392.1
+     - 389.9
+     - 393.7
+     - 391.5
+     - 389.9
    * - the same less 3.4 % of wiring, near and far, µA
-     - 389.4, 377.0
-     - 389.0, 375.0
-     - 390.8, 378.6
+     - 391.0, 378.8
+     - 390.2, 376.7
+     - 391.9, 380.3
+     - 389.7, 378.2
+     - 390.2, 376.7
    * - err_3ns_pct, worse case, %
-     - 6.50
-     - 3.05
-     - 7.96
+     - 2.04
+     - 2.60
+     - 3.61
+     - 7.80
+     - 2.65
    * - err_3ns_pct at the row edge, %
-     - 6.05
-     - 2.71
-     - 7.64
+     - 1.54
+     - 2.60
+     - 3.29
+     - 7.73
+     - 2.65
    * - overshoot_pct, worse case, %
-     - 0.09
      - 0.00
-     - 0.02
+     - 3.17
+     - 0.01
+     - 0.06
+     - 5.39
    * - peak of node A, V
-     - 2.974
-     - 2.961
-     - 2.995
+     - 2.958
+     - 2.946
+     - 2.978
+     - 2.781
+     - 2.978
    * - t1 Vdsat, mV
-     - 237
-     - 203
-     - 260
+     - 247
+     - 212
+     - 271
+     - 271
+     - 212
    * - t1 VSD at the ON point, mV
-     - 497
-     - 418
-     - 557
+     - 503
+     - 424
+     - 564
+     - 554
+     - 424
    * - t2 VSD at the droop, mV
-     - 317
-     - 399
-     - 260
+     - 310
+     - 392
+     - 251
+     - 250
+     - 392
    * - t2 Vdsat at the droop, mV
-     - 204
-     - 168
-     - 234
+     - 196
+     - 161
+     - 225
+     - 224
+     - 161
 
-The planned area of the pixel falls from 1177.6 µm² at the first sizes to 1139.0 µm², and its gate area
-with Ccomp from 462.9 µm² to 428.5 µm². The narrower t1 makes the upper row of the ring band lower,
+The planned area of the pixel falls from 1177.6 µm² at the first sizes to 1148.3 µm², and its gate area
+with Ccomp from 462.9 µm² to 449.9 µm². The narrower t1 makes the upper row of the ring band lower,
 which is where the area is saved. IREF rises so that the extracted ON current, after the wiring loss,
-lands near 384 µA at every corner.
+lands near 384 µA at every corner. The t2 row at ff_hot (1.2 mV) and the mismatch budget (0.31 points)
+end nearest their margins, and the settling row at ff_hot_rclow_3135_1710 holds 7.80 % against the 8 %
+bar. The kick row keeps 25.9 mV of margin at ff_hot, where the first sizes kept 36.9 mV in the first
+candidate of the run.
+
+The refinement before the crossings were held (commit 35a862f) chose t1 at 8.5 µm fingers, t2 at
+10.25 µm, Ccomp at 10.55 µm and IREF at 404.5 µA, for 1139 µm². The scratch sweep named in section 3.2
+gave that point 12.85 % at ff_hot_rclow_3135_1710 on the schematic, and its supply row on its
+extracted netlists gave 1.63 %, 2.00 % and 1.34 % at tt, ss_cold and ff_hot (``signoff sim
+signoff/led_pixel.toml supply --corner C -j 1`` at commit 805c48d, one run a corner), which holds
+ss_cold by 0.0006 points.
 
 4. Ccomp
 ========
@@ -402,15 +470,17 @@ is never a pass mark.
    * - Ccomp0, the same charge over VCORE = 1.8 V
      - 637.5 fF
      - 1.000
-   * - chosen, 10 µm × 10.55 µm × 2 at 2.81 fF/µm²
-     - 592.9 fF
-     - 0.930
+   * - chosen, 10 µm × 11.5 µm × 2 at 2.81 fF/µm²
+     - 646.3 fF
+     - 1.014
    * - reference's tuned ratio, 860 fF / 960 fF
      - 
      - 0.896
 
-The chosen Ccomp lies below Ccomp0 because t1 charges the LED during the 3 ns as well, as it does in the
-reference, and because Ccomp is the least that holds the settling row with its margin.
+The chosen Ccomp lies 1.4 % above Ccomp0. t1 charges the LED during the 3 ns as well, as it does in
+the reference, which alone would put Ccomp below Ccomp0 (the refinement without the crossings chose
+0.930 × Ccomp0 at 10.55 µm). The under-kick at ff_hot_rclow_3135_1710 pulls it up, and the overkick at
+ss_cold_rchigh_3300_1890 holds it from above.
 
 5. Brute Ccomp sweep
 ====================
@@ -421,82 +491,89 @@ the logic cell in front and runs it, and a .control loop steps Ccomp's length wi
 with no Python in the loop. For every length it runs the pixel alone and at a row edge and prints the worse
 err_3ns_pct and overshoot_pct, measured by ngspice's meas over the same window as the refinement. The best
 point is the shortest length whose two figures are under 8 % at every corner, which is the refinement's
-own rule for Ccomp. The centred point has the least worst-corner figure. The table gives a part of the
-sweep of ``make sweep`` (design/ccomp_sweep.json), which runs 5.25 µm to 15.75 µm in 0.25 µm
-steps (14.1 fF a step).
+own rule for Ccomp, at the three sign-off corners and the two crossings of section 3.2. The centred
+point has the least worst-case figure. The table gives a part of the sweep of ``make sweep``
+(design/ccomp_sweep.json), which runs 5.25 µm to 15.75 µm in 0.25 µm steps (14.1 fF a step), with the
+crossings written as in section 3.3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 18 18 18 18
+   :widths: 10 10 16 16 16 16 16
 
    * - Length, µm
      - Ccomp, fF
      - tt err / over, %
      - ss_cold err / over, %
      - ff_hot err / over, %
-     - Point
-   * - 9.75
-     - 548.0
-     - 10.59 / 0.00
-     - 7.34 / 0.00
-     - 11.92 / 0.04
-     - 
-   * - 10
-     - 562.0
-     - 9.30 / 0.00
-     - 5.98 / 0.00
-     - 10.63 / 0.04
-     - 
-   * - 10.25
-     - 576.1
-     - 8.04 / 0.00
-     - 4.63 / 0.00
-     - 9.38 / 0.03
-     - 
-   * - 10.5
-     - 590.1
-     - 6.82 / 0.00
-     - 3.30 / 0.00
-     - 8.18 / 0.03
-     - 
+     - ff_low_3135_1710 err / over, %
+     - ss_high_3300_1890 err / over, %
    * - 10.75
      - 604.1
-     - 5.63 / 0.00
-     - 1.99 / 0.00
-     - 7.02 / 0.02
-     - best
+     - 5.40 / 0.00
+     - 1.64 / 0.00
+     - 6.84 / 0.02
+     - 11.53 / 0.07
+     - 0.79 / 0.00
    * - 11
      - 618.2
-     - 4.47 / 0.00
-     - 0.70 / 0.00
-     - 5.89 / 0.02
-     - 
+     - 4.26 / 0.00
+     - 0.36 / 0.15
+     - 5.74 / 0.02
+     - 10.26 / 0.06
+     - 0.62 / 0.85
    * - 11.25
      - 632.2
-     - 3.33 / 0.00
-     - 1.00 / 1.01
-     - 4.80 / 0.01
-     - 
+     - 3.14 / 0.00
+     - 1.32 / 1.38
+     - 4.66 / 0.01
+     - 9.01 / 0.06
+     - 1.64 / 2.87
    * - 11.5
      - 646.3
-     - 2.22 / 0.00
-     - 2.30 / 2.66
-     - 3.74 / 0.01
-     - centred
+     - 2.04 / 0.00
+     - 2.60 / 3.17
+     - 3.62 / 0.01
+     - 7.79 / 0.06
+     - 2.65 / 5.40
+   * - 11.75
+     - 660.4
+     - 0.97 / 0.00
+     - 3.88 / 5.34
+     - 2.60 / 0.00
+     - 6.59 / 0.06
+     - 3.65 / 8.32
+   * - 12
+     - 674.4
+     - 0.61 / 0.64
+     - 5.16 / 7.76
+     - 1.61 / 0.00
+     - 5.42 / 0.06
+     - 4.63 / 11.45
+   * - 12.25
+     - 688.5
+     - 1.66 / 2.12
+     - 6.43 / 10.42
+     - 0.64 / 0.00
+     - 4.27 / 0.05
+     - 5.61 / 14.77
 
-The refinement chose 10.55 µm, and the sweep's best point is 10.75 µm, within the one step that the
-test allows. The deck also runs the chosen length itself, and its err_3ns_pct there (6.58 %, 3.04 %, 7.94 % at tt,
-ss_cold and ff_hot) agrees with the refinement's own measure (6.50 %, 3.05 %, 7.96 %) within 0.1 point, the reach
-of ngspice's reltol of 1e-3 on the operating points of two decks. The chosen length lies between two
-grid points of the sweep, at which ff_hot gives 8.18 % (10.5 µm) and 7.02 % (10.75 µm). Above 11 µm the
-kick overshoots, most at ss_cold, and the centred point is 11.5 µm.
+The refinement chose 11.5 µm, and the sweep's best point is 11.5 µm, which is also its centred point.
+It is the only length of the sweep that holds the 8 % bar everywhere: at 11.25 µm the crossing
+ff_hot_rclow_3135_1710 reads 9.01 %, and at 11.75 µm the overshoot at ss_cold_rchigh_3300_1890 reads
+8.32 %. The deck also runs the chosen length itself, and its err_3ns_pct there (2.04 %,
+2.60 %, 3.62 %, 7.79 % and 2.65 % in the order of the table) agrees with the
+refinement's own measure (2.04 %, 2.60 %, 3.61 %, 7.80 % and 2.65 %) within 0.01 point. Below 11 µm the
+kick falls short, most at the crossing with ff devices and VCORE at 1.71 V, and above 11.5 µm it
+overshoots, most at ss_cold_rchigh_3300_1890.
 
 6. Run time
 ===========
 
-The refinement of ``make refine`` ran 2979 candidate simulations (a candidate at one corner, both
-settle cases included) in 165 ngspice runs, each of which loaded the models once, for 28.4
-minutes of ngspice time at one thread a run: 105 simulations per core-minute on the shared machine.
+The refinement of ``make refine`` ran 4820 candidate simulations (a candidate at one corner or
+crossing, both settle cases included) in 275 ngspice runs, each of which loaded the models once, for 52.4
+minutes of ngspice time at one thread a run: 92 simulations per core-minute on the shared machine,
+against 105 for the refinement without the crossings (commit 35a862f). Its 51 batches took 25.3 minutes
+of wall time at two runs at a time, beside three extracted supply runs on the same 8 cores.
 
 ``make benchmark`` (design/led_pixel.benchmark.json) runs the same 8 candidates at tt three ways, one
 after the other, and compares their figures. The table gives the times of that run.
@@ -617,10 +694,21 @@ are outside it.
 
 * The supply, power-up and alternation rows are not in the cost. t1 is held at or below the gate-drain
   capacitance of the bias-line remedy and cn follows t2, so the refinement does not add to the coupling
-  that the supply row measures, but no supply figure of the search exists.
+  that the supply row measures, but no supply figure of the search exists. The sign-off run of section 7
+  is the only supply figure of the chosen point.
 * The wiring loss of 3.4 % is one figure from the extraction of the bias-line remedy, applied at every
   corner. The diffusion areas are those of the layout writer's drawing. Wiring capacitance, the n-well of
   Ccomp on node B and the extracted resistance are not in the decks, so the extracted figures differ
-  (section 7).
+  (section 7). The kick is where they differ most: the extracted pixel overshoots 6.1 points more than
+  the batch deck at ss_cold and 5.8 points more at ss_cold_rchigh_3300_1890, and the cause is not known
+  yet (design review finding 24). Until it is, the Ccomp that the refinement centres on its decks is not
+  the centre of the extracted window, and the crossing ss_cold_rchigh_3300_1890 misses after extraction
+  (crossings study, section 7).
+* The crossings hold only the settle rows, and only the two crossings that the crossings study of the
+  bias-line remedy found nearest the limit. The other 38 crossings are judged after extraction only.
 * The search is a fixed count of candidates, cut to fit its time. The point is a good one rather than the
-  best, and several margins (t2 at the droop at ff_hot, the mismatch budget) end near zero.
+  best, and several margins (t2 at the droop at ff_hot, the mismatch budget, settling at
+  ff_hot_rclow_3135_1710) end near zero.
+* The aim that ``make`` (first sizes, drawing and sign-off) finishes within 20 minutes on 2 cores is not
+  met, and was not measured on 2 cores: the sign-off run of section 7 alone took longer on 8 shared
+  cores.

@@ -70,6 +70,7 @@ PAD_M3            = 0.50
 ANODE_PAD         = 6.00           # met5 landing for the bumps
 ANODE_M4          = 1.50
 M4_SPACE          = 0.40           # met4 wider than 3 um keeps 0.4 um
+M3_SPACE          = 0.30           # met3 to met3 (m3.2)
 VDDA_STACK        = (1.0, 0.6)     # via2 and via3 arrays from the VDDA bars
 VDDA_BAR          = 0.80
 VDDA_PITCH        = 1.60
@@ -550,8 +551,13 @@ class Pixel:
         self.row1_top = snap(low + max(t2.w, t3.w))
 
         # upper row: t1, n-tap, then t4 and t7 outside the well
+        # rc stands beside t1 below the VSOURCE bus on t1's gate bar, so a
+        # short t1 is lifted in its row until rc's upper head clears the bus
         t1.x = x0
         t1.y = snap(self.row1_top + ROW_GAP)
+        rc = self.pas["rc"]
+        reach = self.row1_top + WELL_MV + RES_SPACE + rc.half_h + self.rc_head_clear(rc)
+        t1.y = snap(t1.y + max(0.0, reach - t1.gate_y))
         tap = snap(t1.right + MV_TAP_DIFF)
         self.tap_upper = Box(tap, t1.y, snap(tap + TAP_WIDTH), t1.top)
         self.tap_left.y0, self.tap_left.y1 = low, t1.top
@@ -582,8 +588,7 @@ class Pixel:
                 snap(t1.top + WELL_PAD)),
         ]
         self.well_vdda_top = snap(t1.top + WELL_PAD)
-        # a short t1 leaves the upper row too low for rc, which stands in it
-        rc = self.pas["rc"]
+        # rc's implant keeps 0.5 um from the ring above it
         self.ring_inner_top = snap(max(t1.top + PTAP_MVDIFF,
                                        self.well_vdda_top + PTAP_NWELL,
                                        t4.top + PTAP_MVNDIFF,
@@ -745,13 +750,19 @@ class Pixel:
             raise LayoutError("no room for rc between the t1 well and t4")
         rc.x = snap((lo + hi) / 2)
 
-        # beside the middle of t1, kept inside the row when t1 is short
+        # beside the middle of t1, kept inside the row and below the VSOURCE bus
         low = self.row1_top + WELL_MV + RES_SPACE + rc.half_h
-        high = self.ring_inner_top - 0.5 - rc.half_h
+        high = min(self.ring_inner_top - 0.5 - rc.half_h, t1.gate_y - self.rc_head_clear(rc))
         if high < low:
             raise LayoutError("rc does not fit the upper row")
         rc.y = snap(min(max((t1.y + t1.top) / 2, low), high))
         self.vcasc_y = snap(t2.gate_y + VCASC_RISE)
+
+    @staticmethod
+    def rc_head_clear(rc):
+        # rc's centre to the VSOURCE bus centre: upper head, its met3 pad,
+        # the met3 space and half the bus
+        return snap(rc.l / 2 + RES_HEAD + PAD_M3 / 2 + M3_SPACE + BUS_M3 / 2)
 
     @staticmethod
     def free_x(lo, hi, blocked, prefer, what):

@@ -184,7 +184,8 @@ def test_rc_on_the_substrate_inside_the_ring(point):
 @pytest.mark.parametrize("scale", [0.7, 0.5])
 def test_rc_stays_in_the_row_beside_a_short_t1(point, scale):
     # 0.7 of t1's finger width is the t1_narrowed fault; rc would leave the row
-    # at t1's middle, and at half the width the row itself is lower than rc
+    # at t1's middle, and at 0.7 and below its upper head would reach the
+    # VSOURCE bus on t1's gate bar unless t1 is lifted in its row
     changed = copy.deepcopy(point)
     changed["pixel"]["t1"]["w"] = round(point["pixel"]["t1"]["w"] * scale, 2)
     pixel = layout.Pixel(changed)
@@ -192,6 +193,17 @@ def test_rc_stays_in_the_row_beside_a_short_t1(point, scale):
     rc = pixel.pas["rc"]
     assert rc.y - rc.half_h >= pixel.row1_top + layout.WELL_MV + layout.RES_SPACE - 1e-9
     assert rc.y + rc.half_h <= pixel.ring_inner_top - 0.5 + 1e-9
+    bus = pixel.dev["t1"].gate_y - layout.BUS_M3 / 2
+    assert rc.heads[1] + layout.PAD_M3 / 2 + layout.M3_SPACE <= bus + 1e-9
+
+
+def test_rc_head_clears_the_vsource_bus_at_the_design_point(point):
+    pixel = layout.Pixel(point)
+    rc = pixel.pas["rc"]
+    bus = pixel.dev["t1"].gate_y - layout.BUS_M3 / 2
+    assert rc.heads[1] + layout.PAD_M3 / 2 + layout.M3_SPACE <= bus + 1e-9
+    # the design point needs no lift: t1 sits ROW_GAP above the lower row
+    assert pixel.dev["t1"].y == pytest.approx(pixel.row1_top + layout.ROW_GAP)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with 7 or 8 fingers of t1 the VSS drop of ccl "

@@ -13,7 +13,7 @@ Two commands cover the work.
 
 | Command      | What it does                                                                      |
 |--------------|-----------------------------------------------------------------------------------|
-| `make`       | sizes from the equations, writes netlists and benches, draws the pixel, runs signoff |
+| `make`       | writes the first sizes from the equations, then netlists, benches and layouts of the committed design point, runs signoff |
 | `make check` | runs the tests, rebuilds every view from the committed design point, runs signoff  |
 
 `make check` is what CI runs (.ci/run), and it does not rerun the equations, so it judges the
@@ -33,14 +33,24 @@ The Python packages are numpy, scipy, jinja2, optuna, matplotlib and pytest, ins
 
 Each step of the tool writes a file that the next one reads.
 
-| Step      | Command                            | Writes                                                        |
-|-----------|------------------------------------|---------------------------------------------------------------|
-| equations | `python3 -m scout_pixel equations` | design/led_pixel.toml                                         |
-| netlist   | `python3 -m scout_pixel netlist`   | cells/led_pixel.spice, cells/led_bias.spice                   |
-| benches   | `python3 -m scout_pixel benches`   | benches/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp |
-| layout    | `python3 -m scout_pixel layout`    | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
+| Step         | Command                               | Writes                                                     |
+|--------------|---------------------------------------|------------------------------------------------------------|
+| equations    | `python3 -m scout_pixel equations`    | design/led_pixel.equations.toml (first sizes)              |
+| characterise | `python3 -m scout_pixel characterise` | design/characterise.json                                   |
+| refine       | `python3 -m scout_pixel refine`       | design/led_pixel.toml, design/led_pixel.refine.json        |
+| sweep        | `python3 -m scout_pixel sweep`        | benches/ccomp_sweep.sp, design/ccomp_sweep.json            |
+| benchmark    | `python3 -m scout_pixel benchmark`    | design/led_pixel.benchmark.json                            |
+| netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice                |
+| benches      | `python3 -m scout_pixel benches`      | benches/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp |
+| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
 
-The design point, the netlists and the benches are generated and committed. Both layouts are drawn by
+The design point, the netlists and the benches are generated and committed. The sizing steps between
+the equations and the netlists take minutes to an hour of ngspice and are run by `make characterise`,
+`make refine`, `make sweep` and `make benchmark`, never by `make check`; the tests hold the committed
+design point, the refinement record, the sweep and the benchmark record together. The sizing study
+(doc/sizing_study.rst) reports them. In its benchmark (`make benchmark`, commit b6725a9, 8 candidates
+at tt, one thread each, one after the other) the tool's batch took 3.3 s and the naive loop of one
+ngspice run a candidate through `.lib` took 555.9 s, 169 times longer. Both layouts are drawn by
 Magic from the Tcl that the tool writes, with the kit's sky130_fd_sc_hd__a21o read from PDK_ROOT at
 build time. `make build` draws both layouts, and `make check` runs the guard-ring check
 (`make guard-ring`, a KLayout script run with PYTHON_EXE) before signoff.
@@ -88,29 +98,35 @@ crossings study (doc/crossings_study.rst) reports.
 are DRC clean on the kit's KLayout deck and Magic's rules, match their schematics in LVS, and are
 extracted with wiring resistance for the pixel. The pixel carries the bias-line remedy of the
 bias-line study: a local cascode gate CL fed through an xhigh-po resistor, held by a MIM capacitor to
-VSS and neutralised by a MIM capacitor from CTRL, with t1 at an overdrive of 0.3 V and a generator of 24
-replica copies. The figures below are the worst corners of the full run at commit 3096c27 (2026-12-23).
+VSS and neutralised by a MIM capacitor from CTRL, with t1 at 12 fingers and a generator of 24 replica
+copies. Its sizes are the refined point of the sizing study (t1 12 × 7.8 µm, t2 18 × 11.25 µm, Ccomp
+2 × 10 × 11.5 µm, IREF 405.8 µA). The figures below are the worst corners of the full run at commit
+be007b2 (2026-12-23), beside those of the equation point (full run at commit 3096c27).
 
-| Row         | Figure                            | Limit             | State   |
-|-------------|-----------------------------------|-------------------|---------|
-| on_current  | 355.86 µA (ss_cold, far pixel)    | 345.6 to 422.4 µA | met     |
-| off_current | 199.94 nA                         | at most 200 nA    | met     |
-| mismatch    | 1.07 % (30 samples at tt)         | at most 2 %       | met     |
-| area        | 1177.6 µm² (30.83 × 38.20 µm)     | at most 1200 µm²  | met     |
-| overshoot   | 6.29 % (ss_cold, row edge)        | at most 10 %      | met     |
-| settling    | 6.29 % (ss_cold, row edge)        | at most 10 %      | met     |
-| supply      | 1.99 % (ss_cold, droop symbol)    | at most 2 %       | met     |
-| power_up    | 346.95 nA (ss_cold)               | at most 200 nA    | open    |
+| Row         | Refined point                     | Equation point                 | Limit             | State   |
+|-------------|-----------------------------------|--------------------------------|-------------------|---------|
+| on_current  | 371.84 µA (ss_cold, far pixel)    | 355.86 µA (ss_cold)            | 345.6 to 422.4 µA | met     |
+| off_current | 199.94 nA                         | 199.94 nA                      | at most 200 nA    | met     |
+| mismatch    | MISMATCH (30 samples at tt)       | 1.07 %                         | at most 2 %       | met     |
+| area        | 1148.3 µm² (30.83 × 37.245 µm)    | 1177.6 µm²                     | at most 1200 µm²  | met     |
+| overshoot   | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |
+| settling    | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |
+| supply      | 1.96 % (ss_cold, droop symbol)    | 1.99 % (ss_cold)               | at most 2 %       | met     |
+| power_up    | 357.47 nA (ss_cold)               | 346.95 nA (ss_cold)            | at most 200 nA    | open    |
 
-The supply row holds at ss_cold by 0.01 points. The bias-line study (section 7.4) gives a shorter
-resistor to CL that would leave 0.2 points, which is not drawn yet. The faults ccomp_halved (51 % to
-57 % settling error), anode_short and guard_ring_open were caught in that run. t1_narrowed could not be
-drawn there, because rc left the shorter row, and the layout writer now keeps rc inside it. In the
-.ci/run of commit 819857f on a clean clone it was caught at 261.71 µA to 267.63 µA, against about
-250 µA by the width ratio. t2_min_length cannot change the circuit, because t2 is already at its
-minimum length. The crossings study finds settling over 10 % at ff
-devices with VCORE at 1.71 V, a pairing outside the three sign-off corners. Every item not yet met or
-not yet built stands in signoff/pending with its reason, which CI prints.
+The refined point gains on the ON current, the supply row (1.58 %, 1.96 % and 1.28 % at tt, ss_cold
+and ff_hot) and the area, and loses settling and overshoot margin at ss_cold, where the extracted pixel
+kicks about 6 points harder than the refinement's decks (design review finding 24). The faults
+ccomp_halved (44.8 % to 50.9 % settling error), anode_short and guard_ring_open were caught in that run.
+t1_narrowed was caught there at 183.7 µA, but its layout shorted CL to VSOURCE, because rc's upper head
+met the VSOURCE bus beside the shorter t1. The layout writer now lifts a short t1 in its row; drawn so,
+the fault's layout is DRC and LVS clean and gives 268.50 µA to 276.95 µA extracted (`signoff sim
+signoff/led_pixel.toml dc --corner C --samples 0` on a patched copy), against about 270 µA by hand.
+t2_min_length cannot change the circuit, because t2 is already at its minimum length. The crossings
+study finds the kick overshooting at ss_cold_rchigh_3300_1890 (11.21 %), a pairing outside the three
+sign-off corners; the settling miss at ff with VCORE at 1.71 V of the equation point holds now
+(8.69 %). Every item not yet met or not yet built stands in signoff/pending with its reason, which CI
+prints.
 
 ## 5. Conditions of use
 

@@ -241,13 +241,20 @@ point of the sizing study gave finding 24.
        before; the miss moved to the overshoot at ss (finding 24)
    * - 24
      - The extracted pixel kicks harder than the refinement's batch deck at ss: overshoot 9.23 %
-       against 3.17 % at ss_cold and 11.21 % against 5.39 % at ss_cold_rchigh_3300_1890, while ff
-       moves less (1.47 % against 3.61 % at ff_hot, both under-kicks). The batch decks carry the
-       diffusion areas but no wiring, and the wiring capacitances alone, added to the batch deck,
-       lower the overshoot to 1.91 %, so they are not the cause.
+       against 3.17 % at ss_cold and 11.21 % against 5.39 % at ss_cold_rchigh_3300_1890, a shift of
+       5.4 to 6.1 points at ss_cold at each of the three extracted points, while ff_hot moves by -0.6
+       to +2.1 points (sizing study, section 7). Split runs on copies of the decks (sizing study,
+       section 7.1) place the cause in the wiring resistance of the kick path: the extraction puts
+       about 196 Ω to 225 Ω between the VCORE port and each t5 source, and about 199 Ω between the t5
+       drains and the Ccomp terminals on node B, so node B rises in 1.58 ns instead of 1.20 ns and the
+       junction current peaks just past 3 ns.
      - medium
-     - None yet. The cause is being split on copies of the decks (diffusion areas, wiring
-       resistance, generator); until it is known the refinement cannot place Ccomp against the
-       extracted window.
+     - None yet. The kick path needs well under 50 Ω a branch: at 50 Ω in the schematic deck the
+       overshoot already rises from 2.59 % to 4.39 %. Where the 200 Ω lie in the drawing (the metal
+       from the VCORE stack to the t5 sources is continuous met1) was not found. Magic's sky130A
+       technology file gives 585 Ω a cut for contacts on p-diffusion against 185 Ω on n-diffusion,
+       and both branches end on p-diffusion (t5 and Ccomp), which was read there and not split by a
+       run. The next step is to locate the 200 Ω in the extraction before t5 and the Ccomp contacts
+       are redrawn.
      - crossings study, section 7; settle bench at ss_cold, 9.23 % extracted against the 10 %
        limit; listed in signoff/pending (study:crossings)

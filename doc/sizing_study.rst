@@ -603,39 +603,33 @@ batch was 2.2e-08.
 7. Drawn point
 ==============
 
-The chosen point was drawn by ``make layout`` and checked by ``signoff run signoff/led_pixel.toml --only
-drc,lvs,pex -v`` (signoff 1.6c, commit 35a862f). DRC found no violation in either cell, LVS matched 66
-devices and 10 ports of led_pixel and 926 devices and 7 ports of led_bias, and extraction gave led_pixel
-948 resistors and 297.6 fF of wiring. The pixel measures 30.83 µm × 36.95 µm (1139 µm²), as the
-floorplan of the refinement planned.
-
-The benches were then run one corner at a time, dc and settle on the extracted netlists with
-``signoff sim signoff/led_pixel.toml dc settle --corner C -j 1`` and supply on the schematics with
-``signoff sim signoff/led_pixel.toml supply --corner C --schematic -j 1``. The dc runs took 30 mismatch
-samples at their own corner. These runs are not a sign-off run. The table sets them beside the limits and
-beside the extracted figures of the bias-line remedy (bias-line study, section 7.1, commit a8513da, with
-the sink gates of the generator at 4 fingers and IREF at 390.8 µA).
+The chosen point was drawn by ``make layout`` and signed off whole by ``signoff run
+signoff/led_pixel.toml`` (signoff 1.6c, commit be007b2, started 04:28 UTC on 2026-12-23 beside the
+crossings run, 8 shared cores). DRC, LVS and extraction passed for both cells, and the pixel measures
+30.83 µm × 37.245 µm (1148.3 µm²), as the floorplan of the refinement planned. The table gives the
+extracted figures at each corner beside the equation point's extracted figures at tt, ss_cold and
+ff_hot from its full run (bias-line study, section 7.4, commit 3096c27).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 17 22
+   :widths: 26 11 11 11 15 26
 
    * - Row
      - tt
      - ss_cold
      - ff_hot
      - Limit
-     - Remedy, worst corner
+     - Equation point, tt / ss_cold / ff_hot
    * - on_current, far pixel (µA)
-     - 373.68
-     - 370.08
-     - 376.10
+     - 375.38
+     - 371.84
+     - 377.71
      - 345.6 to 422.4
-     - 340.06 at ff_hot
+     - 359.57 / 355.86 / 362.14
    * - on_current, near pixel (µA)
-     - 386.12
-     - 383.65
-     - 387.96
+     - 387.26
+     - 384.79
+     - 389.05
      - 345.6 to 422.4
      - 
    * - off_current (nA)
@@ -643,48 +637,132 @@ the sink gates of the generator at 4 fingers and IREF at 390.8 µA).
      - 199.94
      - 199.93
      - at most 200
-     - 199.94
+     - 199.94 at ss_cold
    * - settling, worse case (%)
-     - 6.07
-     - 2.36
-     - 8.51
+     - 2.73
+     - 9.23
+     - 1.47
      - at most 10
-     - 6.87 at ff_hot
+     - 2.18 / 6.29 / 4.92
    * - overshoot, worse case (%)
-     - 0.00
-     - 2.36
-     - 0.09
+     - 2.73
+     - 9.23
+     - 0.75
      - at most 10
-     - 5.76 at ss_cold
+     - 1.19 / 6.29 / 0.25
+   * - supply (%)
+     - 1.58
+     - 1.96
+     - 1.28
+     - at most 2
+     - 1.62 / 1.99 / 1.63
+   * - power_up (nA)
+     - 298.71
+     - 357.47
+     - 293.07
+     - at most 200
+     - 299.85 / 346.95 / 297.47
    * - mismatch, sigma/mean of 30 samples (%)
-     - 0.84
-     - 0.92
-     - 0.79
+     - 1.09
+     - 
+     - 
      - at most 2
-     - 1.02 at tt
-   * - supply, schematic (%)
-     - 1.14
-     - 1.61
-     - 1.17
-     - at most 2
-     - 1.66 at ff_hot (schematic, commit 840ecbc), 5.17 extracted
+     - 1.07
    * - area (µm²)
-     - 1139
-     -
-     -
+     - 1148.3
+     - 
+     - 
      - at most 1200
      - 1177.6
 
-Every row of the three dc and settle runs is met. The extracted pixel loses 4.1 % (ff_hot) to 4.7 % (ss_cold)
-of the near pixel's schematic current, more than the 3.4 % that the cost assumed, so the far pixel sits
-8 µA to 14 µA below 384 µA and keeps 24 µA to 30 µA from the lower limit. Settling at
-ff_hot is the tightest row: 8.51 % extracted against 7.96 % in the refinement, because Ccomp is the least
-that holds the 8 % bar before extraction. The supply row on the schematic gives 1.14 %,
-1.61 % and 1.17 %, against 1.16 %, 1.50 % and 1.66 % for the remedy's point in the same bench
-(bias-line study, section 1, commit 840ecbc). The worst symbol is the droop at tt and ss_cold and an
-aggressor edge at ff_hot. The supply bench was not run on the extracted netlists, where the remedy's point gave 5.17 %,
-so that row stays open.
+Every row of the specification is met except power_up, which stands in signoff/pending as before. Against
+the equation point the refined point holds more margin on the ON current (26.2 µA above the lower limit
+against 10.3 µA), on the supply row at every corner and on the area, and about the same on mismatch and
+OFF current. It holds less on overshoot at every corner and on settling at tt and ss_cold: 9.23 % at
+ss_cold against 6.29 %. The refinement's batch deck gave 3.17 % overshoot at ss_cold for this point, so
+extraction added 6.1 points of overkick there. It did about as much to the two other points that were
+extracted: the equation point overshot by 0.59 % in the first candidate of the run and by 6.29 %
+extracted, and the refinement without the crossings (commit 35a862f) turned an under-kick of 3.05 %
+into an overshoot of 2.36 %, a shift of 5.4 points. At ss_cold the extracted pixel thus kicks 5.4 to
+6.1 points harder than the batch decks, at all three points, while at ff_hot the shift lies between
+-0.6 and +2.1 points. Section 7.1 places the cause in the extracted resistance of the kick path (design
+review finding 24). The batch decks do not carry it, so the done mark of the sizing, more margin on every
+binding row at every corner after extraction, is not reached; signoff/pending says so under
+study:refinement.
 
+The faults were run in the same sign-off. ccomp_halved gave 44.80 % to 50.93 % settling error, and
+anode_short and guard_ring_open were caught. t1_narrowed gave 183.7 µA to 184.4 µA, but its layout was
+not the narrowed point: with t1 at 5.46 µm fingers the writer placed rc's upper head on the VSOURCE bus,
+which shorted CL to VSOURCE, and raised the ring so far that the COL pad came within 0.14 µm of the
+ROW_PREV bus (LVS and DRC rule m3.2 failed on a copy). The writer now lifts a short t1 in
+its row until rc's head clears the bus, which leaves the design point's layout unchanged in every line of
+its Tcl. Drawn so, the patched copy was DRC and LVS clean and gave 272.86 µA, 268.50 µA and 276.95 µA at
+tt, ss_cold and ff_hot extracted (``signoff sim signoff/led_pixel.toml dc --corner C --samples 0``),
+against 283.82 µA on the schematic at tt and about 270 µA by hand (0.7 × 384 µA).
+
+7.1 Kick after extraction
+-------------------------
+
+Scratch runs at ss_cold split the 6-point shift of the pixel-alone case on copies of the decks: the
+batch deck of the chosen point, the settle bench on the schematic, and the settle bench on the cells
+extracted from the layout of commit be007b2. Each changes one thing. The figures are err_3ns_pct and
+overshoot_pct of the pixel alone, in percent, read with the refinement's measure; the wiring
+resistors of the extracted pixel were shorted with 1 mΩ where the table says so, and the added
+resistors of the schematic rows are ideal resistors of the scratch decks only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - Deck at ss_cold, pixel alone
+     - err_3ns_pct
+     - overshoot_pct
+   * - batch deck (schematic with the diffusion areas)
+     - 2.17
+     - 2.65
+   * - batch deck without the diffusion areas
+     - 4.36
+     - 7.88
+   * - settle bench, schematic (no diffusion areas)
+     - 4.29
+     - 7.83
+   * - settle bench, schematic, with the batch's diffusion areas
+     - 2.13
+     - 2.59
+   * - the same with 50 Ω in each t5 source and drain (23 Ω on t6)
+     - 3.56
+     - 4.39
+   * - the same with 200 Ω (95 Ω on t6)
+     - 8.08
+     - 9.37
+   * - settle bench, extracted
+     - 8.81
+     - 8.81
+   * - extracted, every wiring resistor of the pixel shorted
+     - 0.77
+     - 0.77
+   * - extracted, the wiring resistors of VCORE and node B shorted
+     - 2.04
+     - 2.04
+   * - extracted, only the wiring resistors of VCORE and node B kept
+     - 7.55
+     - 7.55
+   * - extracted, the generator's schematic in place of its extraction
+     - 8.80
+     - 8.80
+   * - extracted, the wiring capacitance of the pixel removed
+     - 10.14
+     - 10.56
+
+The batch deck and the schematic bench differ only by the diffusion areas, which lower the overshoot by
+about 5 points. The extracted pixel differs from both by its wiring resistance in the kick path: about
+196 Ω to 225 Ω from the VCORE port to each of the two t5 sources, and about 199 Ω from the t5 drains to
+the Ccomp terminals on node B. Node B then rises from 10 % to 90 % in 1.58 ns instead of 1.20 ns, the
+junction current peaks about 3.1 ns after CTRL, and err_3ns_pct equals the overshoot. The extracted
+generator and the wiring of VSOURCE and CL change the figure by less than 0.2 points. The same runs show
+that the extracted VDDA wiring at the t1 sources, about 16 Ω, lowers the ON current from 403.0 µA to
+384.8 µA at ss_cold and hides about 1.3 points of overshoot. Where the 200 Ω lie in the drawing was not
+found: the met1 from the VCORE via stack over the n-tap to the t5 source stripes is continuous.
 
 8. Limits of the study
 ======================

@@ -87,8 +87,9 @@ current. Both gave an overshoot_pct of 0 %, so that comparison was not exercised
 comparison cannot catch a miscounted line at this point either: a scratch run with 30 copies
 instead of 31 moved err_3ns_pct by only 0.014 percentage points.
 
-Two studies run outside `make check`. The bias-line study (doc/bias_line_study.rst) records how the
-pixel keeps its switching charge off VSOURCE and VCASC. `make crossings` runs dc and settle on the
+Three studies run outside `make check`. The sizing study (doc/sizing_study.rst) reports the
+characterisation, the refinement, the Ccomp sweep and the benchmark. The bias-line study
+(doc/bias_line_study.rst) records how the pixel keeps its switching charge off VSOURCE and VCASC. `make crossings` runs dc and settle on the
 extracted cells at 40 crossings of the operating range and writes doc/crossings.json, which the
 crossings study (doc/crossings_study.rst) reports.
 
@@ -107,7 +108,7 @@ be007b2 (2026-12-23), beside those of the equation point (full run at commit 309
 |-------------|-----------------------------------|--------------------------------|-------------------|---------|
 | on_current  | 371.84 µA (ss_cold, far pixel)    | 355.86 µA (ss_cold)            | 345.6 to 422.4 µA | met     |
 | off_current | 199.94 nA                         | 199.94 nA                      | at most 200 nA    | met     |
-| mismatch    | MISMATCH (30 samples at tt)       | 1.07 %                         | at most 2 %       | met     |
+| mismatch    | 1.09 % (30 samples at tt)         | 1.07 %                         | at most 2 %       | met     |
 | area        | 1148.3 µm² (30.83 × 37.245 µm)    | 1177.6 µm²                     | at most 1200 µm²  | met     |
 | overshoot   | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |
 | settling    | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |

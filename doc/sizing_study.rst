@@ -788,5 +788,5 @@ are outside it.
   best, and several margins (t2 at the droop at ff_hot, the mismatch budget, settling at
   ff_hot_rclow_3135_1710) end near zero.
 * The aim that ``make`` (first sizes, drawing and sign-off) finishes within 20 minutes on 2 cores is not
-  met, and was not measured on 2 cores: the sign-off run of section 7 alone took longer on 8 shared
-  cores.
+  met, and was not measured on 2 cores: the sign-off run of section 7 alone took 82 minutes on 8 shared
+  cores, 27 of them for the benches and 55 for the faults.

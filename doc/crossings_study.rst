@@ -350,8 +350,9 @@ by 11.21 % at the row edge, where the refinement's batch deck gave 5.39 % for th
 extracted pixel overshoots more than the batch deck at every ss crossing: at ss_cold, 9.23 % against
 3.17 %. The batch decks carry the diffusion areas of the drawing but not its wiring, and a scratch run of
 the ss_cold batch deck with the 17 largest wiring capacitances of the extracted pixel between its nodes
-gave 1.91 %, less than without them, so the wiring capacitance alone does not explain the shift (design
-review finding 24). The ON current rises by 15 µA to 17 µA against section 5, because the refinement
+gave 1.91 %, less than without them, so the wiring capacitance alone does not explain the shift. The
+shift comes from the wiring resistance of the kick path, most of it the extraction's count of the
+p-diffusion contacts of t5 (design review finding 24; sizing study, sections 7.1 and 7.2). The ON current rises by 15 µA to 17 µA against section 5, because the refinement
 raised IREF to 405.8 µA.
 
 The figures of every crossing of this run are listed below, in the units of section 4.

@@ -250,11 +250,12 @@ point of the sizing study gave finding 24.
        junction current peaks just past 3 ns.
      - medium
      - None yet. The kick path needs well under 50 Ω a branch: at 50 Ω in the schematic deck the
-       overshoot already rises from 2.59 % to 4.39 %. Where the 200 Ω lie in the drawing (the metal
-       from the VCORE stack to the t5 sources is continuous met1) was not found. Magic's sky130A
-       technology file gives 585 Ω a cut for contacts on p-diffusion against 185 Ω on n-diffusion,
-       and both branches end on p-diffusion (t5 and Ccomp), which was read there and not split by a
-       run. The next step is to locate the 200 Ω in the extraction before t5 and the Ccomp contacts
-       are redrawn.
+       overshoot already rises from 2.59 % to 4.39 %. The 200 Ω are the p-diffusion contacts of t5
+       as the extraction models them (sizing study, section 7.2): with 585 Ω a cut, an outer stripe
+       of 14 cuts is counted as about 4.4 cuts, while 14 cuts in parallel give about 42 Ω, and a
+       stripe with an odd count is lumped as drawn. A second contact column on each t5 stripe gave
+       34.9 Ω a branch in a cut-out of the kick path, but it needs about 1.4 µm more width and brings
+       the t5 n-well within 1.67 µm of the Ccomp n-well (nwell.8 asks 2 µm), so it was not drawn.
+       The contact count stands in signoff/pending as a tool row (study:pex_contacts).
      - crossings study, section 7; settle bench at ss_cold, 9.23 % extracted against the 10 %
        limit; listed in signoff/pending (study:crossings)

@@ -685,8 +685,8 @@ extracted: the equation point overshot by 0.59 % in the first candidate of the r
 extracted, and the refinement without the crossings (commit 35a862f) turned an under-kick of 3.05 %
 into an overshoot of 2.36 %, a shift of 5.4 points. At ss_cold the extracted pixel thus kicks 5.4 to
 6.1 points harder than the batch decks, at all three points, while at ff_hot the shift lies between
--0.6 and +2.1 points. Section 7.1 places the cause in the extracted resistance of the kick path (design
-review finding 24). The batch decks do not carry it, so the done mark of the sizing, more margin on every
+-0.6 and +2.1 points. Sections 7.1 and 7.2 place the cause in the extracted resistance of the kick path,
+which comes from the extraction's count of the p-diffusion contacts of t5 (design review finding 24). The batch decks do not carry it, so the done mark of the sizing, more margin on every
 binding row at every corner after extraction, is not reached; signoff/pending says so under
 study:refinement.
 
@@ -761,8 +761,57 @@ the Ccomp terminals on node B. Node B then rises from 10 % to 90 % in 1.58 ns in
 junction current peaks about 3.1 ns after CTRL, and err_3ns_pct equals the overshoot. The extracted
 generator and the wiring of VSOURCE and CL change the figure by less than 0.2 points. The same runs show
 that the extracted VDDA wiring at the t1 sources, about 16 Ω, lowers the ON current from 403.0 µA to
-384.8 µA at ss_cold and hides about 1.3 points of overshoot. Where the 200 Ω lie in the drawing was not
-found: the met1 from the VCORE via stack over the n-tap to the t5 source stripes is continuous.
+384.8 µA at ss_cold and hides about 1.3 points of overshoot.
+
+7.2 Contacts of the kick path
+-----------------------------
+
+The met1 from the VCORE via stack over the n-tap to the t5 source stripes is continuous, so the 200 Ω
+had to lie in the devices. Small test layouts drawn with the same kit generator calls as the pixel, each
+written to GDS and extracted by a copy of signoff's own Magic script (scratch runs under
+/work/scratch/kickr, with copies of the technology file in which one resistance at a time was set to
+1 mΩ), placed them in the p-diffusion contacts. The technology file gives 585 Ω a contact cut on
+p-diffusion. The table gives the resistance from the met1 port to the device terminal of one stripe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Test layout
+     - Drawn cuts
+     - Port to terminal (Ω)
+     - Cuts the extraction counts
+   * - pfet_01v8 w = 5 µm, one finger, as t5
+     - 14
+     - 195.5
+     - 4.4
+   * - the same at w = 5.25 µm
+     - 15
+     - 46.6
+     - 15
+   * - the same at w = 4.5 µm
+     - 13
+     - 53.5
+     - 13
+   * - w = 5 µm with a second contact column outside the stripe
+     - 28
+     - 34.7
+     - 28
+   * - pfet_g5v0d10v5 w = 10 µm, l = 11.5 µm, two fingers, as Ccomp
+     - 29
+     - 15.2 to 34.4
+     - 28.4
+
+An outer stripe with an even count of cuts is not lumped: half of it is split into single cuts of 585 Ω
+chained along the diffusion, and it counts as about 4.4 cuts at every width tried from 1.25 µm to
+10 µm. An odd count is lumped and gives 585 Ω over the count plus a few ohms. The rule was seen in these
+runs and not read in Magic's source. The 14 drawn cuts in parallel would give about 42 Ω, so the
+extraction's 196 Ω a t5 branch is not the drawing's resistance, and signoff/pending lists it as a tool
+row (study:pex_contacts). The design is not redrawn to an odd count of cuts to pass the extraction.
+A second contact column on each t5 stripe, which the extraction counts in full, gave 34.9 Ω a VCORE
+branch and 31.2 Ω from both t5 drains to Ccomp in a cut-out of the kick path, but it needs about 1.4 µm
+more width beside Ccomp, and Magic's DRC on the cut-out put the t5 n-well 1.67 µm from the Ccomp n-well
+against the 2 µm of rule nwell.8, so it was not drawn in the pixel.
 
 8. Limits of the study
 ======================

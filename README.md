@@ -85,7 +85,8 @@ the time of the 32-pixel deck on one thread, while the settle bench beside it to
 gave an err_3ns_pct of 0.7125 %, and their junction currents differed by at most 5e-9 % of the final
 current. Both gave an overshoot_pct of 0 %, so that comparison was not exercised at tt. The
 comparison cannot catch a miscounted line at this point either: a scratch run with 30 copies
-instead of 31 moved err_3ns_pct by only 0.014 percentage points.
+instead of 31 moved err_3ns_pct by only 0.014 percentage points. On the refined design point
+(commit a581319, 23 December 2026) `make check-long` passed both comparisons in 45 min 7 s.
 
 Three studies run outside `make check`. The sizing study (doc/sizing_study.rst) reports the
 characterisation, the refinement, the Ccomp sweep and the benchmark. The bias-line study
@@ -117,7 +118,9 @@ be007b2 (2026-12-23), beside those of the equation point (full run at commit 309
 
 The refined point gains on the ON current, the supply row (1.58 %, 1.96 % and 1.28 % at tt, ss_cold
 and ff_hot) and the area, and loses settling and overshoot margin at ss_cold, where the extracted pixel
-kicks about 6 points harder than the refinement's decks (design review finding 24). The faults
+kicks about 6 points harder than the refinement's decks. The extraction counts only about 4.4 of the 14
+p-diffusion contact cuts of each t5 stripe, which puts about 196 Ω into each VCORE branch of the kick
+(design review finding 24, sizing study section 7.2); signoff/pending lists it as a tool row. The faults
 ccomp_halved (44.8 % to 50.9 % settling error), anode_short and guard_ring_open were caught in that run.
 t1_narrowed was caught there at 183.7 µA, but its layout shorted CL to VSOURCE, because rc's upper head
 met the VSOURCE bus beside the shorter t1. The layout writer now lifts a short t1 in its row; drawn so,

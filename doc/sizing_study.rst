@@ -42,8 +42,11 @@ Each step reads the file that the step before it wrote, as listed below.
 
 None of these runs in ``make check``. CI rebuilds from the committed design point, and the tests hold the
 design point, the netlists, the refinement record, the sweep and the benchmark record together. The run
-folders go under build/ unless ``RUNS=folder`` is given to make. The figures below come from one run of
-each step in that order, with ``RUNS=/work/scratch/sizing``, on a machine shared with other sign-off runs.
+folders go under build/ unless ``RUNS=folder`` is given to make. The characterisation and the benchmark
+come from their runs with ``RUNS=/work/scratch/sizing``, and the refinement and the sweep from
+``python3 -m scout_pixel refine --runs /work/scratch/s14/refine`` and ``python3 -m scout_pixel sweep
+--runs /work/scratch/s14/sweep`` at commit 805c48d with the crossings of section 3.2 added (committed as
+be007b2), on a machine shared with other sign-off runs.
 
 Models come from the corner's section of libs.tech/combined/sky130.lib.spice. One reader, in the tool's
 spice module, expands the section into its .param and .include lines, following any .lib line inside it.
@@ -698,7 +701,7 @@ ROW_PREV bus (LVS and DRC rule m3.2 failed on a copy). The writer now lifts a sh
 its row until rc's head clears the bus, which leaves the design point's layout unchanged in every line of
 its Tcl. Drawn so, the patched copy was DRC and LVS clean and gave 272.86 µA, 268.50 µA and 276.95 µA at
 tt, ss_cold and ff_hot extracted (``signoff sim signoff/led_pixel.toml dc --corner C --samples 0``),
-against 283.82 µA on the schematic at tt and about 270 µA by hand (0.7 × 384 µA).
+against 283.82 µA on the schematic at tt and about 270 µA from the width ratio (0.7 × 384 µA).
 
 7.1 Kick after extraction
 -------------------------

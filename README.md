@@ -116,21 +116,21 @@ be007b2 (2026-12-23), beside those of the equation point (full run at commit 309
 | supply      | 1.96 % (ss_cold, droop symbol)    | 1.99 % (ss_cold)               | at most 2 %       | met     |
 | power_up    | 357.47 nA (ss_cold)               | 346.95 nA (ss_cold)            | at most 200 nA    | open    |
 
-The refined point gains on the ON current, the supply row (1.58 %, 1.96 % and 1.28 % at tt, ss_cold
-and ff_hot) and the area, and loses settling and overshoot margin at ss_cold, where the extracted pixel
+The refined point gains on the ON current, the supply row (1.58 %, 1.96 % and 1.28 % at tt, ss_cold and
+ff_hot) and the area, and loses settling and overshoot margin at ss_cold, where the extracted pixel
 kicks about 6 points harder than the refinement's decks. The extraction counts only about 4.4 of the 14
 p-diffusion contact cuts of each t5 stripe, which puts about 196 Ω into each VCORE branch of the kick
-(design review finding 24, sizing study section 7.2); signoff/pending lists it as a tool row. The faults
-ccomp_halved (44.8 % to 50.9 % settling error), anode_short and guard_ring_open were caught in that run.
-t1_narrowed was caught there at 183.7 µA, but its layout shorted CL to VSOURCE, because rc's upper head
-met the VSOURCE bus beside the shorter t1. The layout writer now lifts a short t1 in its row; drawn so,
-the fault's layout is DRC and LVS clean and gives 268.50 µA to 276.95 µA extracted (`signoff sim
-signoff/led_pixel.toml dc --corner C --samples 0` on a patched copy), against about 270 µA by hand.
-t2_min_length cannot change the circuit, because t2 is already at its minimum length. The crossings
-study finds the kick overshooting at ss_cold_rchigh_3300_1890 (11.21 %), a pairing outside the three
-sign-off corners; the settling miss at ff with VCORE at 1.71 V of the equation point holds now
-(8.69 %). Every item not yet met or not yet built stands in signoff/pending with its reason, which CI
-prints.
+(design review finding 24, sizing study section 7.2), and signoff/pending lists it as a tool row. The
+faults ccomp_halved (44.8 % to 50.9 % settling error), anode_short and guard_ring_open were caught in
+that run. t1_narrowed was caught there at 183.7 µA, but its layout shorted CL to VSOURCE, because rc's
+upper head met the VSOURCE bus beside the shorter t1. The layout writer now lifts a short t1 in its row;
+drawn so, the fault's layout is DRC and LVS clean and gives 268.50 µA to 276.95 µA extracted (`signoff
+sim signoff/led_pixel.toml dc --corner C --samples 0` on a patched copy), against about 270 µA from the
+width ratio (0.7 × 384 µA). t2_min_length cannot change the circuit, because t2 is already at its
+minimum length. The crossings study finds the kick overshooting at ss_cold_rchigh_3300_1890 (11.21 %), a
+pairing outside the three sign-off corners, while the settling miss of the equation point at ff with
+VCORE at 1.71 V now holds (8.69 %). Every item not yet met or not yet built stands in signoff/pending
+with its reason, which CI prints.
 
 ## 5. Conditions of use
 

@@ -256,6 +256,10 @@ point of the sizing study gave finding 24.
        stripe with an odd count is lumped as drawn. A second contact column on each t5 stripe gave
        34.9 Ω a branch in a cut-out of the kick path, but it needs about 1.4 µm more width and brings
        the t5 n-well within 1.67 µm of the Ccomp n-well (nwell.8 asks 2 µm), so it was not drawn.
-       The contact count stands in signoff/pending as a tool row (study:pex_contacts).
+       The contact count stands in signoff/pending as a tool row (study:pex_contacts). Branch
+       kick_contacts (commit 9316e9e, not in this design and not signed off) draws the second
+       column with the two t5 sources sharing one, at 31.425 × 37.245 µm: 47.8 Ω a VCORE branch,
+       and 5.08 % at ss_cold and 4.42 % at ff_hot on the settle bench extracted, but 10.93 % at
+       ff_hot_rclow_3135_1710, so Ccomp must then be centred again by a new refinement.
      - crossings study, section 7; settle bench at ss_cold, 9.23 % extracted against the 10 %
        limit; listed in signoff/pending (study:crossings)

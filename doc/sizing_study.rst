@@ -270,8 +270,8 @@ The schematic has no wiring, while the extracted pixel loses about 3.4 % of its 
 VDDA wiring (about 5 mV over 13 Ω) and the far pixel another 3.5 % to the 5.3 mV strap. The batch already
 runs the far pixel 5.3 mV down, so the ON row takes both schematic currents times 0.966 and holds them
 2 % inside the row. IREF is a variable of the search, and since it moves the current and not the area, a
-further term of 0.05 × the distance of the middle of that spread over all corners from 384 µA, in units
-of the row's half-width (38.4 µA), over the three sign-off corners, centres the ON current. The chosen
+further term of 0.05 × the distance of the middle of that spread over the three sign-off corners from
+384 µA, in units of the row's half-width (38.4 µA), centres the ON current. The chosen
 point sits 0.008 of a half-width from the middle.
 
 The cost also holds the settling and overshoot rows, with the same 2 points of margin, at two crossings of
@@ -282,7 +282,8 @@ that the fast devices need, and the largest overshoot at ss_cold_rchigh_3300_189
 resistors and capacitors high, VDDA 3.3 V, VCORE 1.89 V), where the kick is largest. The two bound Ccomp
 from both sides. The other rows are not held at the crossings, and the crossings do not enter the centring
 term. The search found its first candidate that held every row in batch 45 of 51. A first Ccomp sweep of
-the earlier refined point (Ccomp at 10.55 µm, a scratch run at 8 of the crossings on the schematic) showed
+the earlier refined point (Ccomp at 10.55 µm, a scratch run on the schematic at six crossings and at tt and
+ss_cold) showed
 why: with both crossings under 8 %, Ccomp's length must lie between about 11.5 µm and 11.75 µm, one
 fortieth of its range.
 

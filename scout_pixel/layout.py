@@ -556,7 +556,8 @@ class Pixel:
         t1.x = x0
         t1.y = snap(self.row1_top + ROW_GAP)
         rc = self.pas["rc"]
-        reach = self.row1_top + WELL_MV + RES_SPACE + rc.half_h + self.rc_head_clear(rc)
+        self.rc_low_y = self.row1_top + WELL_MV + RES_SPACE + rc.half_h
+        reach = self.rc_low_y + self.rc_head_clear(rc)
         t1.y = snap(t1.y + max(0.0, reach - t1.gate_y))
         tap = snap(t1.right + MV_TAP_DIFF)
         self.tap_upper = Box(tap, t1.y, snap(tap + TAP_WIDTH), t1.top)
@@ -592,7 +593,7 @@ class Pixel:
         self.ring_inner_top = snap(max(t1.top + PTAP_MVDIFF,
                                        self.well_vdda_top + PTAP_NWELL,
                                        t4.top + PTAP_MVNDIFF,
-                                       self.row1_top + WELL_MV + RES_SPACE + 2 * rc.half_h + 0.5))
+                                       self.rc_low_y + rc.half_h + 0.5))
         self.ring_top = snap(self.ring_inner_top + RING_WIDTH)
         self.ring_min_right = snap(max(lower_right + PTAP_MVDIFF,
                                        t7.right + PTAP_MVNDIFF) + ring)
@@ -751,7 +752,7 @@ class Pixel:
         rc.x = snap((lo + hi) / 2)
 
         # beside the middle of t1, kept inside the row and below the VSOURCE bus
-        low = self.row1_top + WELL_MV + RES_SPACE + rc.half_h
+        low = self.rc_low_y
         high = min(self.ring_inner_top - 0.5 - rc.half_h, t1.gate_y - self.rc_head_clear(rc))
         if high < low:
             raise LayoutError("rc does not fit the upper row")

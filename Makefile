@@ -7,9 +7,15 @@ KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG     := signoff/led_pixel.toml
 PIXEL_GDS  := build/gds/led_pixel.gds
 RUNS       ?=
+JOBS       ?= $(shell nproc)
 RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 
-.PHONY: all design characterise refine sweep benchmark netlists benches layout build guard-ring signoff test check check-long crossings clean
+# Benches whose rows are all met, judged on the schematic too. alternate
+# waits for alternation_on (stretch, missed at ff_hot) and powerup for
+# power_up (signoff/pending).
+SCHEMATIC  := dc settle isi supply
+
+.PHONY: all design characterise refine sweep benchmark netlists benches layout merged build guard-ring signoff schematic test check check-long crossings clean
 
 all: design build signoff
 
@@ -47,7 +53,11 @@ benches:
 layout: netlists
 	$(PYTHON) -m scout_pixel layout
 
-build: netlists benches layout
+# led_bias is signed off on this extraction, fingers merged
+merged: layout
+	$(PYTHON) -m scout_pixel extract
+
+build: netlists benches layout merged
 
 # --------------------------------------------------------------------------
 # Checks
@@ -57,16 +67,19 @@ guard-ring: layout
 	$(KLAYOUT_PY) scout_pixel/guard_ring.py $(PIXEL_GDS)
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
+
+schematic: build
+	signoff sim -j $(JOBS) $(CONFIG) $(SCHEMATIC) --schematic --out build/signoff/schematic
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m "not long" tests
 
-check: test build guard-ring
-	signoff run $(CONFIG)
+check: test build guard-ring schematic
+	signoff run -j $(JOBS) $(CONFIG)
 
 # The 32-pixel supply and settle decks take many minutes on one thread.
-check-long:
+check-long: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m long tests
 
 # The crossings study runs outside CI, on the extracted cells when present.

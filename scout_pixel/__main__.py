@@ -22,6 +22,11 @@ def run_layout(_):
         raise design.DesignError(f"layout: {error}") from error
 
 
+def run_extract(full):
+    from scout_pixel import extract
+    extract.main(full=full)
+
+
 def run_characterise(arguments):
     from scout_pixel import characterise
     characterise.main(runs=arguments.runs or characterise.RUNS)
@@ -60,6 +65,8 @@ STEPS = {
     "netlist":   lambda _: netlist.main(),
     "benches":   lambda _: benches.main(),
     "layout":    run_layout,
+    "extract":   lambda _: run_extract(False),
+    "extract-full": lambda _: run_extract(True),
     "crossings": run_crossings,
 }
 

@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -232,10 +233,9 @@ def test_merged_pixel_counts_every_finger(point):
     counts = {}
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("Xt1_"):
-            counts["t1"] = int(fields[-1].split("=")[1])
-        if fields and fields[0].startswith("Xrep1_"):
-            counts["rep1"] = int(fields[-1].split("=")[1])
+        for name in ("t1", "rep1"):
+            if fields and fields[0].startswith(f"X{name}"):
+                counts[name] = int(re.search(r"\bm=(\d+)", line).group(1))
     assert counts == {"t1": point["pixel"]["t1"]["nf"],
                       "rep1": point["bias"]["rep1"]["nf"] * point["bias"]["rep1"]["copies"]}
 

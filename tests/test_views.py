@@ -44,10 +44,19 @@ def test_pixel_ports_in_order(point):
                                   "ROW", "ROW_PREV", "COL", "ANODE"]
 
 
-def test_no_multiplier_on_devices(point):
-    for cell in netlist.CELLS:
-        for line in netlist.render(point, cell).splitlines():
-            assert " m=" not in line.lower(), line
+def test_multiplier_only_on_kit_devices(point):
+    # the pixel repeats its fingers; the generator merges its own into kit
+    # instances whose mult= scales the kit's mismatch term with m=
+    for line in netlist.render(point, "led_pixel").splitlines():
+        assert " m=" not in line.lower(), line
+    merged = 0
+    for line in netlist.render(point, "led_bias").splitlines():
+        fields = dict(field.split("=") for field in line.split()[6:] if "=" in field)
+        if "m" in fields:
+            merged += 1
+            assert line.split()[5].startswith("sky130_fd_pr__"), line
+            assert fields["mult"] == fields["m"], line
+    assert merged
 
 
 def test_t4_source_on_voff(point):

@@ -1,0 +1,106 @@
+# ==========================================================================
+# extract.py : Magic extraction of led_bias with merged fingers
+# ==========================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from scout_pixel import layout_bias, netlist
+
+FOLDER = Path("build/merged")
+MERGED = FOLDER / "led_bias.spice"
+FULL   = FOLDER / "led_bias.full.spice"
+
+DEVICE   = re.compile(r"^X\S+(\s+\S+){4}\s+sky130_fd_pr__\S+(\s+[A-Za-z]+=\S+)*$")
+CAPACITY = re.compile(r"^C\S+\s+\S+\s+\S+\s+[0-9.eE+-]+[a-zA-Z]*(\s+\$.*)?$")
+MULTIPLE = re.compile(r"\s[Mm]=(\d+)(?=\s|$)")
+
+
+class ExtractError(Exception):
+    pass
+
+
+def tcl(gds, cell, netlist_name, merge):
+    template = netlist.environment().get_template("extract.tcl.j2")
+    return template.render(gds=Path(gds).resolve(), cell=cell, netlist=netlist_name, merge=merge)
+
+
+def merged_lines(text, cell, ports):
+    """Magic's netlist with mult= beside every M=, so that the kit's mismatch
+    term, which divides by sqrt(l*w*mult), sees the area of all the fingers."""
+    lines = text.splitlines()
+    header = f".subckt {cell} {' '.join(ports)}"
+    if header not in lines:
+        raise ExtractError(f"no line '{header}' in the extracted netlist")
+    if ".ends" not in lines:
+        raise ExtractError("the extracted netlist has no .ends")
+    out = []
+    devices = 0
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("*") or line in (header, ".ends"):
+            out.append(line)
+            continue
+        if line.startswith("X"):
+            if not DEVICE.match(line) or " mult=" in line:
+                raise ExtractError(f"line {number} is not a kit device: {line}")
+            devices += 1
+            found = MULTIPLE.search(line)
+            if found:
+                line = f"{line} mult={found.group(1)}"
+        elif not CAPACITY.match(line):
+            raise ExtractError(f"line {number} cannot be read: {line}")
+        out.append(line)
+    if not devices:
+        raise ExtractError("the extracted netlist holds no device")
+    return out
+
+
+def run_magic(work, script):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ExtractError("PDK_ROOT is not set")
+    rc = Path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not rc.is_file():
+        raise ExtractError(f"no Magic startup file at {rc}")
+    log = work / "extract.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                              cwd=work, stdout=out, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, timeout=600)
+    if done.returncode != 0:
+        raise ExtractError(f"magic exited with {done.returncode}, see {log}")
+    text = log.read_text()
+    for marker in ("Error", "error while", "invalid command"):
+        if marker in text:
+            raise ExtractError(f"magic reported '{marker}', see {log}")
+
+
+def extract(gds=layout_bias.GDS, out=MERGED, merge=True, cell=layout_bias.TOP,
+            ports=layout_bias.PORTS):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise ExtractError(f"no layout at {gds}")
+    out = Path(out)
+    work = out.parent / (out.stem.replace(".", "_") + "_magic")
+    work.mkdir(parents=True, exist_ok=True)
+    raw = work / f"{cell}.spice"
+    raw.unlink(missing_ok=True)
+    script = work / "extract.tcl"
+    script.write_text(tcl(gds, cell, raw.name, merge))
+    run_magic(work, script)
+    if not raw.is_file():
+        raise ExtractError(f"magic wrote no {raw}")
+    lines = merged_lines(raw.read_text(), cell, ports)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def main(full=False):
+    from scout_pixel.design import DesignError
+    try:
+        path = extract(out=FULL if full else MERGED, merge=not full)
+    except ExtractError as error:
+        raise DesignError(f"extract: {error}") from error
+    print(f"wrote {path}")

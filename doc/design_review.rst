@@ -263,3 +263,61 @@ point of the sizing study gave finding 24.
        ff_hot_rclow_3135_1710, so Ccomp must then be centred again by a new refinement.
      - crossings study, section 7; settle bench at ss_cold, 9.23 % extracted against the 10 %
        limit; listed in signoff/pending (study:crossings)
+
+5. Findings on the return-to-zero cell, the column tile and the CI budget
+==========================================================================
+
+The third review read the plan of the two new blocks and the CI budget against the requirements and the
+signed-off pixel. Each row gives the case, the fix that the plan or the design carries, and the run or
+test that covers it now, or says plainly that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - Three blocks cannot each take the whole CI budget. The sign-off of the refined pixel alone took
+       39 min 59 s on 2 cores (commit 84be248, ``signoff run -j 2`` on a clean clone), most of it the
+       supply bench on the 1022 instances of the extracted generator with ngspice's Sparse solver.
+     - high
+     - The 60 minutes on 2 cores are divided into 20 minutes for led_pixel and led_bias and 15 for each
+       new block. The generator is simulated on its merged extraction (finding 28) and every
+       simulation uses KLU, so the supply bench fell from about 400 s to about 50 s a corner.
+     - clean-clone ``.ci/run`` of commit ff4b162 pinned to 2 cores: 7 min 33 s in all, of which
+       ``signoff run -j 2`` took about 6 min 15 s and the schematic runs about 61 s (README section 3)
+   * - 26
+     - The supply rows of the new blocks have no steady victim: in the return-to-zero sequence and in a
+       tile where every pixel switches, a 3 ns mean against the operating-point current reads about
+       100 % with no droop at all.
+     - high
+     - The tile holds its last pixel ON while the other 31 switch. rz_pixel compares each ON symbol with
+       the same symbol of the sequence run without the droop and the neighbours' currents.
+     - none yet, because neither block has a bench
+   * - 27
+     - One tile figure cannot serve the ON and mismatch rows, because the pixel nearest a limit changes
+       from sample to sample.
+     - medium
+     - Two ON rows on ion_min_ua and ion_max_ua, and mismatch on ion_last_ua alone.
+     - none yet, because the tile has no dc bench
+   * - 28
+     - A generator cut to a few instances by wider fingers would shift t1's current by a systematic
+       offset that Monte Carlo cannot see, and fewer replica copies would raise the output resistance
+       that holds the supply row.
+     - high
+     - The layout keeps all 24 replica copies with the pixel's own fingers. The generator is signed off
+       on the project's Magic extraction of the flattened layout with parallel devices merged (18
+       instances), each with ``m=`` and ``mult=`` so that the kit's mismatch term sees the merged area.
+     - ``make check-long`` (tests/test_bias_merged.py) at commit ff4b162: ON current 375.38 µA merged
+       and full, ion_shift_pct 1.57510 % merged against 1.57540 % full at tt
+   * - 29
+     - Local selection of the bias in each subpixel puts as much charge on the lines as swapped lines,
+       about 0.43 pC a row at every edge, so it is not a second scheme.
+     - medium
+     - Schemes 1 and 2 count as one attempt, and the return-to-zero study includes at least one scheme
+       that leaves every t1 gate still.
+     - none yet, because the return-to-zero study has not started

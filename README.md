@@ -14,7 +14,7 @@ Two commands cover the work.
 | Command      | What it does                                                                      |
 |--------------|-----------------------------------------------------------------------------------|
 | `make`       | writes the first sizes from the equations, then netlists, benches and layouts of the committed design point, runs signoff |
-| `make check` | runs the tests, rebuilds every view from the committed design point, runs signoff  |
+| `make check` | runs the tests, rebuilds every view from the committed design point, runs the benches whose rows are met on the schematic, runs signoff |
 
 `make check` is what CI runs (.ci/run), and it does not rerun the equations, so it judges the
 committed design point.
@@ -43,6 +43,7 @@ Each step of the tool writes a file that the next one reads.
 | netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice                |
 | benches      | `python3 -m scout_pixel benches`      | benches/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp |
 | layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
+| extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice                                |
 
 The design point, the netlists and the benches are generated and committed. The sizing steps between
 the equations and the netlists take minutes to an hour of ngspice and are run by `make characterise`,
@@ -54,6 +55,23 @@ ngspice run a candidate through `.lib` took 555.9 s, 169 times longer. Both layo
 Magic from the Tcl that the tool writes, with the kit's sky130_fd_sc_hd__a21o read from PDK_ROOT at
 build time. `make build` draws both layouts, and `make check` runs the guard-ring check
 (`make guard-ring`, a KLayout script run with PYTHON_EXE) before signoff.
+
+The pixel is signed off on signoff's own extraction with wiring resistance. The generator is signed off
+on the project's extraction (`extracted` in its cell entry), which Magic writes from the flattened
+layout with the same capacitance rules and with its parallel fingers and capacitor units merged
+(`ext2spice merge conservative`): 18 instances in place of 1022, and 6371.7 fF of wiring, as in
+signoff's extraction. Each merged instance carries `m=` for the simulator and the same count as
+`mult=`, because the kit divides its mismatch term by sqrt(l·w·mult) and ngspice's m= alone would give
+the whole replica the mismatch of one finger. The schematic of the generator is written the same way,
+one kit instance a device, while its layout still draws every finger. `make check-long` compares the
+merged netlist with Magic's full one on the dc and supply benches at tt: at commit ff4b162 (23 December
+2026) both gave an ON current of 375.38 µA, and ion_shift_pct was 1.57510 % merged against 1.57540 %
+full, against the limits of 0.1 % and 0.05 points.
+
+`make check` also runs `signoff sim` on the schematics of the benches whose rows are all met (dc,
+settle, isi and supply) at the three corners, with the 30 Monte Carlo samples of dc, because `signoff
+run` judges only the extracted netlists once a layout exists. alternate waits for alternation_on, a
+stretch row missed at ff_hot, and powerup for the power_up row.
 
 Each bench prints its raw figures, and `python3 -m scout_pixel.figures BENCH`, which signoff runs
 after every run of the deck, computes the figures of the specification from the waveforms that the
@@ -94,6 +112,30 @@ characterisation, the refinement, the Ccomp sweep and the benchmark. The bias-li
 extracted cells at 40 crossings of the operating range and writes doc/crossings.json, which the
 crossings study (doc/crossings_study.rst) reports.
 
+The sign-off of led_pixel and led_bias has 20 minutes of CI on 2 cores (architecture section 10).
+Before the merged generator and KLU, `signoff run -j 2` of commit 84be248 on a clean clone, pinned to
+2 cores of this machine with taskset, took 39 min 59 s with the build, of which spec took 1008 s and the
+faults 1386 s. The whole `.ci/run` of commit ff4b162 on a clean clone with an empty HOME, pinned the
+same way, took 7 min 33 s: about 61 s for the schematic runs and 6 min 15 s for `signoff run -j 2`
+(spec 214 s, faults 159 s). Every case, corner, sample and fault still runs. The table gives the time of
+each bench's extracted run, from its deck to its log, in those two runs.
+
+| Bench     | 84be248, Sparse, full generator | ff4b162, KLU, merged generator |
+|-----------|---------------------------------|--------------------------------|
+| dc        | 6 s to 10 s                     | 1 s to 2 s                     |
+| settle    | 23 s to 26 s                    | 3 s                            |
+| alternate | 19 s to 22 s                    | 2 s                            |
+| isi       | 14 s to 16 s                    | 2 s                            |
+| powerup   | 45 s                            | 30 s to 65 s                   |
+| supply    | 383 s to 426 s                  | 46 s to 52 s                   |
+
+Every figure of the two runs agrees within 0.0006 percentage points and 0.01 µA, except the mismatch
+row, 1.09 % before and 1.20 % after. The merged generator draws one mismatch value for each merged
+device, scaled by its mult=, in place of one for each finger, so the 30 samples are new draws of the same
+spread, and 30 samples leave about 13 % of sampling error on a sigma. A scratch run of the same samples
+with mult= taken out of the merged netlist gave 3.96 %, close to the 3.9 % expected when the 288
+replica fingers share one draw of a single finger's mismatch (σrep = √12·σ1 against σ1/√24).
+
 ## 4. Results
 
 `signoff run signoff/led_pixel.toml` (signoff 1.6c) ends in SIGNOFF OPEN. The pixel and the generator
@@ -109,7 +151,7 @@ be007b2 (2026-12-23), beside those of the equation point (full run at commit 309
 |-------------|-----------------------------------|--------------------------------|-------------------|---------|
 | on_current  | 371.84 µA (ss_cold, far pixel)    | 355.86 µA (ss_cold)            | 345.6 to 422.4 µA | met     |
 | off_current | 199.94 nA                         | 199.94 nA                      | at most 200 nA    | met     |
-| mismatch    | 1.09 % (30 samples at tt)         | 1.07 %                         | at most 2 %       | met     |
+| mismatch    | 1.20 % (30 samples at tt, ff4b162) | 1.07 %                         | at most 2 %       | met     |
 | area        | 1148.3 µm² (30.83 × 37.245 µm)    | 1177.6 µm²                     | at most 1200 µm²  | met     |
 | overshoot   | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |
 | settling    | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |

@@ -707,3 +707,230 @@ rc at 0.5 µm instead of 0.71 µm (about 3.6 kΩ instead of 5 kΩ), copies of th
 this run gave 1.48 % at tt, 1.69 % at ss_cold (droop symbol) and 1.80 % at ff_hot (first aggressor
 edge), because CL then follows the droop sooner while the aggressors reach the victim a little more.
 That point was not drawn or signed off, so the design point keeps 0.71 µm.
+
+8. Power-up
+===========
+
+8.1 The row and its margin
+--------------------------
+
+power_up asks that the junction current stays at or under 200 nA whenever EN is low or a supply is out of
+range, in both power-up orders and both power-down orders of the powerup bench (100 ns ramps, the rules of
+README section 5). The limit is the OFF row's. In the OFF state t4 supplies the LED's own 200 nA from
+VOFF, which holds the anode 70 µV to 80 µV below VOFF, and the LED draws 200 nA at about 3 µV above it.
+Any current pushed into the anode beyond the LED's own therefore lifts the anode above the limit, whatever
+the size of t4. A wider t4 lowers Ron4 and moves the OFF point up towards VOFF by the same factor, so it
+loses margin rather than gaining it.
+
+The design point misses the row after extraction at every corner (293.07 nA at ff_hot, 298.71 nA at tt and
+357.47 nA at ss_cold, clean-clone CI run of commit ff4b162). The runs below are on the schematic netlists of
+commit 84be248, which differ from the design point only in how the generator's fingers are written
+(``signoff sim signoff/led_pixel.toml powerup --schematic --corner tt,ss_cold,ff_hot -j 2`` and ``signoff
+sim ... dc settle --schematic --samples 0``, on copies of the project, one per attempt).
+
+8.2 Paths into the anode
+------------------------
+
+Four paths were traced on copies of the run decks, with 0 V sources splitting the drain, source and bulk of
+t2, t3, t4 and t7.
+
+- Order a, VDDA first with VCORE absent. The hold lifts VCASC, and so CL, with VDDA. t2 puts about
+  1.8 µA into node D through its gate overlap and its drain junction, and t3 passes it to the anode while
+  CTRL reaches only 0.47 V to 0.60 V, so t4 sinks 50 nA to 95 nA.
+- Order b, VCORE first and EN raised before VDDA. t3's drain junction sits on its n-well, which is tied to
+  VDDA, so the VDDA ramp drives C·dVDDA/dt into the anode: 584 nA at the start of the ramp at tt, falling
+  to 335 nA at its end, or 17.7 fF at 33 V/µs. CTRL is at VCORE and t4 is on, but the anode rises from
+  -76 µV to +151 µV, and the junction current peaks at 200.10 nA at 140.8 ns, when VDDA is at 25 mV.
+  t3's channel does not conduct, because both of its ends stay within 6 mV of its gate. The schematic
+  devices carry no drain areas, so the extracted junction adds to this.
+- Order b at ff_hot, at power-down. VCORE falls first, so t4 and t7 are off, while node A still holds
+  Ccomp's charge at 2.64 V. As VDDA and CL fall, t2 turns on and empties Ccomp through node D and t3
+  into the floating anode, which reaches 0.37 V: 692.5 nA on the schematic.
+- Both orders at ss_cold. While VCORE ramps with ROW high, CTRL couples into the anode through t4's
+  gate-drain overlap, and near 1.35 V of VCORE t4 is too weak to absorb it. This adds 0.003 nA to
+  0.044 nA and is present in every attempt below.
+
+8.3 Attempts
+------------
+
+Every attempt brings the generator's hold node HOLD to the pixel as a new port of both cells, on a
+thick-oxide NMOS clamp (w 1 µm, l 0.5 µm). HOLD sits at VDDA while EN is low or VCORE is absent and at
+128 mV to 137 mV once enabled. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - #
+     - Change
+   * - 1
+     - a clamp from node D to VSS
+   * - 2
+     - attempt 1 and a clamp from node A to VSS, which empties Ccomp while the hold is on
+   * - 3
+     - attempt 1, with t3 in an n-well of its own on node D and that well's junction to the substrate
+       on node D
+   * - 4
+     - attempt 1, with t4 at six fingers in place of two
+   * - 5
+     - attempt 2, with t3 at four of its fourteen fingers
+   * - 6
+     - attempt 2 and attempt 3's well on node D, with t7 at eight fingers in place of two
+
+The table below gives junction_max_na of each order at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Attempt
+     - tt, a
+     - tt, b
+     - ss_cold, a
+     - ss_cold, b
+     - ff_hot, a
+     - ff_hot, b
+   * - none
+     - 299.0725
+     - 200.0996
+     - 200.1296
+     - 200.1003
+     - 202.0659
+     - 692.5353
+   * - 1
+     - 199.9932
+     - 200.0996
+     - 200.0034
+     - 200.1003
+     - 201.7092
+     - 302.5270
+   * - 2
+     - 199.9933
+     - 200.0996
+     - 200.0071
+     - 200.1003
+     - 201.7030
+     - 200.0981
+   * - 3
+     - 199.9839
+     - 200.1968
+     - 200.0011
+     - 200.2102
+     - 199.9839
+     - 200.1412
+   * - 4
+     - 200.5026
+     - 200.4468
+     - 200.5157
+     - 200.5402
+     - 200.8894
+     - 325.5856
+   * - 5
+     - 199.9943
+     - 199.9941
+     - 200.0162
+     - 200.0140
+     - 199.9904
+     - 199.9905
+   * - 6
+     - 199.9840
+     - 200.0057
+     - 200.0372
+     - 200.0444
+     - 199.9839
+     - 199.9945
+
+The costs of each attempt are given below, as the ON current and OFF current of the dc bench and
+err_3ns_pct and overshoot_pct of the settle bench at tt, ss_cold and ff_hot, with the area added. The
+areas are estimates, because no attempt was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 20 18 14 16
+
+   * - Attempt
+     - ion_ua
+     - ioff_na
+     - err_3ns_pct
+     - overshoot_pct
+     - Area added
+   * - none
+     - 404.77, 403.98, 405.73
+     - 199.95, 199.95, 199.94
+     - 0.699, 4.692, 1.416
+     - 0.830, 8.399, 0
+     -
+   * - 1
+     - 404.77, 403.98, 405.73
+     - 199.95, 199.95, 199.94
+     - 0.681, 4.676, 1.435
+     - 0.802, 8.343, 0
+     - 3 µm² and the HOLD track
+   * - 2
+     - 404.77, 403.98, 405.72
+     - 199.95, 199.95, 199.94
+     - 0.681, 4.676, 1.435
+     - 0.803, 8.345, 0
+     - 6 µm² and the HOLD track
+   * - 3
+     - 404.82, 404.03, 405.79
+     - 199.95, 199.95, 199.94
+     - 1.893, 2.018, 3.023
+     - 0, 2.363, 0.015
+     - about 35 µm² of well spacing and tap
+   * - 4
+     - 404.77, 403.98, 405.72
+     - 199.98, 199.98, 199.98
+     - 0.482, 5.039, 1.994
+     - 0.506, 8.496, 0
+     - about 30 µm²
+   * - 5
+     - 403.93, 403.31, 404.70
+     - 199.95, 199.95, 199.94
+     - 4.877, 8.075, 3.577
+     - 21.46, 33.11, 15.64
+     - about 70 µm² saved
+   * - 6
+     - 404.82, 404.03, 405.79
+     - 199.95, 199.95, 199.94
+     - 4.368, 0.354, 5.995
+     - 0, 0.354, 0.072
+     - about 60 µm²
+
+What each attempt showed:
+
+1. The clamp on node D removes order a at tt and ss_cold. Order b is unchanged, because HOLD is low while
+   VDDA ramps with EN high. At ff_hot it halves the power-down dump, because the clamp holds node D only
+   while VDDA still drives HOLD.
+2. The clamp on node A empties Ccomp while the hold is on, so nothing is left to dump at ff_hot, at no
+   cost in ON current or settling. Order b at tt and ss_cold and order a at ff_hot (201.70 nA, through
+   t3's drain junction) remain.
+3. The well on node D removes the VDDA-ramp path. A new order-b peak appears when the generator releases
+   into the OFF pixel at VDDA of about 2.6 V: t7 takes 430 µA, node D rises by 0.2 V in about 4 ns, and
+   0.93 µA reaches the anode through the same junction, now on node D.
+4. A wider t4 makes every figure worse, as section 8.1 predicts, and raises the OFF current to 199.98 nA.
+5. With four fingers, t3's drain junction injects less than the LED's own current, and order b holds at
+   tt and ff_hot. The VCORE-ramp path still misses ss_cold by 0.016 nA, and the overshoot row is lost
+   (33.1 % at ss_cold).
+6. A t7 four times wider makes the step of node D at release 0.05 V. The VCORE-ramp path then sets ss_cold
+   at 200.037 nA and 200.044 nA. err_3ns_pct rises to 6.0 % at ff_hot, and the area added is several
+   times the 13 µm² left in the budget.
+
+The new line was loaded in the powerup deck of attempt 2 with the gates of 31 more pixels (62 clamps),
+which measured 105 fF (tt), 103 fF (ss_cold) and 106 fF (ff_hot), about 3.4 fF a pixel without the track.
+HOLD then reaches 99 % of VDDA between 110.8 ns and 111.8 ns, against the end of the ramp at 110 ns, and
+lags VDDA by up to 1.26 V early in the ramp, until the load device of the level shifter conducts. The
+load moves junction_max_na by at most 0.12 nA.
+
+8.4 State
+---------
+
+No attempt holds the row at every corner on the schematic, and none was drawn. Each of the three paths
+that remain needs its own fix. The VDDA ramp drives t3's drain junction while its well is on VDDA, the
+generator's release steps node D while the well is on node D, and the VCORE ramp drives t4's gate
+overlap at ss_cold. A fix for the first two must keep C·dV/dt of the node under t3's well below about
+200 nA, which is 11 V/µs for the present t3, and the third needs a change to t4's drive during the VCORE
+ramp. The best schematic figure that keeps every other row measured here is attempt 6, 200.044 nA at
+ss_cold. Attempt 2 is the cheapest large gain: it removes order a at tt and ss_cold and the power-down
+dump at ff_hot, and leaves 201.70 nA at worst. The row stays open in signoff/pending with the extracted figure of the design point. The supply
+and alternate benches and the extracted views were not run for any attempt.

@@ -171,7 +171,10 @@ sim signoff/led_pixel.toml dc --corner C --samples 0` on a patched copy), agains
 width ratio (0.7 × 384 µA). t2_min_length cannot change the circuit, because t2 is already at its
 minimum length. The crossings study finds the kick overshooting at ss_cold_rchigh_3300_1890 (11.21 %), a
 pairing outside the three sign-off corners, while the settling miss of the equation point at ff with
-VCORE at 1.71 V now holds (8.69 %). Every item not yet met or not yet built stands in signoff/pending
+VCORE at 1.71 V now holds (8.69 %). power_up stays open: the LED draws the 200 nA limit itself with
+its anode at VOFF, so any charge that the supply ramps push into the anode lifts it past the limit, and
+six attempts on the schematic came no closer than 200.04 nA while keeping the other rows (bias-line
+study, section 8). Every item not yet met or not yet built stands in signoff/pending
 with its reason, which CI prints.
 
 ## 5. Conditions of use

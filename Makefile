@@ -15,7 +15,7 @@ RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 # power_up (signoff/pending).
 SCHEMATIC  := dc settle isi supply
 
-.PHONY: all design characterise refine sweep benchmark netlists benches layout merged build guard-ring signoff schematic test check check-long crossings clean
+.PHONY: all design characterise refine sweep benchmark netlists benches layout merged build guard-ring signoff schematic datasheet test check check-long crossings clean
 
 all: design build signoff
 
@@ -77,6 +77,12 @@ test:
 
 check: test build guard-ring schematic
 	signoff run -j $(JOBS) $(CONFIG)
+	$(MAKE) datasheet
+
+# reads the last sign-off and schematic runs; DATASHEET=doc for the committed one
+DATASHEET ?= build/datasheet
+datasheet:
+	$(PYTHON) -m scout_pixel datasheet --out $(DATASHEET)
 
 # The 32-pixel supply and settle decks take many minutes on one thread.
 check-long: build

@@ -27,6 +27,14 @@ def run_extract(full):
     extract.main(full=full)
 
 
+def run_datasheet(arguments):
+    from scout_pixel import datasheet
+    try:
+        datasheet.main(arguments.rest)
+    except datasheet.DatasheetError as error:
+        raise design.DesignError(f"datasheet: {error}") from error
+
+
 def run_characterise(arguments):
     from scout_pixel import characterise
     characterise.main(runs=arguments.runs or characterise.RUNS)
@@ -68,6 +76,7 @@ STEPS = {
     "extract":   lambda _: run_extract(False),
     "extract-full": lambda _: run_extract(True),
     "crossings": run_crossings,
+    "datasheet": run_datasheet,
 }
 
 
@@ -76,9 +85,10 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("--runs", default=None,
                         help="folder for the ngspice run folders (characterise, refine, sweep, benchmark)")
-    # the crossings step takes options of its own, which this parser leaves alone
+    # the crossings and datasheet steps take options of their own, which this
+    # parser leaves alone
     arguments, arguments.rest = parser.parse_known_args(argv)
-    if arguments.rest and arguments.step != "crossings":
+    if arguments.rest and arguments.step not in ("crossings", "datasheet"):
         parser.error(f"step {arguments.step} takes no options")
     try:
         STEPS[arguments.step](arguments)

@@ -44,6 +44,7 @@ Each step of the tool writes a file that the next one reads.
 | benches      | `python3 -m scout_pixel benches`      | benches/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp |
 | layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
 | extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice                                |
+| datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
 
 The design point, the netlists and the benches are generated and committed. The sizing steps between
 the equations and the netlists take minutes to an hour of ngspice and are run by `make characterise`,
@@ -139,43 +140,27 @@ replica fingers share one draw of a single finger's mismatch (σrep = √12·σ1
 ## 4. Results
 
 `signoff run signoff/led_pixel.toml` (signoff 1.6c) ends in SIGNOFF OPEN. The pixel and the generator
-are DRC clean on the kit's KLayout deck and Magic's rules, match their schematics in LVS, and are
-extracted with wiring resistance for the pixel. The pixel carries the bias-line remedy of the
-bias-line study: a local cascode gate CL fed through an xhigh-po resistor, held by a MIM capacitor to
-VSS and neutralised by a MIM capacitor from CTRL, with t1 at 12 fingers and a generator of 24 replica
-copies. Its sizes are the refined point of the sizing study (t1 12 × 7.8 µm, t2 18 × 11.25 µm, Ccomp
-2 × 10 × 11.5 µm, IREF 405.8 µA). The figures below are the worst corners of the full run at commit
-be007b2 (2026-12-23), beside those of the equation point (full run at commit 3096c27).
+are DRC clean on the kit's KLayout deck and Magic's rules, match their schematics in LVS, and meet every
+binding row before and after extraction at the three corners except power_up. The datasheet,
+doc/led_pixel.rst, gives every row over the corners before and after extraction, the Monte Carlo figure,
+the faults and the waveforms, each from a named clean-clone run, and `make check` writes the same
+datasheet of its own run into build/datasheet.
 
-| Row         | Refined point                     | Equation point                 | Limit             | State   |
-|-------------|-----------------------------------|--------------------------------|-------------------|---------|
-| on_current  | 371.84 µA (ss_cold, far pixel)    | 355.86 µA (ss_cold)            | 345.6 to 422.4 µA | met     |
-| off_current | 199.94 nA                         | 199.94 nA                      | at most 200 nA    | met     |
-| mismatch    | 1.20 % (30 samples at tt, ff4b162) | 1.07 %                         | at most 2 %       | met     |
-| area        | 1148.3 µm² (30.83 × 37.245 µm)    | 1177.6 µm²                     | at most 1200 µm²  | met     |
-| overshoot   | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |
-| settling    | 9.23 % (ss_cold, row edge)        | 6.29 % (ss_cold)               | at most 10 %      | met     |
-| supply      | 1.96 % (ss_cold, droop symbol)    | 1.99 % (ss_cold)               | at most 2 %       | met     |
-| power_up    | 357.47 nA (ss_cold)               | 346.95 nA (ss_cold)            | at most 200 nA    | open    |
+The items below are not met, and each stands in signoff/pending with its reason, which CI prints.
 
-The refined point gains on the ON current, the supply row (1.58 %, 1.96 % and 1.28 % at tt, ss_cold and
-ff_hot) and the area, and loses settling and overshoot margin at ss_cold, where the extracted pixel
-kicks about 6 points harder than the refinement's decks. The extraction counts only about 4.4 of the 14
-p-diffusion contact cuts of each t5 stripe, which puts about 196 Ω into each VCORE branch of the kick
-(design review finding 24, sizing study section 7.2), and signoff/pending lists it as a tool row. The
-faults ccomp_halved (44.8 % to 50.9 % settling error), anode_short and guard_ring_open were caught in
-that run. t1_narrowed was caught there at 183.7 µA, but its layout shorted CL to VSOURCE, because rc's
-upper head met the VSOURCE bus beside the shorter t1. The layout writer now lifts a short t1 in its row;
-drawn so, the fault's layout is DRC and LVS clean and gives 268.50 µA to 276.95 µA extracted (`signoff
-sim signoff/led_pixel.toml dc --corner C --samples 0` on a patched copy), against about 270 µA from the
-width ratio (0.7 × 384 µA). t2_min_length cannot change the circuit, because t2 is already at its
-minimum length. The crossings study finds the kick overshooting at ss_cold_rchigh_3300_1890 (11.21 %), a
-pairing outside the three sign-off corners, while the settling miss of the equation point at ff with
-VCORE at 1.71 V now holds (8.69 %). power_up stays open: the LED draws the 200 nA limit itself with
-its anode at VOFF, so any charge that the supply ramps push into the anode lifts it past the limit, and
-six attempts on the schematic came no closer than 200.04 nA while keeping the other rows (bias-line
-study, section 8). Every item not yet met or not yet built stands in signoff/pending
-with its reason, which CI prints.
+| Item                    | Figure                                  | Limit               | Reason                                  |
+|-------------------------|-----------------------------------------|---------------------|-----------------------------------------|
+| power_up                | 357.47 nA at ss_cold                    | at most 200 nA      | bias-line study, section 8              |
+| footprint_width         | 30.83 µm                                | 19 µm, stretch      | the published pixel's width             |
+| footprint_height        | 37.245 µm                               | 28.5 µm, stretch    | the published pixel's height            |
+| alternation_on          | 14.36 % at ff_hot                       | 10 %, stretch       | recharge of Ccomp in 3 ns (architecture section 3.3) |
+| fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
+
+power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
+that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no
+closer than 200.04 nA while keeping the other rows. The history of the design point, the refined point
+against the equation point and the kick after extraction are in the sizing study, and the remedy of the
+bias lines in the bias-line study.
 
 ## 5. Conditions of use
 

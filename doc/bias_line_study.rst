@@ -5,15 +5,18 @@ led_pixel bias-line study
 1. Result
 =========
 
-The circuit below is the design point. Drawn and extracted, it meets the supply row (ion_shift_pct at
-most 2 % with 31 neighbours switching on both lines and a 5 % VDDA droop) at all three corners, with
-1.99 % at ss_cold as its worst figure, and every other binding row except power_up (section 7). Before
+The circuit below, called the remedy's point here, was the design point of its time, with t1 at
+12 × 10 µm and t2 at 18 × 10 µm. The signed-off design point is the refined point (sizing study,
+section 3), which keeps this circuit with t1 at 12 × 7.8 µm and t2 at 18 × 11.25 µm. Drawn and
+extracted, the remedy's point meets the supply row (ion_shift_pct at most 2 % with 31 neighbours
+switching on both lines and a 5 % VDDA droop) at all three corners, with 1.99 % at ss_cold as its
+worst figure, and every other binding row except power_up (section 7). Before
 it was drawn, the row was met in the scratch supply deck of section 2 at all three corners: 1.50 %
 at tt, 1.50 % at ss_cold and 1.77 % at ff_hot (attempt 4). The project's supply bench (benches/supply.sp,
 which arrived while the study ran) gives the figures below for the same circuit.
 
 The project's bench was run as ``signoff sim signoff/led_pixel.toml supply --corner CORNER --schematic``
-on the study branch (commit 840ecbc, 2026-12-22, IREF 390.8 µA from the design point).
+on the study branch (commit 840ecbc, 2026-12-22, IREF 390.8 µA from the remedy's point).
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +56,9 @@ Three changes act together, and none of them reaches the row alone.
 VSOURCE is not isolated in the pixel. The gate of t1 must follow VDDA within about 2 mV during the
 droop, and any series resistor lets the gate-drain capacitance of t1 hold it back (section 4.2).
 
-The devices that the chosen circuit adds or changes are listed below, as entered in the design point.
+The devices that the chosen circuit adds or changes are listed below, as entered in the remedy's point.
+The signed-off refined point has t1 at 12 × 7.8 µm and t2 at 18 × 11.25 µm, with the replicas following
+them, cn at 5.66 µm, which follows t2, and mp_casc at 10.75 µm (sizing study, section 3.1).
 
 .. list-table::
    :header-rows: 1
@@ -656,10 +661,11 @@ points for 35 fF, which the drawn pixel has no room for.
 7.4 Extracted sign-off
 ----------------------
 
-The design point carries the circuit of attempt 4 with the sinks of section 7.2 and the mirror-gate
-capacitors of section 7.3. Its extracted sign-off run (signoff 1.6c, ``signoff run
-signoff/led_pixel.toml`` at commit 3096c27, 2026-12-23) gave the figures below, each at its worst
-corner, with the pixel at 1177.6 µm² and led_bias at 329.5 × 177.7 µm.
+The remedy's point, the design point of its time, carries the circuit of attempt 4 with the sinks of
+section 7.2 and the mirror-gate capacitors of section 7.3. Its extracted sign-off run (signoff 1.6c,
+``signoff run signoff/led_pixel.toml`` at commit 3096c27, 2026-12-23) gave the figures below, each at
+its worst corner, with the pixel at 1177.6 µm² and led_bias at 329.5 × 177.7 µm. The signed-off design
+point is the refined point, whose extracted figures are given in the sizing study, section 7.
 
 .. list-table::
    :header-rows: 1
@@ -706,7 +712,8 @@ The supply row holds at ss_cold by 0.01 points only, on the droop symbol. A shor
 rc at 0.5 µm instead of 0.71 µm (about 3.6 kΩ instead of 5 kΩ), copies of the extracted bench decks of
 this run gave 1.48 % at tt, 1.69 % at ss_cold (droop symbol) and 1.80 % at ff_hot (first aggressor
 edge), because CL then follows the droop sooner while the aggressors reach the victim a little more.
-That point was not drawn or signed off, so the design point keeps 0.71 µm.
+That point was not drawn or signed off, so rc stays at 0.71 µm in the remedy's point and in the refined
+point.
 
 8. Power-up
 ===========

@@ -39,8 +39,10 @@ severity, the fix that the design carries, and the test or run that covers it no
      - t2 at its minimum L cannot fail the supply row while the generator droops with the pixel.
      - medium
      - None, because the design is never weakened to catch a fault.
-     - fault t2_min_length, run by signoff; it cannot catch anything while the supply row fails
-       without it, and t2 is already at its minimum length, so its miss is listed in signoff/pending
+     - fault t2_min_length, run by signoff. The supply row is met without the fault (1.96 % at ss_cold
+       extracted, clean-clone CI run of commit ff4b162 on 23 December 2026). t2 is already at its
+       minimum length, so the patch leaves the circuit unchanged and its miss is listed in
+       signoff/pending
    * - 5
      - Node A rises during the kick and takes t1 out of saturation.
      - medium
@@ -63,8 +65,9 @@ severity, the fix that the design carries, and the test or run that covers it no
      - Ccomp halved may fail settling only narrowly.
      - medium
      - The fault runs at all three corners.
-     - fault ccomp_halved: the pixel alone reaches 82.7 % error extracted at tt, but the settling row
-       already fails in the row-edge case, so signoff counts no catch (listed in signoff/pending)
+     - fault ccomp_halved, run by signoff and caught at the three corners with 44.80 % to 50.93 %
+       settling error extracted against the 10 % limit (clean-clone CI run of commit ff4b162 on
+       23 December 2026, README section 4)
    * - 9
      - The recharge time grows with VCORE.
      - medium
@@ -75,7 +78,12 @@ severity, the fix that the design carries, and the test or run that covers it no
      - A model load per candidate would make the refinement slow.
      - medium
      - Models are loaded from the corner's own .include lines.
-     - not covered yet: the refinement record comes with the refinement step
+     - the refinement record design/led_pixel.refine.json (275 model loads for 4820 simulations of
+       1632 candidates), which tests/test_refined.py holds to the committed design point, the
+       committed search and its margins (test_design_point_agrees_with_record,
+       test_record_follows_the_committed_search, test_every_row_holds_its_margin), and the benchmark
+       record, whose batch must be at least 5 times faster than the naive loop of one ngspice run a
+       candidate (test_benchmark_record_meets_its_bar in the same file)
 
 2. Cases of the second review
 =============================
@@ -250,13 +258,17 @@ point of the sizing study gave finding 24.
        junction current peaks just past 3 ns.
      - medium
      - None yet. The kick path needs well under 50 Ω a branch: at 50 Ω in the schematic deck the
-       overshoot already rises from 2.59 % to 4.39 %. The 200 Ω are the p-diffusion contacts of t5
-       as the extraction models them (sizing study, section 7.2): with 585 Ω a cut, an outer stripe
-       of 14 cuts is counted as about 4.4 cuts, while 14 cuts in parallel give about 42 Ω, and a
-       stripe with an odd count is lumped as drawn. A second contact column on each t5 stripe gave
-       34.9 Ω a branch in a cut-out of the kick path, but it needs about 1.4 µm more width and brings
-       the t5 n-well within 1.67 µm of the Ccomp n-well (nwell.8 asks 2 µm), so it was not drawn.
-       The contact count stands in signoff/pending as a tool row (study:pex_contacts). Branch
+       overshoot already rises from 2.59 % to 4.39 %. The 200 Ω lie in the p-diffusion of t5 as the
+       extraction models it (sizing study, section 7.2). The review of issue 18 measured that Magic's
+       resistance extraction puts each source or drain terminal at one point on the gate edge and
+       carries the current along the stripe through p-diffusion. A pfet_01v8 of 14 cuts then
+       extracts at about 196 Ω whatever its width, against about 42 Ω for its 14 cuts of 585 Ω in
+       parallel, while 15 cuts give about 47 Ω and 13 cuts 53 Ω (w 1.25 µm to 10 µm, signoff's own
+       Magic commands), and an m2 strap over every cut changed nothing. A second contact column on
+       each t5 stripe gave 34.9 Ω a branch in a cut-out of the kick path, but it needs about 1.4 µm
+       more width and brings the t5 n-well within 1.67 µm of the Ccomp n-well (nwell.8 asks 2 µm),
+       so it was not drawn.
+       The extracted resistance stands in signoff/pending as a tool row (study:pex_contacts). Branch
        kick_contacts (commit 9316e9e, not in this design and not signed off) draws the second
        column with the two t5 sources sharing one, at 31.425 × 37.245 µm: 47.8 Ω a VCORE branch,
        and 5.08 % at ss_cold and 4.42 % at ff_hot on the settle bench extracted, but 10.93 % at

@@ -690,9 +690,9 @@ extracted, and the refinement without the crossings (commit 35a862f) turned an u
 into an overshoot of 2.36 %, a shift of 5.4 points. At ss_cold the extracted pixel thus kicks 5.4 to
 6.1 points harder than the batch decks, at all three points, while at ff_hot the shift lies between
 -0.6 and +2.1 points. Sections 7.1 and 7.2 place the cause in the extracted resistance of the kick path,
-which comes from the extraction's count of the p-diffusion contacts of t5 (design review finding 24). The batch decks do not carry it, so the done mark of the sizing, more margin on every
-binding row at every corner after extraction, is not reached; signoff/pending says so under
-study:refinement.
+which comes from how the extraction models the p-diffusion of t5 (design review finding 24). The
+batch decks do not carry it, so the done mark of the sizing, more margin on every binding row at every
+corner after extraction, is not reached; signoff/pending says so under study:refinement.
 
 The faults were run in the same sign-off. ccomp_halved gave 44.80 % to 50.93 % settling error, and
 anode_short and guard_ring_open were caught. t1_narrowed gave 183.7 µA to 184.4 µA, but its layout was
@@ -779,43 +779,38 @@ p-diffusion. The table gives the resistance from the met1 port to the device ter
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 14 14 26
+   :widths: 60 16 24
 
    * - Test layout
      - Drawn cuts
      - Port to terminal (Ω)
-     - Cuts the extraction counts
    * - pfet_01v8 w = 5 µm, one finger, as t5
      - 14
      - 195.5
-     - 4.4
    * - the same at w = 5.25 µm
      - 15
      - 46.6
-     - 15
    * - the same at w = 4.5 µm
      - 13
      - 53.5
-     - 13
    * - w = 5 µm with a second contact column outside the stripe
      - 28
      - 34.7
-     - 28
    * - pfet_g5v0d10v5 w = 10 µm, l = 11.5 µm, two fingers, as Ccomp
      - 29
      - 15.2 to 34.4
-     - 28.4
 
-An outer stripe with an even count of cuts is not lumped: half of it is split into single cuts of 585 Ω
-chained along the diffusion, and it counts as about 4.4 cuts at every width tried from 1.25 µm to
-10 µm. An odd count is lumped and gives 585 Ω over the count plus a few ohms. The rule was seen in these
-runs and not read in Magic's source. The 14 drawn cuts in parallel would give about 42 Ω, so the
-extraction's 196 Ω a t5 branch is not the drawing's resistance, and signoff/pending lists it as a tool
-row (study:pex_contacts). The design is not redrawn to an odd count of cuts to pass the extraction.
-A second contact column on each t5 stripe, which the extraction counts in full, gave 34.9 Ω a VCORE
-branch and 31.2 Ω from both t5 drains to Ccomp in a cut-out of the kick path, but it needs about 1.4 µm
-more width beside Ccomp, and Magic's DRC on the cut-out put the t5 n-well 1.67 µm from the Ccomp n-well
-against the 2 µm of rule nwell.8, so it was not drawn in the pixel.
+The review of issue 18 measured the cause. Magic's resistance extraction puts each source or drain
+terminal at one point on the gate edge and carries the current along the stripe through p-diffusion.
+With signoff's own Magic commands a pfet_01v8 of 14 cuts extracts at about 196 Ω whatever its width,
+15 cuts at about 47 Ω and 13 cuts at 53 Ω, from w = 1.25 µm to 10 µm, and an m2 strap over every cut
+changed nothing. The 14 drawn cuts in parallel would give about 42 Ω, so the extraction's 196 Ω a t5
+branch is not the resistance of the drawn cuts, and signoff/pending lists it as a tool row
+(study:pex_contacts). The design is not redrawn to an odd count of cuts to pass the extraction. A
+second contact column on each t5 stripe gave 34.9 Ω a VCORE branch and 31.2 Ω from both t5 drains to
+Ccomp in a cut-out of the kick path, but it needs about 1.4 µm more width beside Ccomp, and Magic's DRC
+on the cut-out put the t5 n-well 1.67 µm from the Ccomp n-well against the 2 µm of rule nwell.8, so it
+was not drawn in the pixel.
 
 8. Limits of the study
 ======================
@@ -831,10 +826,11 @@ are outside it.
   corner. The diffusion areas are those of the layout writer's drawing. Wiring capacitance, the n-well of
   Ccomp on node B and the extracted resistance are not in the decks, so the extracted figures differ
   (section 7). The kick is where they differ most: the extracted pixel overshoots 6.1 points more than
-  the batch deck at ss_cold and 5.8 points more at ss_cold_rchigh_3300_1890, and the cause is not known
-  yet (design review finding 24). Until it is, the Ccomp that the refinement centres on its decks is not
-  the centre of the extracted window, and the crossing ss_cold_rchigh_3300_1890 misses after extraction
-  (crossings study, section 7).
+  the batch deck at ss_cold and 5.8 points more at ss_cold_rchigh_3300_1890. The cause is the extracted
+  resistance of about 200 Ω in each branch of the kick path, which comes from how the extraction models
+  the p-diffusion of t5 (sections 7.1 and 7.2, design review finding 24). The batch decks do not carry
+  it, so the Ccomp that the refinement centres on its decks is not the centre of the extracted window,
+  and the crossing ss_cold_rchigh_3300_1890 misses after extraction (crossings study, section 7).
 * The crossings hold only the settle rows, and only the two crossings that the crossings study of the
   bias-line remedy found nearest the limit. The other 38 crossings are judged after extraction only.
 * The search is a fixed count of candidates, cut to fit its time. The point is a good one rather than the

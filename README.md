@@ -51,8 +51,10 @@ the equations and the netlists take minutes to an hour of ngspice and are run by
 `make refine`, `make sweep` and `make benchmark`, never by `make check`; the tests hold the committed
 design point, the refinement record, the sweep and the benchmark record together. The sizing study
 (doc/sizing_study.rst) reports them. In its benchmark (`make benchmark`, commit b6725a9, 8 candidates
-at tt, one thread each, one after the other) the tool's batch took 3.3 s and the naive loop of one
-ngspice run a candidate through `.lib` took 555.9 s, 169 times longer. Both layouts are drawn by
+at tt, one thread each, one after the other) the naive loop of one ngspice run a candidate through
+`.lib` took 555.9 s on the full netlist. The tool's batch took 342.6 s on the same netlist, 1.62 times
+faster, and 3.3 s with the parallel fingers merged into single devices, 169 times faster, so the batch
+alone gives 1.62 times and the merge the rest. Both layouts are drawn by
 Magic from the Tcl that the tool writes, with the kit's sky130_fd_sc_hd__a21o read from PDK_ROOT at
 build time. `make build` draws both layouts, and `make check` runs the guard-ring check
 (`make guard-ring`, a KLayout script run with PYTHON_EXE) before signoff.

@@ -547,6 +547,9 @@ attempt 4 1.33 % (run full_d5, seeds 1 to 30). Both are inside the 2 % row.
 7. State in the design
 ======================
 
+This section keeps the extracted runs of the remedy as it was drawn. The figures of the signed-off
+point are given in the datasheet of led_pixel and led_bias.
+
 7.1 First drawing
 -----------------
 

@@ -606,6 +606,8 @@ batch was 2.2e-08.
 
 7. Drawn point
 ==============
+This section keeps the run that chose the point. The figures of the signed-off point, before and
+after extraction at every corner, are given in the datasheet of led_pixel and led_bias.
 
 The chosen point was drawn by ``make layout`` and signed off whole by ``signoff run
 signoff/led_pixel.toml`` (signoff 1.6c, commit be007b2, started 04:28 UTC on 2026-12-23 beside the

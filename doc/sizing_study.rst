@@ -606,6 +606,7 @@ batch was 2.2e-08.
 
 7. Drawn point
 ==============
+
 This section keeps the run that chose the point. The figures of the signed-off point, before and
 after extraction at every corner, are given in the datasheet of led_pixel and led_bias.
 

@@ -15,7 +15,7 @@ RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 # power_up (signoff/pending).
 SCHEMATIC  := dc settle isi supply
 
-.PHONY: all design characterise refine sweep benchmark netlists benches layout merged build guard-ring signoff schematic datasheet test check check-long crossings clean
+.PHONY: all design characterise refine sweep benchmark netlists benches layout merged build guard-ring signoff schematic datasheet test check check-long crossings contacts clean
 
 all: design build signoff
 
@@ -92,6 +92,10 @@ check-long: build
 crossings: build
 	signoff extract $(CONFIG) led_pixel led_bias
 	$(PYTHON) -m scout_pixel crossings
+
+# t5 contacts as drawn, on the settle run of the last sign-off at ss_cold
+contacts:
+	$(PYTHON) -m scout_pixel contacts --signoff build/signoff/led_pixel --out build/contacts
 
 clean:
 	rm -rf build

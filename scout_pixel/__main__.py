@@ -64,6 +64,14 @@ def run_crossings(arguments):
         raise design.DesignError(f"crossings: {error}") from error
 
 
+def run_contacts(arguments):
+    from scout_pixel import contacts
+    try:
+        contacts.main(arguments.rest)
+    except contacts.ContactError as error:
+        raise design.DesignError(f"contacts: {error}") from error
+
+
 STEPS = {
     "equations": run_equations,
     "characterise": run_characterise,
@@ -77,6 +85,7 @@ STEPS = {
     "extract-full": lambda _: run_extract(True),
     "crossings": run_crossings,
     "datasheet": run_datasheet,
+    "contacts":  run_contacts,
 }
 
 
@@ -85,10 +94,10 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("--runs", default=None,
                         help="folder for the ngspice run folders (characterise, refine, sweep, benchmark)")
-    # the crossings and datasheet steps take options of their own, which this
-    # parser leaves alone
+    # the crossings, datasheet and contacts steps take options of their own,
+    # which this parser leaves alone
     arguments, arguments.rest = parser.parse_known_args(argv)
-    if arguments.rest and arguments.step not in ("crossings", "datasheet"):
+    if arguments.rest and arguments.step not in ("crossings", "datasheet", "contacts"):
         parser.error(f"step {arguments.step} takes no options")
     try:
         STEPS[arguments.step](arguments)

@@ -113,7 +113,10 @@ Three studies run outside `make check`. The sizing study (doc/sizing_study.rst) 
 characterisation, the refinement, the Ccomp sweep and the benchmark. The bias-line study
 (doc/bias_line_study.rst) records how the pixel keeps its switching charge off VSOURCE and VCASC. `make crossings` runs dc and settle on the
 extracted cells at 40 crossings of the operating range and writes doc/crossings.json, which the
-crossings study (doc/crossings_study.rst) reports.
+crossings study (doc/crossings_study.rst) reports. `make contacts`, run after `make signoff`, repeats the
+settle bench at ss_cold on copies of the signed-off extraction with each t5 terminal set to 585 Ω / 14
+cuts plus its wiring, and writes build/contacts/contacts.json (signoff/pending, study:pex_contacts). It
+takes about 5 s on 2 cores.
 
 The sign-off of led_pixel and led_bias has 20 minutes of CI on 2 cores (architecture section 10).
 Before the merged generator and KLU, `signoff run -j 2` of commit 84be248 on a clean clone, pinned to

@@ -77,6 +77,7 @@ test:
 
 check: test build guard-ring schematic
 	signoff run -j $(JOBS) $(CONFIG)
+	$(MAKE) contacts
 	$(MAKE) datasheet
 
 # reads the last sign-off and schematic runs; DATASHEET=doc for the committed one

@@ -19,6 +19,7 @@ SCHEMATIC = Path("build/signoff/schematic")
 LIMITS    = Path("signoff/led_pixel.limits.toml")
 PENDING   = Path("signoff/pending")
 OUT       = Path("build/datasheet")
+CONTACTS  = Path("build/contacts/contacts.json")
 NAME      = "led_pixel"
 CORNERS   = ("tt", "ss_cold", "ff_hot")
 CHECKS    = ("lvs", "drc", "pex", "spec", "faults")
@@ -164,6 +165,30 @@ def read_seeds(folder, bench="dc"):
     return sorted(seeds)
 
 
+COPIES = (
+    ("signoff", "signoff's extraction"),
+    ("sources", "t5 sources as drawn"),
+    ("drawn", "t5 sources and drains as drawn"),
+)
+
+
+def read_contacts(path=CONTACTS):
+    """the settle figures at ss_cold of make contacts, a row a netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no contacts check at {path}: run make contacts")
+    try:
+        found = json.loads(path.read_text())
+        table = []
+        for key, label in COPIES:
+            figures = found["figures"][key]
+            table.append({"netlist": label, "err": number(float(figures["err_3ns_pct"])),
+                          "over": number(float(figures["overshoot_pct"]))})
+        return {"corner": found["corner"], "rows": table}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path} cannot be read: {error!r}") from error
+
+
 # --------------------------------------------------------------------------
 # Rows
 # --------------------------------------------------------------------------
@@ -286,8 +311,10 @@ def mismatch(values):
     return " and ".join(f"{value * 100:.2f} %" for value in found.values()) or "not run"
 
 
-def render(report_folder, schematic_folder, run, out, limits_path=LIMITS, pending_path=PENDING):
+def render(report_folder, schematic_folder, run, out, limits_path=LIMITS, pending_path=PENDING,
+           contacts_path=CONTACTS):
     report = read_report(report_folder)
+    contacts = read_contacts(contacts_path)
     limits = read_limits(limits_path)
     pending = read_pending(pending_path)
     after, _ = read_values(report_folder)
@@ -307,7 +334,8 @@ def render(report_folder, schematic_folder, run, out, limits_path=LIMITS, pendin
         pixel_pins=PIXEL_PINS, bias_pins=BIAS_PINS, rules=RULES, corners=corners(limits),
         rows=rows(limits, before, after, states, pending), faults=faults(report, pending),
         samples=len(seeds), seeds=f"{seeds[0]} to {seeds[-1]}",
-        mismatch_before=mismatch(before), mismatch_after=mismatch(after), plots=plots)
+        mismatch_before=mismatch(before), mismatch_after=mismatch(after), plots=plots,
+        contacts=contacts)
     path = out / f"{NAME}.rst"
     path.write_text(text)
     return path
@@ -326,10 +354,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="scout_pixel datasheet")
     parser.add_argument("--report", default=str(REPORT))
     parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--contacts", default=str(CONTACTS))
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--run", default=None, help="the run that made the figures")
     arguments = parser.parse_args(argv)
     run = arguments.run or (f"the run of `make check` at commit {commit()} (``signoff run -j 2 "
                             f"signoff/led_pixel.toml`` and ``signoff sim ... --schematic``)")
-    path = render(arguments.report, arguments.schematic, run, arguments.out)
+    path = render(arguments.report, arguments.schematic, run, arguments.out,
+                  contacts_path=arguments.contacts)
     print(f"wrote {path}")

@@ -68,6 +68,12 @@ REPORT = {"verdict": "OPEN", "version": "1.6c",
                                           {"name": "t2_min_length", "status": "fail",
                                            "text": "no item went from pass to fail"}]}}}
 
+CONTACTS = {"corner": "ss_cold",
+            "figures": {"signoff": {"err_3ns_pct": 9.23, "overshoot_pct": 9.23},
+                        "unchanged": {"err_3ns_pct": 9.23, "overshoot_pct": 9.23},
+                        "sources": {"err_3ns_pct": 5.85, "overshoot_pct": 5.85},
+                        "drawn": {"err_3ns_pct": 4.76, "overshoot_pct": 4.75}}}
+
 PENDING = """\
 # open items
 led_pixel:spec:power_up  the LED draws the limit itself
@@ -106,13 +112,15 @@ def run(tmp_path):
     limits.write_text(LIMITS)
     pending = tmp_path / "pending"
     pending.write_text(PENDING)
+    contacts = tmp_path / "contacts.json"
+    contacts.write_text(json.dumps(CONTACTS))
     return {"report": report, "schematic": schematic, "limits": limits, "pending": pending,
-            "out": tmp_path / "out"}
+            "contacts": contacts, "out": tmp_path / "out"}
 
 
 def render(run):
     return datasheet.render(run["report"], run["schematic"], "the test run", run["out"],
-                            run["limits"], run["pending"]).read_text()
+                            run["limits"], run["pending"], run["contacts"]).read_text()
 
 
 def test_datasheet_written_with_every_row(run):
@@ -211,3 +219,21 @@ def test_row_past_its_limit_without_a_listing_is_missed(run):
     run["pending"].write_text("# open items\n")
     text = render(run)
     assert "at most 200 nA\n     - missed" in text
+
+
+def test_contacts_figures_beside_signoffs(run):
+    text = render(run)
+    assert "   * - signoff's extraction\n     - 9.23 %\n     - 9.23 %" in text
+    assert "   * - t5 sources and drains as drawn\n     - 4.76 %\n     - 4.75 %" in text
+
+
+def test_missing_contacts_check_fails(run):
+    run["contacts"].unlink()
+    with pytest.raises(DatasheetError, match="run make contacts"):
+        render(run)
+
+
+def test_garbled_contacts_check_fails(run):
+    run["contacts"].write_text(json.dumps({"corner": "ss_cold", "figures": {"signoff": {}}}))
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        render(run)

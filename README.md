@@ -113,7 +113,7 @@ Three studies run outside `make check`. The sizing study (doc/sizing_study.rst) 
 characterisation, the refinement, the Ccomp sweep and the benchmark. The bias-line study
 (doc/bias_line_study.rst) records how the pixel keeps its switching charge off VSOURCE and VCASC. `make crossings` runs dc and settle on the
 extracted cells at 40 crossings of the operating range and writes doc/crossings.json, which the
-crossings study (doc/crossings_study.rst) reports. `make contacts`, run after `make signoff`, repeats the
+crossings study (doc/crossings_study.rst) reports. `make contacts`, which `make check` runs after signoff, repeats the
 settle bench at ss_cold on copies of the signed-off extraction with each t5 terminal set to 585 Ω / 14
 cuts plus its wiring, and writes build/contacts/contacts.json (signoff/pending, study:pex_contacts). It
 takes about 5 s on 2 cores.

@@ -2,12 +2,10 @@
 # extract.py : Magic extraction of led_bias with merged fingers
 # ==========================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
-from scout_pixel import layout_bias, netlist
+from scout_pixel import layout, layout_bias, netlist
 
 FOLDER = Path("build/merged")
 MERGED = FOLDER / "led_bias.spice"
@@ -57,26 +55,6 @@ def merged_lines(text, cell, ports):
     return out
 
 
-def run_magic(work, script):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ExtractError("PDK_ROOT is not set")
-    rc = Path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rc.is_file():
-        raise ExtractError(f"no Magic startup file at {rc}")
-    log = work / "extract.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                              cwd=work, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, timeout=600)
-    if done.returncode != 0:
-        raise ExtractError(f"magic exited with {done.returncode}, see {log}")
-    text = log.read_text()
-    for marker in ("Error", "error while", "invalid command"):
-        if marker in text:
-            raise ExtractError(f"magic reported '{marker}', see {log}")
-
-
 def extract(gds=layout_bias.GDS, out=MERGED, merge=True, cell=layout_bias.TOP,
             ports=layout_bias.PORTS):
     gds = Path(gds)
@@ -89,7 +67,10 @@ def extract(gds=layout_bias.GDS, out=MERGED, merge=True, cell=layout_bias.TOP,
     raw.unlink(missing_ok=True)
     script = work / "extract.tcl"
     script.write_text(tcl(gds, cell, raw.name, merge))
-    run_magic(work, script)
+    try:
+        layout.magic(script)
+    except layout.LayoutError as error:
+        raise ExtractError(str(error)) from error
     if not raw.is_file():
         raise ExtractError(f"magic wrote no {raw}")
     lines = merged_lines(raw.read_text(), cell, ports)

@@ -1173,17 +1173,14 @@ def write_tcl(point, path=TCL, gds=GDS, cell=Pixel):
     return drawing
 
 
-def run_magic(tcl=TCL, gds=GDS):
+def magic(tcl):
+    """Runs Magic on a script in the script's folder, its log beside it."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise LayoutError("PDK_ROOT is not set")
     rc = Path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc"
     if not rc.is_file():
         raise LayoutError(f"no Magic startup file at {rc}")
-    gds = Path(gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    if gds.exists():
-        gds.unlink()
     tcl = Path(tcl).resolve()
     log = tcl.with_suffix(".log")
     with open(log, "w") as out:
@@ -1196,6 +1193,15 @@ def run_magic(tcl=TCL, gds=GDS):
     for marker in ("Error", "error while", "invalid command"):
         if marker in text:
             raise LayoutError(f"magic reported '{marker}', see {log}")
+    return log
+
+
+def run_magic(tcl=TCL, gds=GDS):
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    if gds.exists():
+        gds.unlink()
+    magic(tcl)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"magic wrote no {gds}, see {log}")
     return gds

@@ -107,7 +107,8 @@ gave an err_3ns_pct of 0.7125 %, and their junction currents differed by at most
 current. Both gave an overshoot_pct of 0 %, so that comparison was not exercised at tt. The
 comparison cannot catch a miscounted line at this point either: a scratch run with 30 copies
 instead of 31 moved err_3ns_pct by only 0.014 percentage points. On the refined design point
-(commit a581319, 23 December 2026) `make check-long` passed both comparisons in 45 min 7 s.
+(commit a581319, 23 December 2026) `make check-long` passed both comparisons in 45 min 7 s. With the generator written as merged kit instances, `make check-long` of commit b6063af on a clean
+clone, pinned to 2 cores, passed the two comparisons and the merged-extraction comparison in 19 min 18 s.
 
 Three studies run outside `make check`. The sizing study (doc/sizing_study.rst) reports the
 characterisation, the refinement, the Ccomp sweep and the benchmark. The bias-line study

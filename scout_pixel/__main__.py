@@ -24,7 +24,10 @@ def run_layout(_):
 
 def run_extract(full):
     from scout_pixel import extract
-    extract.main(full=full)
+    try:
+        extract.main(full=full)
+    except extract.ExtractError as error:
+        raise design.DesignError(f"extract: {error}") from error
 
 
 def run_datasheet(arguments):

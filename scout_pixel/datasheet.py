@@ -88,11 +88,11 @@ def read_report(folder):
 
 
 def read_values(folder):
-    """values.csv of a run: {row: {where: value}} and {row: unit}."""
+    """values.csv of a run: {row: {where: value}}."""
     path = Path(folder) / "spec/values.csv"
     if not path.is_file():
         raise DatasheetError(f"no figures at {path}")
-    values, units = {}, {}
+    values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
@@ -105,8 +105,7 @@ def read_values(folder):
             if not math.isfinite(value):
                 raise DatasheetError(f"{path} line {number}: {value} is no number")
             values.setdefault(line["row"], {})[line["where"]] = value
-            units[line["row"]] = line["unit"]
-    return values, units
+    return values
 
 
 TABLE_ROW = re.compile(r"^\|(.+)\|$")
@@ -317,8 +316,8 @@ def render(report_folder, schematic_folder, run, out, limits_path=LIMITS, pendin
     contacts = read_contacts(contacts_path)
     limits = read_limits(limits_path)
     pending = read_pending(pending_path)
-    after, _ = read_values(report_folder)
-    before, _ = read_values(schematic_folder)
+    after = read_values(report_folder)
+    before = read_values(schematic_folder)
     states = read_states(report_folder)
     seeds = read_seeds(report_folder)
     if not seeds:

@@ -79,9 +79,5 @@ def extract(gds=layout_bias.GDS, out=MERGED, merge=True, cell=layout_bias.TOP,
 
 
 def main(full=False):
-    from scout_pixel.design import DesignError
-    try:
-        path = extract(out=FULL if full else MERGED, merge=not full)
-    except ExtractError as error:
-        raise DesignError(f"extract: {error}") from error
+    path = extract(out=FULL if full else MERGED, merge=not full)
     print(f"wrote {path}")

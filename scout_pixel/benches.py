@@ -85,6 +85,10 @@ def write(point, folder="benches", cases="tests/cases"):
     return written
 
 
-def main(design_path=design.DESIGN, folder="benches"):
-    for path in write(design.load(design_path), folder):
+def main(design_path=design.DESIGN, folder="benches", rz_path=design.RZ_DESIGN):
+    from scout_pixel import rz_benches
+
+    written = write(design.load(design_path), folder)
+    written += rz_benches.write(design.load_rz(rz_path, design_path), f"{folder}/rz_pixel")
+    for path in written:
         print(f"wrote {path}")

@@ -9,7 +9,8 @@ import jinja2
 from scout_pixel import design
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("led_pixel", "led_bias")
+CELLS    = ("led_pixel", "led_bias")
+RZ_CELLS = ("rz_pixel", "rz_bias")
 
 
 def environment():
@@ -20,20 +21,22 @@ def environment():
 
 def render(point, cell):
     template = environment().get_template(f"{cell}.spice.j2")
-    return template.render(pixel=point["pixel"], bias=point["bias"])
+    return template.render(**point)
 
 
-def write(point, folder="cells"):
+def write(point, folder="cells", cells=CELLS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS:
+    for cell in cells:
         path = folder / f"{cell}.spice"
         path.write_text(render(point, cell))
         written.append(path)
     return written
 
 
-def main(design_path=design.DESIGN, folder="cells"):
-    for path in write(design.load(design_path), folder):
+def main(design_path=design.DESIGN, folder="cells", rz_path=design.RZ_DESIGN):
+    written = write(design.load(design_path), folder)
+    written += write(design.load_rz(rz_path, design_path), folder, RZ_CELLS)
+    for path in written:
         print(f"wrote {path}")

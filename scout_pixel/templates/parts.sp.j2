@@ -2,12 +2,12 @@
 {#- parts.sp.j2 : pieces shared by the transient benches                     #}
 {#- ======================================================================== #}
 
-{%- macro led() %}
-* LED: six junctions with their capacitance, cathode at -2.75 V
-vcathode  cathode   0         -2.75
-vjunction anode     junction  0
-bled      junction  cathode   i = {{ led_is }}*(exp(v(junction, cathode)/{{ led_nvt }}) - 1)
-cled      anode     cathode   {{ led_c_ff }}f
+{%- macro led(x="") %}
+* LED{{ x | upper }}: six junctions with their capacitance, cathode at -2.75 V
+vcathode{{ x }}  cathode{{ x }}   0         -2.75
+vjunction{{ x }} anode{{ x }}     junction{{ x }}  0
+bled{{ x }}      junction{{ x }}  cathode{{ x }}   i = {{ led_is }}*(exp(v(junction{{ x }}, cathode{{ x }})/{{ led_nvt }}) - 1)
+cled{{ x }}      anode{{ x }}     cathode{{ x }}   {{ led_c_ff }}f
 {%- endmacro %}
 
 {%- macro supplies() %}
@@ -40,4 +40,34 @@ xdut  vdda vcore vss voff pix_vsource pix_vcasc row row_prev col anode led_pixel
 fcopy_source  vsource 0 vsense_source {copies}
 fcopy_casc    vcasc   0 vsense_casc   {copies}
 {%- endif %}
+{%- endmacro %}
+
+{%- macro rz_dut(copied=true) %}
+* generator and cell, with the cell's line currents sensed at its pins
+xbias vdda vcore 0 vcore iref vsource vcasc vboost rz_bias
+vsense_source vsource pix_vsource 0
+vsense_casc   vcasc   pix_vcasc   0
+vsense_boost  vboost  pix_vboost  0
+xdut  vdda vcore vss voff pix_vsource pix_vcasc pix_vboost row row_prev col force_a force_b
++     anode_a anode_b rz_pixel
+{%- if copied %}
+
+* row edge: the same currents drawn {copies} more times from the lines, so
+* that the whole row switches with the cell (0 for the cell alone)
+fcopy_source  vsource 0 vsense_source {copies}
+fcopy_casc    vcasc   0 vsense_casc   {copies}
+fcopy_boost   vboost  0 vsense_boost  {copies}
+{%- endif %}
+{%- endmacro %}
+
+{%- macro rz_leds() %}
+{{ led("_a") }}
+{{ led("_b") }}
+{%- endmacro %}
+
+{%- macro row_cell(n) %}
+xrow{{ n }}  vdda vcore vss voff vsource vcasc vboost row row_prev col force_a force_b
++     anode_a{{ n }} anode_b{{ n }} rz_pixel
+{{- led("_a" ~ n) }}
+{{- led("_b" ~ n) }}
 {%- endmacro %}

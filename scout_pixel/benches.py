@@ -29,6 +29,27 @@ T_DROOP   = T_START + 53 * SYMBOL + 1.0
 T_RECOVER = T_START + 73 * SYMBOL + 1.0
 T_STOP    = T_START + 93 * SYMBOL
 
+# --------------------------------------------------------------------------
+# Return-to-zero cell timing, ns
+# --------------------------------------------------------------------------
+# Symbol k of the pattern starts at RZ_T0 + k symbols. Subpixel A carries
+# the odd symbols and B the even ones, and one OFF symbol follows the
+# pattern. The supply bench repeats the pattern RZ_REPEATS times.
+
+RZ_PATTERN = "0110111001"
+RZ_T0      = 10.0
+RZ_SYMBOL  = 3.0
+RZ_REPEATS = 9
+RZ_STOP    = RZ_T0 + (len(RZ_PATTERN) + 1) * RZ_SYMBOL + 1.0
+
+# settle: A ON for the lead, forced OFF one symbol and held ON, then B ON
+# for the gap, forced OFF one symbol and held ON to the end
+RZ_SETTLE_LEAD = 10.0
+RZ_SETTLE_OFF  = 3.0
+RZ_SETTLE_HOLD = 15.0
+RZ_SETTLE_GAP  = 12.0
+RZ_SETTLE_STOP = RZ_SETTLE_LEAD + 2 * (RZ_SETTLE_OFF + RZ_SETTLE_HOLD) + RZ_SETTLE_GAP
+
 
 def aggressor_col():
     points = [(0.0, "0"), (T_START, "0")]

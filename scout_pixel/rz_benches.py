@@ -5,14 +5,21 @@
 from pathlib import Path
 
 from scout_pixel import benches, design, netlist
-from scout_pixel.benches import EDGE, RZ_PATTERN, RZ_REPEATS, RZ_T0, SYMBOL
+from scout_pixel.benches import (EDGE, RZ_PATTERN, RZ_REPEATS, RZ_SETTLE_GAP, RZ_SETTLE_HOLD,
+                                 RZ_SETTLE_LEAD, RZ_SETTLE_OFF, RZ_SETTLE_STOP, RZ_STOP,
+                                 RZ_SYMBOL, RZ_T0)
 
 BENCHES = ("dc", "settle", "rz", "supply", "powerup")
 CASES   = {"rz_32": ("rz", {"real": 32})}
 
-# settle: FORCE_A high from 10 to 13 ns and from 28 to 43 ns, except 40 to 43
-SETTLE_FORCE = ((10.0, 1), (13.0, 0), (28.0, 1), (40.0, 0), (43.0, 1))
-SETTLE_STOP  = 58.0
+
+
+def settle_force():
+    # FORCE_A low while A is ON, then high while B takes its turn
+    times = [RZ_SETTLE_LEAD]
+    for step in (RZ_SETTLE_OFF, RZ_SETTLE_HOLD, RZ_SETTLE_GAP, RZ_SETTLE_OFF):
+        times.append(times[-1] + step)
+    return tuple(zip(times, (1, 0, 1, 0, 1)))
 
 
 def level(value):
@@ -36,7 +43,7 @@ def symbol_changes(levels, start):
     changes = []
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            changes.append((start + index * SYMBOL, levels[index]))
+            changes.append((start + index * RZ_SYMBOL, levels[index]))
     return changes
 
 
@@ -47,7 +54,7 @@ def sequence(pattern, before=4, after=2):
     data = [0] * before + [int(bit) for bit in pattern] + [0] * after
     row = [1 - bit for bit in data]
     force = [1 - (index - before) % 2 for index in range(len(data))]
-    start = RZ_T0 - before * SYMBOL
+    start = RZ_T0 - before * RZ_SYMBOL
     return start, row, force
 
 
@@ -67,12 +74,12 @@ def values(point):
         "rz_repeats":   RZ_REPEATS,
         "rz_row":       rz_row,
         "rz_force":     rz_force,
-        "rz_stop":      f"{RZ_T0 + (len(RZ_PATTERN) + 1) * SYMBOL + 1.0:g}",
-        "settle_force": steps(0.0, "force0", SETTLE_FORCE),
-        "settle_stop":  f"{SETTLE_STOP:g}",
+        "rz_stop":      f"{RZ_STOP:g}",
+        "settle_force": steps(0.0, "force0", settle_force()),
+        "settle_stop":  f"{RZ_SETTLE_STOP:g}",
         "supply_row":   supply_row,
         "supply_force": supply_force,
-        "supply_stop":  f"{RZ_T0 + (len(RZ_PATTERN) * RZ_REPEATS + 1) * SYMBOL + 1.0:g}",
+        "supply_stop":  f"{RZ_T0 + (len(RZ_PATTERN) * RZ_REPEATS + 1) * RZ_SYMBOL + 1.0:g}",
     })
     return found
 

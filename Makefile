@@ -5,6 +5,7 @@
 PYTHON     ?= python3
 KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG     := signoff/led_pixel.toml
+RZ_CONFIG  := signoff/rz_pixel.toml
 PIXEL_GDS  := build/gds/led_pixel.gds
 RUNS       ?=
 JOBS       ?= $(shell nproc)
@@ -68,6 +69,7 @@ guard-ring: layout
 
 signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) $(RZ_CONFIG)
 
 schematic: build
 	signoff sim -j $(JOBS) $(CONFIG) $(SCHEMATIC) --schematic --out build/signoff/schematic
@@ -75,8 +77,10 @@ schematic: build
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m "not long" tests
 
+# rz_pixel has no layout yet, so its sign-off holds the schematic
 check: test build guard-ring schematic
 	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) $(RZ_CONFIG)
 	$(MAKE) contacts
 	$(MAKE) datasheet
 

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -56,7 +57,8 @@ def test_ports_in_order(point):
 
 def test_subpixels_hold_the_pixel_devices(point):
     # every analog device of led_pixel appears once in each subpixel, with
-    # its nodes renamed and its size unchanged
+    # its nodes renamed and its size unchanged unless the cell has its own
+    own = tomllib.loads((ROOT / "design/rz_pixel.toml").read_text()).get("pixel", {})
     pixel = [line for line in instances(netlist.render(design.load(ROOT / "design/led_pixel.toml"), "led_pixel"))
              if not line[0].startswith("XU")]
     cell = {line[0]: line for line in instances(netlist.render(point, "rz_pixel"))}
@@ -66,7 +68,13 @@ def test_subpixels_hold_the_pixel_devices(point):
             assert name in cell, f"{name} is missing"
             nodes = [node if node in PORTS.split() else node + suffix for node in line[1:-3]]
             assert cell[name][1:-3] == nodes
-            assert cell[name][-3:] == line[-3:]
+            device = re.match(r"X([a-z0-9]+)_", line[0]).group(1)
+            device = "ccomp" if device == "cc" else device
+            if device in own:
+                entry = own[device]
+                assert cell[name][-3:] == [entry["model"], f"w={entry['w']}", f"l={entry['l']}"]
+            else:
+                assert cell[name][-3:] == line[-3:]
 
 
 def test_logic_per_subpixel(point):
@@ -82,8 +90,8 @@ def test_switch_drive_is_cross_coupled(point):
     assert cell["Xlsn_B_0"] == ["SEL_B", "FORCE_B", "VSS", "VSS"]
     assert cell["Xlsp_A_0"] == ["SEL_A", "SEL_B", "VDDA", "VDDA"]
     assert cell["Xlsp_B_0"] == ["SEL_B", "SEL_A", "VDDA", "VDDA"]
-    assert cell["Xsw_A_0"] == ["A_A", "SEL_A", "NB_A", "VDDA"]
-    assert cell["Xt1b_B_0"] == ["NB_B", "VBOOST", "VDDA", "VDDA"]
+    assert cell["Xsw_A_0"] == ["NB_A", "SEL_A", "VDDA", "VDDA"]
+    assert cell["Xt1b_B_0"] == ["A_B", "VBOOST", "NB_B", "VDDA"]
 
 
 def test_no_multiplier_in_the_cell(point):

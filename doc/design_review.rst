@@ -309,7 +309,10 @@ test that covers it now, or says plainly that none does yet.
      - high
      - The tile holds its last pixel ON while the other 31 switch. rz_pixel compares each ON symbol with
        the same symbol of the sequence run without the droop and the neighbours' currents.
-     - none yet, because neither block has a bench
+     - rz_pixel: the supply bench (benches/rz_pixel/supply.sp) runs the sequence twice and compares
+       symbol with symbol, with the figure code tested in tests/test_rz_figures.py; signoff run of
+       signoff/rz_pixel.toml at commit 055fe57 gives 2.11 % to 2.83 % on the schematic, listed as unmet.
+       The tile has no bench yet.
    * - 27
      - One tile figure cannot serve the ON and mismatch rows, because the pixel nearest a limit changes
        from sample to sample.
@@ -332,4 +335,6 @@ test that covers it now, or says plainly that none does yet.
      - medium
      - Schemes 1 and 2 count as one attempt, and the return-to-zero study includes at least one scheme
        that leaves every t1 gate still.
-     - none yet, because the return-to-zero study has not started
+     - return-to-zero study, sections 3.1 and 3.4: scheme 2 built and run at the three corners, 11 fC a
+       cell on each line at every edge (0.38 pC a row), against a net charge under 0.1 fC for the
+       kept scheme 3, which leaves every t1 gate still

@@ -1,0 +1,322 @@
+=====================================
+rz_pixel return-to-zero study
+=====================================
+
+1. Result
+=========
+
+rz_pixel carries two subpixels, A and B, each the analog part of led_pixel, and one
+sky130_fd_sc_hd__a211o_2 a subpixel, so that CTRL_A = DATA + FORCE_A and CTRL_B = DATA + FORCE_B.
+The boost of the forced-OFF subpixel is a second source t1b (2 × 7.8 µm / 0.5 µm) from node A to a
+switch at its source, with its gate on a static line VBOOST. The switch (a 5 µm / 0.5 µm thick-oxide
+PMOS) ties t1b's source to VDDA while the subpixel is forced OFF. Its gate SEL comes from one
+cross-coupled pair that lifts the complementary FORCE_A and FORCE_B to VDDA, so no t1 gate moves and
+no line of the cell swings with the pattern. The generator rz_bias is led_bias with one more output,
+VBOOST, from two diode replicas of t1b that carry IREF / 2 each, held at VDDA by the power-up hold.
+The cell keeps led_pixel's devices except Ccomp, which is 2 × 10 µm / 10.5 µm in place of 11.5 µm
+because the boost leaves node A higher at the end of the forced-OFF symbol.
+
+On the schematic the cell meets every binding row at tt, ss_cold and ff_hot except supply and
+power_up. The table gives the worst of the cell alone and at a row edge, from
+``signoff run -j 2 signoff/rz_pixel.toml`` at commit 055fe57 (no layout yet, so the rows hold the
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 16 24
+
+   * - Row (figure)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - on_current (dc.ion_ua)
+     - 404.77
+     - 403.98
+     - 405.73
+     - 345.6 to 422.4 µA
+   * - off_current (dc.ioff_na)
+     - 199.95
+     - 199.95
+     - 199.94
+     - at most 200 nA
+   * - settling (settle.err_3ns_pct)
+     - 3.22
+     - 3.83
+     - 4.79
+     - at most 10 %
+   * - overshoot (settle.overshoot_pct)
+     - 1.74
+     - 3.83
+     - 1.81
+     - at most 10 %
+   * - alternation_on (rz.on_err_pct)
+     - 2.84
+     - 3.83
+     - 5.39
+     - at most 10 %
+   * - alternation_off (rz.off_residue_pct)
+     - 0.099
+     - 0.099
+     - 0.099
+     - at most 10 %
+   * - supply (supply.ion_shift_pct)
+     - 2.11
+     - 2.25
+     - 2.83
+     - at most 2 %
+   * - isi_step (rz.step_err_pct), stretch
+     - -44.81
+     - -44.58
+     - -45.04
+     - none
+   * - isi_hold (rz.hold_err_pct), stretch
+     - -32.41
+     - -22.25
+     - -34.75
+     - none
+
+The ON symbol means are far below the final current (isi_step about -45 %) because the mean is taken
+over the whole 3 ns symbol from the logic edge, and the junction current needs about 1.5 ns to rise
+(ss_cold). The
+same means of led_pixel's isi bench (extracted) read -57.3 % to -54.8 % for a 01 step, and an 11 hold
+there differed from a step by about 56 points, against 10 to 22 points here, because every ON symbol of
+the cell starts from a forced-OFF symbol.
+
+2. Benches
+==========
+
+Every bench feeds the cell from rz_bias and gives each anode six LEDs. The row-edge cases draw the
+cell's own currents on VSOURCE, VCASC and VBOOST 31 more times through current-controlled sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Stimulus
+   * - dc
+     - each subpixel ON in its data symbol with the other forced OFF at the boost, with its VDDA at the
+       generator's and 5.3 mV lower, then each OFF by data; the forced-OFF current is read beside the
+       ON one
+   * - settle
+     - data ON throughout; A ON, forced OFF for one 3 ns symbol, then ON for 15 ns; then the same for B
+   * - rz
+     - FORCE swapping every 3 ns from the start, data 0 1 1 0 1 1 1 0 0 1 and one OFF symbol
+   * - supply
+     - the rz data nine times over, once alone and once beside 31 neighbours (one real cell and 30
+       copies of its line currents) that toggle every symbol, hold OFF and ON for 60 ns each, with a
+       5 % VDDA droop of 1 ns edges at 170 ns and its recovery at 230 ns
+   * - powerup
+     - led_pixel's two supply orders and dc sweeps, FORCE_B high, both anodes watched
+
+The copied row edge of the rz bench is compared with 32 real cells at tt, symbol by symbol with sign
+(tests/test_rz_row_edge.py, ``make check-long``); section 6 gives the run.
+
+3. Attempts
+===========
+
+Three boost schemes were tried (architecture, section 11.2). Schemes 1 and 2 move every t1 gate of the
+row at every edge and count as one attempt, of which scheme 2 was built. Scheme 3 was built with the
+switch on t1b's drain and then with the switch at t1b's source. Every figure in this section is the
+worst of the alone and row-edge cases on the schematic, from ``signoff sim -j 2 CONFIG BENCHES
+--schematic --corner CORNER`` with the product benches and figure code. The cell without any boost
+(t1b's switch held OFF, led_pixel's Ccomp) is given as the reference.
+
+The settings of each run are listed below. Entries not named are those of the committed design point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - Cell
+   * - 0
+     - no boost: the drain-switch cell of commit 60589ef with the switch gate tied to VDDA
+   * - 1
+     - scheme 2 (study/scheme2, commit 9b041d5): t1's gate switched between VSOURCE and a static
+       boost line by two thick-oxide PMOS (5 µm / 0.5 µm × 2) on FORCE_x and its complement; the
+       boost line from a second replica branch of 24 copies at 1.5 IREF each
+   * - 2a
+     - scheme 3, switch on t1b's drain (commit 60589ef): pair NMOS 2 / 0.5, PMOS 0.5 / 1, Ccomp 11.5 µm
+   * - 2b
+     - 2a with the pair at NMOS 8 / 0.5 and PMOS 2 / 0.5
+   * - 2c
+     - 2b with Ccomp 10.5 µm
+   * - 2d
+     - 2c with t1b at 4 fingers (and its replicas) and the switch 10 µm wide
+   * - 2e
+     - 2c with three times the generator's long-channel decoupling on VSOURCE, VCASC and VBOOST
+   * - 3a
+     - scheme 3, switch at t1b's source, as 2c (the committed point, commit 055fe57)
+   * - 3b
+     - 3a with led_pixel's Ccomp (11.5 µm)
+   * - 3c
+     - 3a with the generator's decoupling of VSOURCE, VCASC and VBOOST redrawn as 2 µm channels of
+       the same area
+
+The figures of each run follow; a dash marks a bench not run at that corner. The scheme 2 figures of
+settle and rz are taken against the dc bench's ON current, because the operating point of that deck
+stopped about 26 mV off on the local cascode gate and read its final current 3 µA low (the raw figures
+are 1 to 1.8 points worse at tt and the same at ss_cold and ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 23 23 23 23
+
+   * - Run
+     - err_3ns / overshoot, tt · ss_cold · ff_hot
+     - on_err, tt · ss_cold · ff_hot
+     - ion_shift, tt · ss_cold · ff_hot
+     - Kept or dropped
+   * - 0
+     - 3.60/0.91 · 3.76/5.01 · 6.47/1.35
+     - 3.73 · 1.81 · 4.97
+     - 2.37 · 1.77 · 3.19
+     - reference
+   * - 1
+     - 3.13/6.11 · 8.15/14.98 · 2.61/2.60
+     - 5.42 · 12.35 · 2.43
+     - 2.27 · 2.27 · 2.73
+     - dropped
+   * - 2a
+     - 2.61/5.89 · 6.23/14.38 · 1.73/1.89
+     - 5.05 · 11.82 · 1.83
+     - 2.84 · 3.04 · 3.22
+     - dropped
+   * - 2b
+     - — · 6.64/9.70 · 2.29/2.29
+     - — · 11.42 · 1.42
+     - —
+     - dropped
+   * - 2c
+     - 2.92/2.92 · 6.77/6.77 · 4.44/2.31
+     - 0.81 · 7.00 · 3.85
+     - 2.23 · 2.65 · 2.86
+     - dropped
+   * - 2d
+     - 2.10/2.05 · 6.90/6.90 · —
+     - 0.77 · 7.17 · —
+     - 2.16 · 2.55 · —
+     - dropped
+   * - 2e
+     - —
+     - —
+     - 2.16 · 2.54 · —
+     - dropped
+   * - 3a
+     - 3.22/1.74 · 3.83/3.83 · 4.79/1.81
+     - 2.84 · 3.83 · 5.39
+     - 2.11 · 2.25 · 2.83
+     - kept
+   * - 3b
+     - 1.69/1.83 · 4.79/8.72 · 4.33/1.80
+     - 2.63 · 8.09 · 2.03
+     - 2.23 · 2.32 · 3.08
+     - dropped
+   * - 3c
+     - —
+     - —
+     - — · 2.24 · 2.82
+     - dropped
+
+3.1 Scheme 2
+------------
+
+Scheme 2 puts on each line about 11 fC a cell at every edge (10.4 fC at ss_cold, 12.3 fC at ff_hot,
+net charge of the sensed line current over each symbol of the rz bench at tt), which is 0.38 pC a row.
+The hand figure of the architecture, 0.2 pF × 67 mV, gives 13.4 fC. The measured charge corresponds to
+0.14 pF of t1 gate and to the 84 mV that the boost line must sit away from VSOURCE at tt. Each data
+symbol then starts with t1's gate still settling, which gives 15 % overshoot and 12.3 % on_err at
+ss_cold, and three times wider switches made both worse (14.3 % and 17.2 %). Its supply figure is the
+lowest of any boost, but still over 2 % at every corner, and the boost line needs a second replica
+branch of 36 IREF (about 14.6 mA) in the generator. It was dropped.
+
+3.2 Scheme 3 with the switch on the drain
+-----------------------------------------
+
+With the switch between t1b's drain and node A, the first pair (2a) released the switch about 0.8 ns
+after the data symbol began at ss_cold, and t1b went on charging node A into the kick: 14.4 %
+overshoot against 5.0 % without the boost. A stronger pair (2b) cut this to 9.7 %, and a shorter
+Ccomp (2c) to 6.8 %, with 7.0 % on_err. The switch sits in series with t1b between node A and VDDA,
+where only about 0.4 V is left, so t1b runs in triode (its drain at 3.05 V while node A is at 2.87 V
+at ss_cold) and its current follows VDDA. The droop therefore cost more with this boost than without
+it at ss_cold (2.65 % against 1.77 %). A larger t1b and switch (2d) and more long-channel decoupling
+(2e) each moved the supply figure by about 0.1 point. The scheme was dropped for the source switch.
+
+3.3 Scheme 3 with the switch at the source
+------------------------------------------
+
+With the switch at t1b's source, t1b's drain stays on node A, the switch is fully on from VDDA, and
+the charge left on the switched node no longer lands on node A when the switch opens. At ss_cold this
+halved the error left by the boost (3.83 % against 6.77 % for 2c) and met every transient row with at
+least 4.6 points of margin at the three corners. With led_pixel's Ccomp (3b) the overshoot at ss_cold
+rose to 8.7 %, so the shorter Ccomp stays. The switch node swings to VDDA every symbol in each cell, so
+VBOOST moves more than with the drain switch (150 mV peak to peak at ff_hot with 31 neighbours against
+51 mV for 2c at ss_cold), but t1b only conducts while its subpixel is forced OFF.
+
+3.4 Net line charge of the kept scheme
+--------------------------------------
+
+In the rz bench at tt, the cell alone takes from VSOURCE a net charge of about -0.1 fC a symbol and
+from VBOOST under 0.1 fC, against 11 fC on each line for scheme 2. The Miller charge that returns
+within the symbol is larger: up to 18 fC on VSOURCE, 34 fC on VCASC and 7 fC on VBOOST at its largest
+running value over a symbol (integral of the sensed current from the symbol edge, against the current
+just before it), and it is the same in kind as led_pixel's.
+
+4. Supply row
+=============
+
+The supply row is not met, with 2.83 % at ff_hot as the best figure of the kept scheme (3a) and 2.27 %
+as the best of any boost (scheme 2). The figure compares ON-symbol means, and those are set by the
+turn-on transient, so they move with anything that moves the kick, unlike the steady ON current that
+led_pixel's supply row holds (1.29 % at worst on the schematic). Split by the part of the supply run
+(3a):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Part of the run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - neighbours toggling
+     - -1.94 to +1.80
+     - -1.37 to +1.19
+     - -2.95 to +2.65
+   * - droop, neighbours ON
+     - -2.11 to -1.44
+     - -2.24 to -1.27
+     - -2.25 to -1.50
+   * - recovery, neighbours ON
+     - -0.29 to +0.21
+     - -0.10 to +0.32
+     - -0.61 to +0.31
+
+The droop alone (the same run with the neighbours idle, 2c at ss_cold) gives -1.97 % at worst. The
+neighbours move VSOURCE by 62 mV and VCASC by 171 mV peak to peak at ff_hot. Three times the
+long-channel decoupling (2e) cut the swings at ss_cold by about a fifth (VCASC from 114 mV to 90 mV),
+and the same area in 2 µm channels (3c) left them at 62.2 mV and 171.1 mV at ff_hot, so at these
+speeds the lines are held mostly by the conductance of the generator's diode replicas. By hand, the 24
+replicas of t1 give VSOURCE about 17 Ω, which with 5 pF is a time constant of about 85 ps. The remedies left are a stiffer VCASC and VSOURCE (more replica current in the generator)
+or a cell whose ON-symbol mean depends less on the kick. Neither was tried, and the row stands in
+signoff/pending with its best figure.
+
+5. Power-up
+===========
+
+The powerup bench gives 297.5 nA at tt and 356.1 nA at ff_hot (2a), for the same reason as led_pixel's
+power_up row (bias-line study, section 8): the LED draws the 200 nA limit itself with its anode at VOFF.
+The cell adds no path of its own, since VBOOST is held at VDDA with the other lines, but it was not
+tried further.
+
+6. Runs
+=======
+
+Run 3a's figures in section 1 come from the sign-off of the committed point. The scheme 2 figures and
+its line charge come from study/scheme2 (netlists and decks written by ``python3 -m
+study.scheme2.netlist``, configurations study/scheme2/signoff.toml and scheme3.toml). The other runs
+were scratch configurations that point signoff at variant netlists rendered from the product templates
+with the entries of section 3, and their decks were not kept. The 32-cell comparison of section 2 was
+not run in this study.

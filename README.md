@@ -23,7 +23,8 @@ committed design point.
 
 The project needs the sign-off command `signoff`, Magic, Netgen, ngspice and KLayout on PATH, the
 sky130A kit under PDK_ROOT, and a Python that imports klayout in PYTHON_EXE. Only a run of
-`signoff run signoff/led_pixel.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+`signoff run signoff/led_pixel.toml` or `signoff run signoff/rz_pixel.toml` whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item stands in signoff/pending with its reason.
 
 The Python packages are numpy, scipy, jinja2, optuna, matplotlib and pytest, installed by
@@ -40,8 +41,8 @@ Each step of the tool writes a file that the next one reads.
 | refine       | `python3 -m scout_pixel refine`       | design/led_pixel.toml, design/led_pixel.refine.json        |
 | sweep        | `python3 -m scout_pixel sweep`        | benches/ccomp_sweep.sp, design/ccomp_sweep.json            |
 | benchmark    | `python3 -m scout_pixel benchmark`    | design/led_pixel.benchmark.json                            |
-| netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice                |
-| benches      | `python3 -m scout_pixel benches`      | benches/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp |
+| netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice |
+| benches      | `python3 -m scout_pixel benches`      | benches/*.sp, benches/rz_pixel/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp, tests/cases/rz_pixel/rz_32.sp |
 | layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
 | extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice                                |
 | datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
@@ -143,6 +144,31 @@ spread, and 30 samples leave about 13 % of sampling error on a sigma. A scratch 
 with mult= taken out of the merged netlist gave 3.96 %, close to the 3.9 % expected when the 288
 replica fingers share one draw of a single finger's mismatch (σrep = √12·σ1 against σ1/√24).
 
+### 3.1 Return-to-zero cell
+
+rz_pixel holds two subpixels from the same template as led_pixel's analog part, each driven by a
+sky130_fd_sc_hd__a211o_2 (CTRL = DATA + FORCE), and a boost source t1b in each subpixel on a static
+line VBOOST, switched at its source to VDDA while the subpixel is forced OFF. design/rz_pixel.toml holds
+the cell's own devices, and every other device comes from the pixel's design point. The generator
+rz_bias is led_bias with the VBOOST output. The return-to-zero study (doc/return_to_zero_study.rst)
+records the three boost schemes tried and why this one was kept. The cell has no layout yet, so
+`signoff run signoff/rz_pixel.toml`, which `make check` runs after led_pixel's, holds its rows on the
+schematic.
+
+| Bench   | Stimulus                                                                        | Figures                        |
+|---------|---------------------------------------------------------------------------------|--------------------------------|
+| dc      | each subpixel ON with the other forced OFF, near and far, then OFF by data       | ion_ua, ioff_na                |
+| settle  | one forced-OFF symbol, then ON for 15 ns, each subpixel, alone and at a row edge | err_3ns_pct, overshoot_pct     |
+| rz      | data 0 1 1 0 1 1 1 0 0 1 in 3 ns symbols, FORCE swapping, alone and at a row edge | on_err_pct, off_residue_pct, step_err_pct, hold_err_pct |
+| supply  | the rz data nine times, with and without the droop and 31 neighbours            | ion_shift_pct                  |
+| powerup | led_pixel's supply orders, both anodes                                          | junction_max_na                |
+
+The figure code is `python3 -m scout_pixel.figures rz_pixel.BENCH`. tests/cases/rz_pixel/rz_32.sp runs
+the rz bench's row edge with 32 real cells, and `make check-long` compares it symbol by symbol with the
+copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every symbol's mean and end).
+`signoff run -j 2 signoff/rz_pixel.toml` at commit 055fe57 took 4 min 25 s beside other runs on this
+machine, against the cell's 15 minutes.
+
 ## 4. Results
 
 `signoff run signoff/led_pixel.toml` (signoff 1.6c) ends in SIGNOFF OPEN. The pixel and the generator
@@ -161,6 +187,9 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | footprint_height        | 37.245 µm                               | 28.5 µm, stretch    | the published pixel's height            |
 | alternation_on          | 14.36 % at ff_hot                       | 10 %, stretch       | recharge of Ccomp in 3 ns (architecture section 3.3) |
 | fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
+| rz_pixel supply         | 2.83 % at ff_hot, schematic             | at most 2 %         | return-to-zero study, section 4         |
+| rz_pixel power_up       | 300.85 nA at ff_hot, schematic          | at most 200 nA      | as led_pixel's power_up                 |
+| rz_pixel rows and faults | met on the schematic, except the two above | drawn and extracted | no layout yet                       |
 
 power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no

@@ -91,19 +91,21 @@ def render(point, bench, **overrides):
     return template.render(**(values(point) | overrides))
 
 
-def write(point, folder="benches", cases="tests/cases"):
+def write_decks(render_deck, names, variants, folder, cases):
+    # each bench into folder, and each case (a bench with its overrides) into cases
     written = []
-    for bench in BENCHES:
-        path = Path(folder) / f"{bench}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render(point, bench))
-        written.append(path)
-    for case, (bench, overrides) in CASES.items():
-        path = Path(cases) / f"{case}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render(point, bench, **overrides))
-        written.append(path)
+    for name, target, overrides in ([(bench, Path(folder) / f"{bench}.sp", {}) for bench in names]
+                                    + [(bench, Path(cases) / f"{case}.sp", extra)
+                                       for case, (bench, extra) in variants.items()]):
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(render_deck(name, **overrides))
+        written.append(target)
     return written
+
+
+def write(point, folder="benches", cases="tests/cases"):
+    return write_decks(lambda bench, **overrides: render(point, bench, **overrides),
+                       BENCHES, CASES, folder, cases)
 
 
 def main(design_path=design.DESIGN, folder="benches", rz_path=design.RZ_DESIGN):

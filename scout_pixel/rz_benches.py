@@ -2,8 +2,6 @@
 # rz_benches.py : rz_pixel bench decks from their templates
 # ==========================================================================
 
-from pathlib import Path
-
 from scout_pixel import benches, design, netlist
 from scout_pixel.benches import (EDGE, RZ_PATTERN, RZ_REPEATS, RZ_SETTLE_GAP, RZ_SETTLE_HOLD,
                                  RZ_SETTLE_LEAD, RZ_SETTLE_OFF, RZ_SETTLE_STOP, RZ_STOP,
@@ -90,15 +88,5 @@ def render(point, bench, **overrides):
 
 
 def write(point, folder="benches/rz_pixel", cases="tests/cases/rz_pixel"):
-    written = []
-    for bench in BENCHES:
-        path = Path(folder) / f"{bench}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render(point, bench))
-        written.append(path)
-    for case, (bench, overrides) in CASES.items():
-        path = Path(cases) / f"{case}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render(point, bench, **overrides))
-        written.append(path)
-    return written
+    return benches.write_decks(lambda bench, **overrides: render(point, bench, **overrides),
+                               BENCHES, CASES, folder, cases)

@@ -10,6 +10,7 @@ import pytest
 
 from scout_pixel import benches
 from scout_pixel.figures import __main__ as figures_main
+from scout_pixel.figures import settle as led_settle
 from scout_pixel.figures.rz_pixel import dc, powerup, rz, settle, supply
 from scout_pixel.waves import MeasureError, read_table
 
@@ -270,7 +271,7 @@ def settle_table(shapes=None, peaks=None, delay=DELAY):
         shape = (shapes or {}).get(subpixel, turn_on())
         peak = (peaks or {}).get(subpixel, 2.8)
         offsets = np.concatenate((np.arange(0, 4 * NS, 10e-12), np.arange(4 * NS, end - start, 200e-12),
-                                  [settle.SETTLE_DELAY, end - start]))
+                                  [led_settle.SETTLE_DELAY, end - start]))
         offsets = np.unique(offsets)
         current = [(0.0, final), (start - 0.5 * NS, final), (start - 0.2 * NS, 0.0)]
         current += list(zip(start + offsets, shape(offsets, final)))

@@ -4,14 +4,10 @@
 
 from pathlib import Path
 
-import numpy as np
-
 from scout_pixel import benches
-from scout_pixel.figures import cases
+from scout_pixel.figures import cases, settle
 from scout_pixel.figures.rz_pixel import SUBPIXELS, finals
 from scout_pixel.waves import MeasureError, crossing, read_log, read_table, vector
-
-SETTLE_DELAY = 3e-9
 
 # The held window that ends with the run is short by the logic delay, so
 # both lengths are allowed 1 ns.
@@ -58,23 +54,7 @@ def window(time, ctrl, level):
 
 def measure(time, current, ctrl, node_a, vdda, level, final):
     start, end = window(time, ctrl, level)
-    settled = start + SETTLE_DELAY
-
-    # error from 3 ns after the CTRL crossing to the window end, edge point included
-    late = (time > settled) & (time <= end)
-    tail = np.concatenate((np.interp([settled], time, current), current[late]))
-    err = float(np.max(np.abs(tail - final))) / final * 100.0
-
-    # overshoot over the window, never negative
-    inside = (time >= start) & (time <= end)
-    over = max(0.0, float(np.max(current[inside] - final)) / final * 100.0)
-
-    # node A peak against the pixel's VDDA
-    peak_index = np.flatnonzero(inside)[np.argmax(node_a[inside])]
-    peak = float(node_a[peak_index])
-    margin = (float(vdda[peak_index]) - peak) * 1e3
-    return {"err_3ns_pct": err, "overshoot_pct": over,
-            "node_a_peak_v": peak, "node_a_margin_mv": margin}
+    return settle.window_figures(time, current, node_a, vdda, start, end, final)
 
 
 RULES = {

@@ -318,5 +318,8 @@ Run 3a's figures in section 1 come from the sign-off of the committed point. The
 its line charge come from study/scheme2 (netlists and decks written by ``python3 -m
 study.scheme2.netlist``, configurations study/scheme2/signoff.toml and scheme3.toml). The other runs
 were scratch configurations that point signoff at variant netlists rendered from the product templates
-with the entries of section 3, and their decks were not kept. The 32-cell comparison of section 2 was
-not run in this study.
+with the entries of section 3, and their decks were not kept. The 32-cell comparison of section 2
+(``pytest -m long tests/test_rz_row_edge.py`` at commit 055fe57, 3 min 40 s with the two decks on two
+threads) passed: the copied and the real row edge agreed within 5.6e-5 points on every symbol's mean
+and within 2.3e-5 points on every symbol's end. Whether it would catch a miscounted copy was not
+tried.

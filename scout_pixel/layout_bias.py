@@ -4,10 +4,12 @@
 
 from pathlib import Path
 
-from scout_pixel import design, layout
-from scout_pixel.layout import (BAR, DEVICE_GAP, EPILOGUE, MV_TAP_DIFF, NDIFF_NWELL,
-                                PROLOGUE, TAP_WIDTH, WELL_MV, Device, LayoutError, Tcl, run_magic,
-                                snap)
+from scout_pixel import design
+from scout_pixel.layout import cell
+from scout_pixel.layout.cell import EPILOGUE, PROLOGUE, run_magic
+from scout_pixel.layout.devices import (BAR, DEVICE_GAP, MV_TAP_DIFF, NDIFF_NWELL, TAP_WIDTH,
+                                        WELL_MV, Device, LayoutError, snap)
+from scout_pixel.layout.routing import Tcl
 
 TOP   = "led_bias"
 TCL   = Path("build/magic/led_bias.tcl")
@@ -226,7 +228,7 @@ class Bias:
 # --------------------------------------------------------------------------
 
 def write_tcl(point, path=TCL, gds=GDS):
-    return layout.write_tcl(point, path, gds, cell=Bias)
+    return cell.write_tcl(point, path, gds, cell=Bias)
 
 
 def main(design_path=design.DESIGN):

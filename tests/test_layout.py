@@ -88,7 +88,7 @@ def test_unknown_model_refused(point):
 
 
 def test_a21o_well_spacing_guarded(point, monkeypatch):
-    monkeypatch.setattr(layout, "A21O_WELL_GAP", 0.69)
+    monkeypatch.setattr(layout.placement, "A21O_WELL_GAP", 0.69)
     with pytest.raises(layout.LayoutError, match="2 um"):
         layout.Pixel(point)
 

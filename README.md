@@ -60,6 +60,15 @@ Magic from the Tcl that the tool writes, with the kit's sky130_fd_sc_hd__a21o re
 build time. `make build` draws both layouts, and `make check` runs the guard-ring check
 (`make guard-ring`, a KLayout script run with PYTHON_EXE) before signoff.
 
+The layout writer (scout_pixel/layout) is split by device group into devices, ring, routing,
+placement and cell modules, which led_pixel and led_bias share and rz_pixel will use. The placement of
+one subpixel's devices takes an origin and a mirror flag, so that rz_pixel can hold two mirrored
+subpixels, and led_pixel places its one subpixel unmirrored. `make test` compares the Tcl of both
+layouts with the digests in tests/fixtures/layout_split.json. `make check-long` draws both layouts
+with Magic from the tree before the split and from the current tree and XORs them layer by layer with
+KLayout, and it XORs a mirrored led_pixel with the mirror image of led_pixel. At the split neither
+XOR found a differing shape.
+
 The pixel is signed off on signoff's own extraction with wiring resistance. The generator is signed off
 on the project's extraction (`extracted` in its cell entry), which Magic writes from the flattened
 layout with the same capacitance rules and with its parallel fingers and capacitor units merged

@@ -176,8 +176,8 @@ The figure code is `python3 -m scout_pixel.figures rz_pixel.BENCH`. tests/cases/
 the rz bench's row edge with 32 real cells, and `make check-long` compares it symbol by symbol with the
 copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every symbol's mean and end).
 At commit 055fe57 the two agreed within 5.6e-5 points, and the test took 3 min 40 s.
-`signoff run -j 2 signoff/rz_pixel.toml` at commit 055fe57 took 4 min 25 s beside other runs on this
-machine, against the cell's 15 minutes.
+In the clean-clone `.ci/run` of commit e4741f9 (empty HOME, pinned to 2 cores with taskset), the
+sign-off of rz_pixel took 280 s of spec, against the cell's 15 minutes, and the whole run 12 min 52 s.
 
 ## 4. Results
 

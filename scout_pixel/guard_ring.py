@@ -149,14 +149,14 @@ def net_name(net):
     return net.name or ""
 
 
-def anode_devices(found):
-    """Devices on ANODE, and on the unlabelled nodes that they share.
+def anode_devices(found, anode=ANODE):
+    """Devices on the anode, and on the unlabelled nodes that they share.
 
     In the pixel these are t3 and t4 on ANODE, then t2, t3 and t7 on node D.
     """
-    on_anode = [entry for entry in found if any(net_name(net) == ANODE for net in entry["nets"])]
+    on_anode = [entry for entry in found if any(net_name(net) == anode for net in entry["nets"])]
     if not on_anode:
-        raise GuardRingError(f"no device has a source or drain on the net labelled {ANODE}")
+        raise GuardRingError(f"no device has a source or drain on the net labelled {anode}")
     inner = {net.cluster_id for entry in on_anode for net in entry["nets"] if not net_name(net)}
     chosen = list(on_anode)
     for entry in found:
@@ -180,13 +180,17 @@ def rings(ptap):
     return found
 
 
-def check(path, cell=None):
+def check(path, cell=None, anodes=(ANODE,)):
+    # one closed ring for each anode's devices; the counts of anode gates
     layout, top = read(path, cell)
     l2n, region, gate, source_drain = extract(layout, top)
     ptap = (region["tap"] & region["psdm"]).merged()
     found = devices(l2n, gate, source_drain, region["hvi"])
-    anode = anode_devices(found)
-    um = layout.dbu
+    return [check_anode(l2n, region, ptap, found, name, layout.dbu) for name in anodes]
+
+
+def check_anode(l2n, region, ptap, found, name, um):
+    anode = anode_devices(found, name)
 
     around = None
     for ring, inside in rings(ptap):
@@ -198,7 +202,7 @@ def check(path, cell=None):
         for entry in anode:
             box += entry["gate"]
         box = box.bbox()
-        raise Finding(f"ring open: no closed p-tap ring around the {len(anode)} anode gate(s) in "
+        raise Finding(f"ring open: no closed p-tap ring around the {len(anode)} {name} gate(s) in "
                       f"({box.left * um:.2f}, {box.bottom * um:.2f}) to "
                       f"({box.right * um:.2f}, {box.top * um:.2f})")
 
@@ -206,12 +210,12 @@ def check(path, cell=None):
     thin = [entry for entry in found if not entry["thick"] and not (entry["gate"] & inside).is_empty()]
     if thin:
         where = ", ".join(f"({e['at'].x * um:.2f}, {e['at'].y * um:.2f})" for e in thin)
-        raise Finding(f"logic device inside the ring: {len(thin)} thin-oxide gate(s) at {where}")
+        raise Finding(f"logic device inside the {name} ring: {len(thin)} thin-oxide gate(s) at {where}")
 
     piece = next(iter(ring.each())).decompose_convex()[0]
     probe = l2n.probe_net(region["tap"], piece.bbox().center())
     if probe is None or net_name(probe) != GROUND:
-        raise Finding(f"ring not on {GROUND}: its net is {net_name(probe) if probe else 'unknown'}")
+        raise Finding(f"{name} ring not on {GROUND}: its net is {net_name(probe) if probe else 'unknown'}")
     return len(anode)
 
 
@@ -223,17 +227,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="guard_ring", description="p-tap guard ring of the pixel")
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--anode", action="append", help=f"anode net, once for each ring (default {ANODE})")
     arguments = parser.parse_args(argv)
+    anodes = arguments.anode or [ANODE]
     try:
-        count = check(arguments.gds, arguments.cell)
+        counts = check(arguments.gds, arguments.cell, anodes)
     except GuardRingError as error:
         print(f"guard ring: error: {error}", file=sys.stderr)
         return 2
     except Finding as finding:
         print(f"guard ring: FAIL: {finding}")
         return 1
-    print(f"guard ring: pass: closed p-tap ring on {GROUND} around {count} anode gate(s), "
-          f"no thin-oxide gate inside")
+    for name, count in zip(anodes, counts):
+        print(f"guard ring: pass: closed p-tap ring on {GROUND} around {count} {name} gate(s), "
+              f"no thin-oxide gate inside")
     return 0
 
 

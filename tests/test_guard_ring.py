@@ -30,14 +30,15 @@ class Case:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("case")
+        self.offset = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+        self.top.shapes(index).insert(db.DBox(x0 + self.offset, y0, x1 + self.offset, y1))
 
     def text(self, layer, name, x, y):
         index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DText(name, x, y))
+        self.top.shapes(index).insert(db.DText(name, x + self.offset, y))
 
     def contact(self, x, y, net=None):
         self.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -89,7 +90,7 @@ def test_closed_ring_passes(tmp_path, capsys):
     path = pixel_like(tmp_path).write(tmp_path / "closed.gds")
     code, text = run(path, capsys)
     assert code == 0, text
-    assert "pass" in text and "around 1 anode gate" in text
+    assert "pass" in text and "around 1 ANODE gate" in text
 
 
 @pytest.mark.parametrize("missing", ["bottom", "top", "left", "right"])
@@ -112,7 +113,7 @@ def test_ring_open_by_a_hair_fails(tmp_path, capsys):
     assert code == 1 and "ring open" in text
 
 
-@pytest.mark.parametrize("x, code, message", [(4.6, 1, "logic device inside the ring"),
+@pytest.mark.parametrize("x, code, message", [(4.6, 1, "logic device inside the ANODE ring"),
                                              (7.3, 0, "pass")])
 def test_thin_device_inside_fails_just_outside_passes(tmp_path, capsys, x, code, message):
     case = pixel_like(tmp_path)
@@ -215,3 +216,54 @@ def test_script_runs_standalone(tmp_path):
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 1
     assert "ring open" in done.stdout
+
+
+# --------------------------------------------------------------------------
+# Two subpixels, a ring each
+# --------------------------------------------------------------------------
+
+def two_rings(open_side=None, logic_in=None):
+    # ring A from x = 0, ring B from x = 10, each around one thick device
+    case = Case()
+    for name, offset in (("A", 0.0), ("B", 10.0)):
+        case.offset = offset
+        case.device(2.0, net=f"ANODE_{name}")
+        case.ring(sides=[side for side in ("bottom", "top", "left", "right") if (name, side) != open_side])
+        if logic_in == name:
+            case.box(DIFF, 4.6, 2.0, 5.6, 6.0)
+            case.box(POLY, 5.0, 1.5, 5.2, 6.5)
+    case.offset = 0.0
+    case.device(19.0, thick=False, net=None)
+    return case
+
+
+def run_rings(path, capsys):
+    code = guard_ring.main([str(path), "--anode", "ANODE_A", "--anode", "ANODE_B"])
+    out = capsys.readouterr()
+    return code, out.out + out.err
+
+
+def test_both_subpixel_rings_closed_pass(tmp_path, capsys):
+    code, text = run_rings(two_rings().write(tmp_path / "two.gds"), capsys)
+    assert code == 0, text
+    assert "around 1 ANODE_A gate" in text and "around 1 ANODE_B gate" in text
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_one_subpixel_ring_open_fails(tmp_path, capsys, side):
+    code, text = run_rings(two_rings(open_side=("B", side)).write(tmp_path / "open_b.gds"), capsys)
+    assert code == 1
+    assert "ring open" in text and "ANODE_B" in text
+
+
+def test_logic_device_inside_one_subpixel_ring_fails(tmp_path, capsys):
+    code, text = run_rings(two_rings(logic_in="A").write(tmp_path / "logic_a.gds"), capsys)
+    assert code == 1
+    assert "logic device inside the ANODE_A ring" in text
+
+
+def test_missing_second_anode_fails(tmp_path, capsys):
+    path = pixel_like(tmp_path).write(tmp_path / "one.gds")
+    code = guard_ring.main([str(path), "--anode", "ANODE", "--anode", "ANODE_B"])
+    assert code == 2
+    assert "ANODE_B" in capsys.readouterr().err

@@ -1,5 +1,5 @@
 # ==========================================================================
-# extract.py : Magic extraction of led_bias with merged fingers
+# extract.py : Magic extraction of the generators with merged fingers
 # ==========================================================================
 
 import re
@@ -10,6 +10,9 @@ from scout_pixel import layout, layout_bias, netlist
 FOLDER = Path("build/merged")
 MERGED = FOLDER / "led_bias.spice"
 FULL   = FOLDER / "led_bias.full.spice"
+
+RZ_MERGED = FOLDER / "rz_bias.spice"
+RZ_FULL   = FOLDER / "rz_bias.full.spice"
 
 DEVICE   = re.compile(r"^X\S+(\s+\S+){4}\s+sky130_fd_pr__\S+(\s+[A-Za-z]+=\S+)*$")
 CAPACITY = re.compile(r"^C\S+\s+\S+\s+\S+\s+[0-9.eE+-]+[a-zA-Z]*(\s+\$.*)?$")
@@ -80,4 +83,7 @@ def extract(gds=layout_bias.GDS, out=MERGED, merge=True, cell=layout_bias.TOP,
 
 def main(full=False):
     path = extract(out=FULL if full else MERGED, merge=not full)
+    print(f"wrote {path}")
+    path = extract(layout_bias.RZ_GDS, RZ_FULL if full else RZ_MERGED, merge=not full,
+                   cell=layout_bias.RZ_TOP, ports=layout_bias.RZ_PORTS)
     print(f"wrote {path}")

@@ -1,11 +1,11 @@
 # ==========================================================================
-# layout_bias.py : Magic Tcl writer and GDS build of led_bias
+# layout_bias.py : Magic Tcl writer and GDS build of the generators
 # ==========================================================================
 
 from pathlib import Path
 
 from scout_pixel import design
-from scout_pixel.layout import cell
+from scout_pixel.layout import cell as cell_module
 from scout_pixel.layout.cell import EPILOGUE, PROLOGUE, run_magic
 from scout_pixel.layout.devices import (BAR, DEVICE_GAP, MV_TAP_DIFF, NDIFF_NWELL, TAP_WIDTH,
                                         WELL_MV, Device, LayoutError, snap)
@@ -15,6 +15,11 @@ TOP   = "led_bias"
 TCL   = Path("build/magic/led_bias.tcl")
 GDS   = Path("build/gds/led_bias.gds")
 PORTS = ("VDDA", "VCORE", "VSS", "EN", "IREF", "VSOURCE", "VCASC")
+
+RZ_TOP   = "rz_bias"
+RZ_TCL   = Path("build/magic/rz_bias.tcl")
+RZ_GDS   = Path("build/gds/rz_bias.gds")
+RZ_PORTS = PORTS + ("VBOOST",)
 
 # --------------------------------------------------------------------------
 # Floorplan
@@ -51,6 +56,26 @@ P_ROWS = (
 TRUNKS = ("VSS", "IREF", "SINK", "CSINK", "VSOURCE", "VCASC", "RA", "VDDA",
           "EN_HV", "HOLD", "SHIFT", "EN", "VCORE")
 
+# rz_bias: led_bias with the boost branch. The sink, its gate and its hold
+# join the mirror row and the two EN_HV rows; the replica and its
+# decoupling take one more p-row on their gate, VBOOST.
+BOOST_N = {
+    0: (("boost_sink", 0, 1, "VSS", "BSINK"),),
+    1: (("boost_gate", 0, 1, "BSINK", "VBOOST"),),
+}
+BOOST_P = {
+    8: (("boost_hold", 0, 1, "VDDA", "VBOOST"),),
+}
+BOOST_P_ROWS = (
+    ("VBOOST",  (("boost_rep", 0, 1, "VDDA", "VBOOST"), ("boost_dec", 0, 1, "VDDA", "VDDA"))),
+)
+BOOST_TRUNKS = ("BSINK", "VBOOST")
+
+
+def grown(rows, extra):
+    return tuple((gate, parts + extra.get(index, ())) for index, (gate, parts) in enumerate(rows))
+
+
 TRUNK_WIDTH = 0.80
 TRUNK_PITCH = 1.40
 CHANNEL     = 0.40   # cell edge to the first trunk
@@ -61,6 +86,12 @@ EDGE        = 0.40
 
 
 class Bias:
+    top    = TOP
+    ports  = PORTS
+    n_rows = N_ROWS
+    p_rows = P_ROWS
+    trunks = TRUNKS
+
     def __init__(self, point):
         self.point = point
         self.rows = []
@@ -85,16 +116,16 @@ class Bias:
 
     def plan(self):
         self.trunk_x = {net: snap(CHANNEL + TRUNK_WIDTH / 2 + k * TRUNK_PITCH)
-                        for k, net in enumerate(TRUNKS)}
-        x0 = snap(CHANNEL + len(TRUNKS) * TRUNK_PITCH + WELL_MARGIN + 0.4)
+                        for k, net in enumerate(self.trunks)}
+        x0 = snap(CHANNEL + len(self.trunks) * TRUNK_PITCH + WELL_MARGIN + 0.4)
 
         # n-rows, each on a p-tap strip
         self.ptaps = []
         y = EDGE
-        for gate, row in N_ROWS:
+        for gate, row in self.n_rows:
             parts = self.parts(row)
             if any(device.spec["pmos"] or not device.spec["thick"] for device, _, _ in parts):
-                raise LayoutError("led_bias n-rows hold thick-oxide n-devices only")
+                raise LayoutError(f"{self.top} n-rows hold thick-oxide n-devices only")
             self.ptaps.append((x0, y, 0.0, snap(y + TAP_WIDTH)))
             y = snap(y + TAP_WIDTH + TAP_PTAP)
             self.place_row(parts, gate, x0, y)
@@ -106,10 +137,10 @@ class Bias:
         self.well_y0 = snap(max(self.well_y0, top + 0.3))
         y = snap(self.well_y0 + WELL_MV)
         self.ntaps = []
-        for gate, row in P_ROWS:
+        for gate, row in self.p_rows:
             parts = self.parts(row)
             if not all(device.spec["pmos"] and device.spec["thick"] for device, _, _ in parts):
-                raise LayoutError("led_bias p-rows hold thick-oxide p-devices only")
+                raise LayoutError(f"{self.top} p-rows hold thick-oxide p-devices only")
             self.ntaps.append((x0, y, 0.0, snap(y + TAP_WIDTH)))
             y = snap(y + TAP_WIDTH + MV_TAP_DIFF)
             self.place_row(parts, gate, x0, y)
@@ -160,7 +191,7 @@ class Bias:
 
     def draw(self):
         t = self.tcl
-        t.add(PROLOGUE.format(top=TOP))
+        t.add(PROLOGUE.format(top=self.top))
 
         t.comment("devices from the kit generators")
         for row in self.rows:
@@ -183,9 +214,9 @@ class Bias:
         t.comment("trunks on met3, labelled at the top")
         for net, x in self.trunk_x.items():
             t.rect("m3", x - TRUNK_WIDTH / 2, 0, x + TRUNK_WIDTH / 2, self.height)
-            if net in PORTS:
+            if net in self.ports:
                 t.label(net, "m3", x - TRUNK_WIDTH / 2, self.height - 0.5, x + TRUNK_WIDTH / 2,
-                        self.height, PORTS.index(net) + 1)
+                        self.height, self.ports.index(net) + 1)
         t.add(EPILOGUE.format(gds="$gds_path"))
         return t.text()
 
@@ -215,7 +246,7 @@ class Bias:
         x1 = max(device.gate_span[1] for device, _, _ in parts)
         y = max(device.gate_y for device, _, _ in parts)
         if len({device.gate_y for device, _, _ in parts}) > 1:
-            raise LayoutError(f"led_bias row {index} mixes device types")
+            raise LayoutError(f"{self.top} row {index} mixes device types")
         # the via sits left of the first stripe, clear of its met1
         xv = snap(min(device.x for device, _, _ in parts) - 0.35)
         t.rect("m1", xv, y - 0.115, x1, y + 0.115)
@@ -223,17 +254,29 @@ class Bias:
         self.to_trunk(row["gate"], xv, y, height=0.26)
 
 
+class RzBias(Bias):
+    top    = RZ_TOP
+    ports  = RZ_PORTS
+    n_rows = grown(N_ROWS, BOOST_N)
+    p_rows = grown(P_ROWS, BOOST_P) + BOOST_P_ROWS
+    trunks = TRUNKS + BOOST_TRUNKS
+
+
 # --------------------------------------------------------------------------
 # Entry points
 # --------------------------------------------------------------------------
 
-def write_tcl(point, path=TCL, gds=GDS):
-    return cell.write_tcl(point, path, gds, cell=Bias)
+def write_tcl(point, path=TCL, gds=GDS, cell=Bias):
+    return cell_module.write_tcl(point, path, gds, cell=cell)
 
 
-def main(design_path=design.DESIGN):
-    point = design.load(design_path)
-    bias = write_tcl(point)
-    print(f"wrote {TCL}")
-    run_magic(TCL, GDS)
-    print(f"wrote {GDS} ({bias.width:.2f} x {bias.height:.2f} um)")
+def build(point, cell, path, gds):
+    drawing = write_tcl(point, path, gds, cell=cell)
+    print(f"wrote {path}")
+    run_magic(path, gds)
+    print(f"wrote {gds} ({drawing.width:.2f} x {drawing.height:.2f} um)")
+
+
+def main(design_path=design.DESIGN, rz_path=design.RZ_DESIGN):
+    build(design.load(design_path), Bias, TCL, GDS)
+    build(design.load_rz(rz_path, design_path), RzBias, RZ_TCL, RZ_GDS)

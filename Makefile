@@ -54,7 +54,7 @@ benches:
 layout: netlists
 	$(PYTHON) -m scout_pixel layout
 
-# led_bias is signed off on this extraction, fingers merged
+# led_bias is signed off on this extraction, fingers merged; rz_bias has its own beside it
 merged: layout
 	$(PYTHON) -m scout_pixel extract
 

@@ -43,8 +43,8 @@ Each step of the tool writes a file that the next one reads.
 | benchmark    | `python3 -m scout_pixel benchmark`    | design/led_pixel.benchmark.json                            |
 | netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice |
 | benches      | `python3 -m scout_pixel benches`      | benches/*.sp, benches/rz_pixel/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp, tests/cases/rz_pixel/rz_32.sp |
-| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds |
-| extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice                                |
+| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
+| extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice, build/merged/rz_bias.spice    |
 | datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
 
 The design point, the netlists and the benches are generated and committed. The sizing steps between
@@ -163,6 +163,17 @@ rz_bias is led_bias with the VBOOST output. The return-to-zero study (doc/return
 records the three boost schemes tried and why this one was kept. The cell has no layout yet, so
 `signoff run signoff/rz_pixel.toml`, which `make check` runs after led_pixel's, holds its rows on the
 schematic.
+
+rz_bias is drawn by led_bias's writer (scout_pixel/layout_bias.py), grown by the boost branch with
+every finger drawn. mnboost is placed in the mirror row, gateb and holdb in the two EN_HV rows, and the
+replica repb, in t1b's own 7.8/0.5 µm fingers, shares one more p-row with decb on their gate VBOOST.
+BSINK and VBOOST get their own met3 trunks, and VBOOST is labelled as the eighth port. The GDS measures
+331.5 µm by 186.96 µm (61977 µm², against 57675 µm² for led_bias). `python3 -m scout_pixel extract`
+writes its merged netlist, 23 instances, into build/merged/rz_bias.spice. signoff/rz_pixel.toml does
+not name this layout yet. With a scratch copy that names the GDS and the merged netlist, `signoff run
+--only drc,lvs` found no DRC violation on the kit's KLayout deck or Magic's rules and matched the
+schematic with sizes, and `--only pex` accepted the merged netlist with 6972.7 fF of wiring, as much as
+Magic's own extraction.
 
 | Bench   | Stimulus                                                                        | Figures                        |
 |---------|---------------------------------------------------------------------------------|--------------------------------|

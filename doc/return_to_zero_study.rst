@@ -154,6 +154,9 @@ The settings of each run are listed below. Entries not named are those of the co
    * - 3c
      - 3a with the generator's decoupling of VSOURCE, VCASC and VBOOST redrawn as 2 µm channels of
        the same area
+   * - 3d
+     - 3a with four times the current and the devices of the generator's VCASC diode (mn_casc and
+       mp_casc at 32 copies)
 
 The figures of each run follow; a dash marks a bench not run at that corner. The scheme 2 figures of
 settle and rz are taken against the dc bench's ON current, because the operating point of that deck
@@ -218,6 +221,11 @@ are 1 to 1.8 points worse at tt and the same at ss_cold and ff_hot).
      - —
      - —
      - — · 2.24 · 2.82
+     - dropped
+   * - 3d
+     - —
+     - —
+     - — · — · 2.71
      - dropped
 
 3.1 Scheme 2
@@ -299,8 +307,10 @@ neighbours move VSOURCE by 62 mV and VCASC by 171 mV peak to peak at ff_hot. Thr
 long-channel decoupling (2e) cut the swings at ss_cold by about a fifth (VCASC from 114 mV to 90 mV),
 and the same area in 2 µm channels (3c) left them at 62.2 mV and 171.1 mV at ff_hot, so at these
 speeds the lines are held mostly by the conductance of the generator's diode replicas. By hand, the 24
-replicas of t1 give VSOURCE about 17 Ω, which with 5 pF is a time constant of about 85 ps. The remedies left are a stiffer VCASC and VSOURCE (more replica current in the generator)
-or a cell whose ON-symbol mean depends less on the kick. Neither was tried, and the row stands in
+replicas of t1 give VSOURCE about 17 Ω, which with 5 pF is a time constant of about 85 ps. Four times
+the current in the VCASC diode (3d, 6 IREF more in the generator) took the figure at ff_hot only from
+2.83 % to 2.71 %. The remedies left are a stiffer VSOURCE (more replica current in the generator) or a cell
+whose ON-symbol mean depends less on the kick. Neither was tried, and the row stands in
 signoff/pending with its best figure.
 
 5. Power-up

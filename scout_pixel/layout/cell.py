@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from scout_pixel import design
-from scout_pixel.layout.devices import (A21O_CELL, A21O_HEIGHT, ANODE_M4, CL_STRAP, COL_WIDTH,
+from scout_pixel.layout.devices import (A21O_CELL, A21O_HEIGHT, A21O_NWELL, A21O_WIDTH, ANODE_M4, CL_STRAP, COL_WIDTH,
                                         EDGE_M3, M4_SPACE, MIM_CAPM_M3, MIM_M3, MIM_PLATE_SPACE,
                                         PAD_M3, PIN_A1, PIN_A2, PIN_B1, PIN_X, VCORE_WIDTH,
                                         VOFF_WIDTH, VSS_WIDTH, WELL_EDGE, LayoutError, devices,
@@ -106,7 +106,13 @@ class Pixel(Subpixel, Ring, Routing):
     next to COL.
     """
 
-    ports = PORTS
+    ports        = PORTS
+    cell_nwell   = A21O_NWELL
+    cell_width   = A21O_WIDTH
+    pin_x        = PIN_X
+    pin_row      = PIN_B1
+    pin_row_prev = PIN_A1
+    pin_col      = PIN_A2
 
     def __init__(self, point):
         self.point = point
@@ -133,7 +139,7 @@ class Pixel(Subpixel, Ring, Routing):
         self.width = snap(max(self.well_lv.x1 + WELL_EDGE, self.ring_min_right,
                               self.ring_min_width))
         # the MIM plates sit above the ROW and ROW_PREV pin pads on met3
-        pads = max(self.a21o(*PIN_B1)[1], self.a21o(*PIN_A1)[1]) + VIA[2][1] / 2 + VIA[2][3][1]
+        pads = max(self.a21o(*self.pin_row)[1], self.a21o(*self.pin_row_prev)[1]) + VIA[2][1] / 2 + VIA[2][3][1]
         self.cap_y0 = snap(pads + max(MIM_PLATE_SPACE, MIM_CAPM_M3 - MIM_M3))
         tallest = max(2 * cap.half_h for cap in (self.pas["ccl"], self.pas["cn"]))
         self.height = snap(max(max(self.well_b.y1, self.well_lv.y1) + WELL_EDGE,
@@ -157,11 +163,10 @@ class Pixel(Subpixel, Ring, Routing):
 
         # COL at the a21o A2 pin, or the nearest free place left of the
         # CTRL riser and right of the node A riser
-        self.col_y = snap(self.ring_top + 1.0)
+        pin, self.col_y = self.col_at()
         half = COL_WIDTH / 2 + m4
         blocked = [(self.vcore_cx - VCORE_WIDTH / 2 - half, w)]
-        pin = self.a21o(*PIN_A2)[0]
-        self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*PIN_X)[0] - 0.5,
+        self.col_cx = self.free_x(self.a_rise_x + 0.6, self.a21o(*self.pin_x)[0] - 0.5,
                                   blocked, prefer=pin, what="COL bus")
 
         # VOFF next to COL, so that the MIMs have the band above the ring;
@@ -203,6 +208,10 @@ class Pixel(Subpixel, Ring, Routing):
             space = M4_SPACE if max(right - left0, right1 - left) > 3.0 else 0.3
             if left - right < space - 1e-6:
                 raise LayoutError(f"met4 {name0} and {name1} are {left - right:.2f} um apart")
+
+    def col_at(self):
+        # preferred x of the COL bus and the height of its stack
+        return self.a21o(*self.pin_col)[0], snap(self.ring_top + 1.0)
 
     # ----------------------------------------------------------------------
     # drawing

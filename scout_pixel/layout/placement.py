@@ -2,7 +2,7 @@
 # placement.py : device placement of one subpixel
 # ==========================================================================
 
-from scout_pixel.layout.devices import (A21O_MIRRORED, A21O_NWELL, A21O_RAIL, A21O_TURNED,
+from scout_pixel.layout.devices import (A21O_MIRRORED, A21O_RAIL, A21O_TURNED,
                                         A21O_WELL_GAP, BUS_M3, CELL_GAP, CONTACT_EDGE, DEVICE_GAP,
                                         GATE_EXTENSION, LATCHUP_REACH, M3_SPACE, M4_SPACE,
                                         MIM_CAPM_M3, MIM_M3, MIM_PLATE_SPACE, MIM_SPACE, MIM_STRIP,
@@ -41,7 +41,7 @@ class Subpixel:
         # upper row: t1, n-tap, then t4 and t7 outside the well
         # rc stands beside t1 below the VSOURCE bus on t1's gate bar, so a
         # short t1 is lifted in its row until rc's upper head clears the bus
-        t1.x = x0
+        t1.x = self.upper_start(x0)
         t1.y = snap(self.row1_top + ROW_GAP)
         rc = self.pas["rc"]
         self.rc_low_y = self.row1_top + WELL_MV + RES_SPACE + rc.half_h
@@ -87,6 +87,10 @@ class Subpixel:
                                        t7.right + PTAP_MVNDIFF) + ring)
         self.ring_min_width = snap(max(lower_right, self.well_upper_x1 - WELL_MV) + WELL_MV + WELL_EDGE)
 
+    def upper_start(self, x0):
+        # first x of t1, after any devices that lead the upper row
+        return x0
+
     def plan_top_band(self):
         cc, t5, t6 = self.dev["ccomp"], self.dev["t5"], self.dev["t6"]
 
@@ -102,11 +106,11 @@ class Subpixel:
         # a21o turned clockwise: its VGND side faces the B well and its
         # n-well starts WELL_SPACE from it. The strip keeps to the right
         # edge, above t4 and t7, when Ccomp is narrower than the ring band.
-        strip = A21O_WELL_GAP + A21O_NWELL[1] + 2 * WELL_LV + t5.width + WELL_EDGE
+        strip = A21O_WELL_GAP + self.cell_nwell[1] + 2 * WELL_LV + t5.width + WELL_EDGE
         xb = snap(max(self.well_b.x1, max(self.ring_min_right, self.ring_min_width) - strip))
         self.ax = snap(xb + A21O_WELL_GAP)
-        self.ay = snap(self.well_b_y0 + A21O_NWELL[2])
-        self.lv_x0 = snap(self.ax + A21O_NWELL[1])
+        self.ay = snap(self.well_b_y0 + self.cell_nwell[2])
+        self.lv_x0 = snap(self.ax + self.cell_nwell[1])
         if self.lv_x0 - xb < WELL_SPACE - 1e-6:
             raise LayoutError("a21o n-well is closer than 2 um to the B well")
 
@@ -190,7 +194,7 @@ class Subpixel:
     # devices in the cell
     # ----------------------------------------------------------------------
 
-    def place(self, tcl, origin=(0.0, 0.0), mirror=False):
+    def place(self, tcl, origin=(0.0, 0.0), mirror=False, logic_name="U1"):
         # Every later shape of this subpixel goes through the same frame.
         frame = Frame(origin[0], origin[1], mirror)
         tcl.frame = frame
@@ -205,6 +209,6 @@ class Subpixel:
         tcl.comment(f"logic cell {self.logic} from PDK_ROOT, turned clockwise")
         x, y = frame.map(self.ax, self.ay)
         orient = A21O_MIRRORED if mirror else A21O_TURNED
-        tcl.add(f"place {self.logic} U1 {orient} {um(x)} {um(y)}")
+        tcl.add(f"place {self.logic} {logic_name} {orient} {um(x)} {um(y)}")
         return frame
 

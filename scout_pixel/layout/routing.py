@@ -245,14 +245,14 @@ class Routing:
 
         t.comment("VSS: a21o VGND down to the ring, up to t6")
         rail0, rail1 = self.ax - A21O_RAIL, self.ax + A21O_RAIL
-        bottom = self.ay - A21O_WIDTH
+        bottom = self.ay - self.cell_width
         t.rect("m1", rail0, self.ring_top - 0.1, rail1, bottom + 0.05)
         x = t6.stripes(0)[0]
         t.rect("m1", x - 0.115, self.ay - 0.05, x + 0.115, t6.y + 0.05)
         t.rect("m1", min(rail0, x - 0.115), self.ay - 0.3, max(rail1, x + 0.115), self.ay)
 
         t.comment("CTRL: a21o X to t5, t6, t4 and t7")
-        cx, cy = self.a21o(*PIN_X)
+        cx, cy = self.a21o(*self.pin_x)
         self.ctrl_x = cx
         t.via(0, cx, cy)
         gate5 = self.gate_bar(t5)
@@ -270,15 +270,19 @@ class Routing:
         t.via(1, drop, self.t47_gate_y)
         t.label("CTRL", "m2", drop - 0.15, jog - 0.15, cx + 0.15, jog + 0.15)
 
+        self.draw_pins()
+
+    def draw_pins(self):
+        t = self.tcl
         t.comment("ROW, ROW_PREV and COL pins")
-        self.row_y = self.a21o(*PIN_B1)[1]
-        self.row_prev_y = self.a21o(*PIN_A1)[1]
-        for pin in (PIN_B1, PIN_A1):
+        self.row_y = self.a21o(*self.pin_row)[1]
+        self.row_prev_y = self.a21o(*self.pin_row_prev)[1]
+        for pin in (self.pin_row, self.pin_row_prev):
             x, y = self.a21o(*pin)
             t.via(0, x, y)
             t.via(1, x, y)
             t.via(2, x, y)
-        x, y = self.a21o(*PIN_A2)
+        x, y = self.a21o(*self.pin_col)
         t.via(0, x, y)
         t.via(1, x, y)
         t.rect("m2", x - 0.16, self.col_y - 0.16, x + 0.16, y)
@@ -327,10 +331,13 @@ class Routing:
 
         t.comment("VCORE and VSS stacks")
         t.stack(self.vcore_cx, (self.tap_core.y0 + self.tap_core.y1) / 2, 1, 4)
-        t.stack(self.vcore_cx, snap(self.row_y + 1.0), 1, 4)
+        t.stack(self.vcore_cx, self.vcore_stack_y(), 1, 4)
         ring_x = self.width - RING_INSET - RING_WIDTH / 2
         for y in (RING_BOTTOM_INSET + RING_WIDTH / 2, self.vdda_low_y, self.vdda_up_y):
             t.stack(ring_x, y, 1, 4)
+
+    def vcore_stack_y(self):
+        return snap(self.row_y + 1.0)
 
     def draw_anode(self):
         t = self.tcl

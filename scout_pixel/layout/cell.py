@@ -286,3 +286,6 @@ def main(design_path=design.DESIGN):
     print(f"wrote {TCL}")
     run_magic()
     print(f"wrote {GDS} ({pixel.width:.2f} x {pixel.height:.2f} um)")
+
+    from scout_pixel.layout import rz
+    rz.main()

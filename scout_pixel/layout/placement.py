@@ -62,8 +62,10 @@ class Subpixel:
             lower_right = self.tap_lower.x1
         self.well_upper_x1 = snap(self.tap_upper.x1 + WELL_MV)
         # t4's ANODE stripe must stand over t3, whose bar it drops to
+        # and leave rc its place beside the t1 well
         t4.x = snap(max(self.well_upper_x1 + NDIFF_NWELL,
-                        t3.stripes(1)[0] - CONTACT_EDGE - t4.pitch))
+                        t3.stripes(1)[0] - CONTACT_EDGE - t4.pitch,
+                        self.well_upper_x1 + 2 * (RES_SPACE + RES_URPM_X) + 0.01))
         t7.x = snap(t4.right + DEVICE_GAP)
         t4.y = snap(t1.top - t4.w)
         t7.y = snap(t1.top - t7.w)

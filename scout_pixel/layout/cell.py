@@ -7,11 +7,11 @@ import subprocess
 from pathlib import Path
 
 from scout_pixel import design
-from scout_pixel.layout.devices import (A21O_CELL, A21O_HEIGHT, A21O_NWELL, A21O_WIDTH, ANODE_M4, CL_STRAP, COL_WIDTH,
-                                        EDGE_M3, M4_SPACE, MIM_CAPM_M3, MIM_M3, MIM_PLATE_SPACE,
-                                        PAD_M3, PIN_A1, PIN_A2, PIN_B1, PIN_X, VCORE_WIDTH,
-                                        VOFF_WIDTH, VSS_WIDTH, WELL_EDGE, LayoutError, devices,
-                                        passives, snap)
+from scout_pixel.layout.devices import (A21O_CELL, A21O_HEIGHT, A21O_NWELL, A21O_WIDTH, ANODE_M4,
+                                        CL_STRAP, COL_WIDTH, EDGE_M3, M4_SPACE, MIM_CAPM_M3,
+                                        MIM_M3, MIM_PLATE_SPACE, PAD_M3, PIN_A1, PIN_A2, PIN_B1,
+                                        PIN_X, VCORE_WIDTH, VOFF_WIDTH, VSS_WIDTH, WELL_EDGE,
+                                        LayoutError, devices, passives, snap)
 from scout_pixel.layout.placement import Subpixel
 from scout_pixel.layout.ring import Ring
 from scout_pixel.layout.routing import VIA, Routing, Tcl

@@ -62,10 +62,9 @@ class Subpixel:
             lower_right = self.tap_lower.x1
         self.well_upper_x1 = snap(self.tap_upper.x1 + WELL_MV)
         # t4's ANODE stripe must stand over t3, whose bar it drops to
-        # and leave rc its place beside the t1 well
         t4.x = snap(max(self.well_upper_x1 + NDIFF_NWELL,
                         t3.stripes(1)[0] - CONTACT_EDGE - t4.pitch,
-                        self.well_upper_x1 + 2 * (RES_SPACE + RES_URPM_X) + 0.01))
+                        self.t4_floor()))
         t7.x = snap(t4.right + DEVICE_GAP)
         t4.y = snap(t1.top - t4.w)
         t7.y = snap(t1.top - t7.w)
@@ -92,6 +91,10 @@ class Subpixel:
     def upper_start(self, x0):
         # first x of t1, after any devices that lead the upper row
         return x0
+
+    def t4_floor(self):
+        # lowest x of t4 beyond the rules above
+        return 0.0
 
     def plan_top_band(self):
         cc, t5, t6 = self.dev["ccomp"], self.dev["t5"], self.dev["t6"]

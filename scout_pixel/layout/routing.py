@@ -2,11 +2,10 @@
 # routing.py : Tcl writer, vias, bars and buses of the pixel
 # ==========================================================================
 
-from scout_pixel.layout.devices import (A21O_RAIL, A21O_WIDTH, ANODE_M4, ANODE_PAD, BAR, BUS_M3,
-                                        COL_WIDTH, GRID, PAD_M3, PIN_A1, PIN_A2, PIN_B1, PIN_X,
-                                        RING_BOTTOM_INSET, RING_INSET, RING_WIDTH, VCORE_WIDTH,
-                                        VDDA_BAR, VDDA_PITCH, VDDA_STACK, Frame, LayoutError, snap,
-                                        um)
+from scout_pixel.layout.devices import (A21O_RAIL, ANODE_M4, ANODE_PAD, BAR, BUS_M3, COL_WIDTH,
+                                        GRID, PAD_M3, RING_BOTTOM_INSET, RING_INSET, RING_WIDTH,
+                                        VCORE_WIDTH, VDDA_BAR, VDDA_PITCH, VDDA_STACK, Frame,
+                                        LayoutError, snap, um)
 
 # --------------------------------------------------------------------------
 # Tcl builder

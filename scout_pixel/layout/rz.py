@@ -6,10 +6,11 @@ from pathlib import Path
 
 from scout_pixel import design
 from scout_pixel.layout.cell import EPILOGUE, PROLOGUE, Pixel, run_magic
-from scout_pixel.layout.devices import (BAR, DEVICE_GAP, MV_TAP_DIFF, POLY_PAD, RING_BOTTOM_INSET,
-                                        RING_CONTACT, RING_INSET, RING_TAP, RING_WIDTH, TAP_WIDTH,
-                                        VDDA_BAR, WELL_MV, WELL_PAD, Box, Device, Frame,
-                                        LayoutError, devices, passives, snap)
+from scout_pixel.layout.devices import (BAR, DEVICE_GAP, MV_TAP_DIFF, POLY_PAD, RES_SPACE,
+                                        RES_URPM_X, RING_BOTTOM_INSET, RING_CONTACT, RING_INSET,
+                                        RING_TAP, RING_WIDTH, TAP_WIDTH, VDDA_BAR, WELL_MV,
+                                        WELL_PAD, Box, Device, Frame, LayoutError, devices,
+                                        passives, snap)
 from scout_pixel.layout.routing import Tcl
 
 TOP   = "rz_pixel"
@@ -30,12 +31,12 @@ PIN_B1      = (2.985, 1.16)
 PIN_C1      = (3.51, 1.16)
 
 # strip between the subpixels: level shifter and FORCE buses
-STRIP       = 3.40
+STRIP       = 4.04           # HV n-wells of the strip and of the t1 rows keep 2 um
 FORCE_X     = -0.80          # FORCE bus centre, in the subpixel's frame
-LINK_X      = -1.40          # lsp gate riser, in the subpixel's frame
+LINK_X      = -1.62          # lsp gate riser, in the subpixel's frame
 COL_OFFSET  = 0.60           # COL bus from the a211o origin
 STACK_DROP  = 1.20           # COL and VCORE stacks below the a211o top
-BOOST_RISE  = 0.60           # VBOOST bus above VSOURCE
+BOOST_RISE  = 0.70           # VBOOST bus above VSOURCE, clear of its via pads
 JOIN_RISE   = 0.68           # VDDA join above the SEL line
 COL_TRACK   = 0.48           # met3 joins under the CL stack of t2's gate
 VCORE_TRACK = 1.88           # and between it and VCASC
@@ -120,6 +121,10 @@ class RzPixel(Pixel):
         # t1 starts right of the neck, so the wide part of VDDA reaches back to it
         self.vdda_x = (0.5, self.vdda_x[1])
 
+    def t4_floor(self):
+        # sw and t1b push t1 right, so t4 moves on to leave rc its place
+        return self.well_upper_x1 + 2 * (RES_SPACE + RES_URPM_X) + 0.01
+
     def col_at(self):
         return snap(self.ax + COL_OFFSET), snap(self.ay - STACK_DROP)
 
@@ -135,14 +140,15 @@ class RzPixel(Pixel):
         self.join_y = snap(self.sel_y + JOIN_RISE)
         self.vboost_y = snap(t1.gate_y + BOOST_RISE)
 
-        # lsn on the substrate beside the ring, lsp above it in a well
-        # that merges with the other half's
+        # lsn on the substrate beside the ring; lsp above it with its VDDA
+        # stripe on the centre line, shared with the other half's lsp
         lsn.x = snap(RING_INSET - 0.38 - lsn.width)
         lsn.y = self.dev["t2"].y
         self.strip_well_y0 = snap(lsn.gate_y + POLY_PAD + 0.4)
-        lsp.x = snap(-0.355 - lsp.width)
-        self.strip_tap = Box(lsp.x, snap(self.strip_well_y0 + WELL_MV),
-                             snap(lsp.x + 0.6), snap(self.strip_well_y0 + WELL_MV + TAP_WIDTH))
+        lsp.x = snap(-STRIP / 2 - 0.145)
+        # the n-tap straddles the centre line, so that both halves draw it alike
+        self.strip_tap = Box(snap(-STRIP / 2 - 0.3), snap(self.strip_well_y0 + WELL_MV),
+                             snap(-STRIP / 2 + 0.3), snap(self.strip_well_y0 + WELL_MV + TAP_WIDTH))
         lsp.y = snap(self.strip_tap.y1 + MV_TAP_DIFF)
         self.strip_well = Box(snap(lsp.x - WELL_MV), self.strip_well_y0,
                               snap(lsp.right + WELL_MV), snap(lsp.top + WELL_PAD))
@@ -289,7 +295,7 @@ class RzPixel(Pixel):
 
         t.comment("FORCE bus to the lsn gate")
         gate = self.gate_bar(lsn, reach=(FORCE_X - 0.2, None))
-        t.stack(FORCE_X, gate, 1, 4)
+        t.stack(FORCE_X, gate + 0.15, 1, 4)
         t.rect("m4", FORCE_X - 0.2, 0, FORCE_X + 0.2, h)
         t.label("FORCE", "m4", FORCE_X - 0.2, h - 0.5, FORCE_X + 0.2, h)
 
@@ -334,11 +340,12 @@ class RzPixel(Pixel):
         t.rect("m3", c - sel - 0.19, high - 0.15, c + link + 0.19, high + 0.15)
 
         t.comment("COL and VCORE of A joined to B on met3 below the cascode gate")
-        for name, x, y in (("COL", self.col_cx, COL_TRACK), ("VCORE", self.vcore_cx, VCORE_TRACK)):
+        # the VCORE vias sit low on their track, clear of VCASC
+        for x, y, drop in ((self.col_cx, COL_TRACK, 0.0), (self.vcore_cx, VCORE_TRACK, 0.05)):
             left, right = self.origins["A"][0] - x, self.origins["B"][0] + x
             t.rect("m3", left - 0.21, y - 0.15, right + 0.21, y + 0.15)
-            t.via(3, left, y)
-            t.via(3, right, y)
+            t.via(3, left, y - drop)
+            t.via(3, right, y - drop)
 
         t.comment("VOFF of A joined to B on met5 near the top")
         x = (self.voff_x[0] + self.voff_x[1]) / 2

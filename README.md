@@ -43,7 +43,7 @@ Each step of the tool writes a file that the next one reads.
 | benchmark    | `python3 -m scout_pixel benchmark`    | design/led_pixel.benchmark.json                            |
 | netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice |
 | benches      | `python3 -m scout_pixel benches`      | benches/*.sp, benches/rz_pixel/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp, tests/cases/rz_pixel/rz_32.sp |
-| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
+| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
 | extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice, build/merged/rz_bias.spice    |
 | datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
 
@@ -61,9 +61,16 @@ build time. `make build` draws both layouts, and `make check` runs the guard-rin
 (`make guard-ring`, a KLayout script run with PYTHON_EXE) before signoff.
 
 The layout writer (scout_pixel/layout) is split by device group into devices, ring, routing,
-placement and cell modules, which led_pixel and led_bias share and rz_pixel will use. The placement of
+placement and cell modules, which led_pixel, led_bias and rz_pixel share. The placement of
 one subpixel's devices takes an origin and a mirror flag, so that rz_pixel can hold two mirrored
-subpixels, and led_pixel places its one subpixel unmirrored. `make test` compares the Tcl of both
+subpixels, and led_pixel places its one subpixel unmirrored. rz_pixel (module rz) places subpixel
+B at the right of its centre line and A as its mirror image, each with sw and t1b ahead of t1 in the
+t1 row and a kit sky130_fd_sc_hd__a211o_2 in place of the a21o. The 4.04 µm strip between them holds
+one half of the level shifter for each subpixel (the two lsp share their VDDA stripe on the centre
+line) and the FORCE_A and FORCE_B buses on met4. COL and VCORE of the two subpixels are joined on
+met3 at the bottom of the cell and VOFF on met5 near its top. The cell is 64.28 µm by 37.27 µm
+(2395.7 µm²). Checked with a scratch copy of signoff/rz_pixel.toml that names the layout, with
+`signoff run --only drc,lvs`, it passed DRC (KLayout deck and Magic) and LVS. `make test` compares the Tcl of both
 layouts with the digests in tests/fixtures/layout_split.json. `make check-long` draws both layouts
 with Magic from the tree before the split and from the current tree and XORs them layer by layer with
 KLayout, and it XORs a mirrored led_pixel with the mirror image of led_pixel. At the split neither

@@ -7,14 +7,16 @@ KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG     := signoff/led_pixel.toml
 RZ_CONFIG  := signoff/rz_pixel.toml
 PIXEL_GDS  := build/gds/led_pixel.gds
+RZ_GDS     := build/gds/rz_pixel.gds
 RUNS       ?=
 JOBS       ?= $(shell nproc)
 RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 
 # Benches whose rows are all met, judged on the schematic too. alternate
 # waits for alternation_on (stretch, missed at ff_hot) and powerup for
-# power_up (signoff/pending).
-SCHEMATIC  := dc settle isi supply
+# power_up (signoff/pending); in rz_pixel, supply and powerup wait for theirs.
+SCHEMATIC    := dc settle isi supply
+RZ_SCHEMATIC := dc settle rz
 
 .PHONY: all design characterise refine sweep benchmark netlists benches layout merged build guard-ring signoff schematic datasheet test check check-long crossings contacts clean
 
@@ -66,6 +68,7 @@ build: netlists benches layout merged
 
 guard-ring: layout
 	$(KLAYOUT_PY) scout_pixel/guard_ring.py $(PIXEL_GDS)
+	$(KLAYOUT_PY) scout_pixel/guard_ring.py $(RZ_GDS) --anode ANODE_A --anode ANODE_B
 
 signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
@@ -73,11 +76,11 @@ signoff: build
 
 schematic: build
 	signoff sim -j $(JOBS) $(CONFIG) $(SCHEMATIC) --schematic --out build/signoff/schematic
+	signoff sim -j $(JOBS) $(RZ_CONFIG) $(RZ_SCHEMATIC) --schematic --out build/signoff/rz_schematic
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m "not long" tests
 
-# rz_pixel has no layout yet, so its sign-off holds the schematic
 check: test build guard-ring schematic
 	signoff run -j $(JOBS) $(CONFIG)
 	signoff run -j $(JOBS) $(RZ_CONFIG)

@@ -2,6 +2,8 @@
 # rz_benches.py : rz_pixel bench decks from their templates
 # ==========================================================================
 
+import re
+
 from scout_pixel import benches, design, netlist
 from scout_pixel.benches import (EDGE, RZ_PATTERN, RZ_REPEATS, RZ_SETTLE_GAP, RZ_SETTLE_HOLD,
                                  RZ_SETTLE_LEAD, RZ_SETTLE_OFF, RZ_SETTLE_STOP, RZ_STOP,
@@ -62,6 +64,11 @@ def waves(pattern):
             steps(start, "force0", symbol_changes(force, start)))
 
 
+def idle_levels(pwl):
+    # the neighbours' COL with every ON level (0) lifted to VCORE while idle
+    return re.sub(r"(\S+n) 0(?= |$)", r"\1 {vcore*idle}", pwl)
+
+
 def values(point):
     found = benches.values(point)
     rz_row, rz_force = waves(RZ_PATTERN)
@@ -78,6 +85,7 @@ def values(point):
         "supply_row":   supply_row,
         "supply_force": supply_force,
         "supply_stop":  f"{RZ_T0 + (len(RZ_PATTERN) * RZ_REPEATS + 1) * RZ_SYMBOL + 1.0:g}",
+        "idle_col":     idle_levels(benches.aggressor_col()),
     })
     return found
 

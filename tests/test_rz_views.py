@@ -198,3 +198,10 @@ def test_row_edge_case_holds_real_cells():
     text = (ROOT / "tests/cases/rz_pixel/rz_32.sp").read_text()
     assert len(re.findall(r"^xrow\d+ ", text, re.M)) == 31
     assert "fcopy" not in text
+
+
+def test_idle_neighbour_levels():
+    # ON levels of the neighbours' COL follow idle, OFF levels stay at VCORE
+    pwl = "0n 0 10n 0 10.05n {vcore} 13n {vcore} 13.05n 0"
+    assert rz_benches.idle_levels(pwl) == ("0n {vcore*idle} 10n {vcore*idle} 10.05n {vcore} "
+                                           "13n {vcore} 13.05n {vcore*idle}")

@@ -663,3 +663,17 @@ def test_nonpositive_final_fails(tmp_path, capsys):
 def test_cell_package_is_no_bench(tmp_path, capsys):
     assert figures_main.main(["rz_pixel", str(tmp_path)]) == 2
     assert "no bench named rz_pixel" in capsys.readouterr().err
+
+
+def test_rz_carrier_that_never_turns_on_reads_full_error():
+    # symbol 5 is ON in the data, but its carrier's CTRL stays high and its
+    # current stays at zero, as with both subpixels wired to FORCE_B
+    dead = rz.DATA[:5] + "0" + rz.DATA[6:]
+    found = rz.measure(rz_table(flat_levels(dead), data=dead), FINALS)
+    assert found["on_err_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_rz_no_carrier_turning_on_fails():
+    off = "0" * len(rz.DATA)
+    with pytest.raises(MeasureError, match="no fall"):
+        rz.measure(rz_table(flat_levels(off), data=off), FINALS)

@@ -44,16 +44,24 @@ def symbol_windows(table, data):
         raise MeasureError(f"FORCE_A edges are off the {benches.RZ_SYMBOL:g} ns grid, "
                            f"symbols of {np.round(lengths * 1e9, 3)} ns")
 
-    # logic delay, from each ON symbol's edge to its carrier's CTRL fall
+    # logic delay, from each ON symbol's edge to its carrier's CTRL fall. A
+    # carrier that does not turn ON within the limit gives no delay, so that
+    # its symbol is judged by its current and not refused.
     delays = []
     for k, bit in enumerate(data):
-        if bit == "1":
-            ctrl = vector(table, f"v(xdut.ctrl_{carrier(k)})")
-            delays.append(crossing(time, ctrl, level, "fall", after=edges[k]) - edges[k])
-    delay = float(np.mean(delays))
-    if not 0.0 <= delay < DELAY_MAX:
-        raise MeasureError(f"logic delay {delay * 1e9:.4g} ns lies outside 0 to {DELAY_MAX * 1e9:g} ns")
-    return edges + delay
+        if bit != "1":
+            continue
+        ctrl = vector(table, f"v(xdut.ctrl_{carrier(k)})")
+        try:
+            delay = crossing(time, ctrl, level, "fall", after=edges[k]) - edges[k]
+        except MeasureError:
+            continue
+        if delay < DELAY_MAX:
+            delays.append(delay)
+    if not delays:
+        raise MeasureError(f"no fall of an ON symbol's carrier CTRL within {DELAY_MAX * 1e9:g} ns "
+                           f"of its edge, so the logic delay is unknown")
+    return edges + float(np.mean(delays))
 
 
 def measure(table, currents, data=DATA):

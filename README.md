@@ -63,14 +63,7 @@ build time. `make build` draws both layouts, and `make check` runs the guard-rin
 The layout writer (scout_pixel/layout) is split by device group into devices, ring, routing,
 placement and cell modules, which led_pixel, led_bias and rz_pixel share. The placement of
 one subpixel's devices takes an origin and a mirror flag, so that rz_pixel can hold two mirrored
-subpixels, and led_pixel places its one subpixel unmirrored. rz_pixel (module rz) places subpixel
-B at the right of its centre line and A as its mirror image, each with sw and t1b ahead of t1 in the
-t1 row and a kit sky130_fd_sc_hd__a211o_2 in place of the a21o. The 4.04 µm strip between them holds
-one half of the level shifter for each subpixel (the two lsp share their VDDA stripe on the centre
-line) and the FORCE_A and FORCE_B buses on met4. COL and VCORE of the two subpixels are joined on
-met3 at the bottom of the cell and VOFF on met5 near its top. The cell is 64.28 µm by 37.27 µm
-(2395.7 µm²). Checked with a scratch copy of signoff/rz_pixel.toml that names the layout, with
-`signoff run --only drc,lvs`, it passed DRC (KLayout deck and Magic) and LVS. `make test` compares the Tcl of both
+subpixels, and led_pixel places its one subpixel unmirrored. `make test` compares the Tcl of both
 layouts with the digests in tests/fixtures/layout_split.json. `make check-long` draws both layouts
 with Magic from the tree before the split and from the current tree and XORs them layer by layer with
 KLayout, and it XORs a mirrored led_pixel with the mirror image of led_pixel. At the split neither
@@ -167,20 +160,25 @@ sky130_fd_sc_hd__a211o_2 (CTRL = DATA + FORCE), and a boost source t1b in each s
 line VBOOST, switched at its source to VDDA while the subpixel is forced OFF. design/rz_pixel.toml holds
 the cell's own devices, and every other device comes from the pixel's design point. The generator
 rz_bias is led_bias with the VBOOST output. The return-to-zero study (doc/return_to_zero_study.rst)
-records the three boost schemes tried and why this one was kept. The cell has no layout yet, so
-`signoff run signoff/rz_pixel.toml`, which `make check` runs after led_pixel's, holds its rows on the
-schematic.
+records the three boost schemes tried, why this one was kept, and the figures before and after
+extraction. `signoff run signoff/rz_pixel.toml`, which `make check` runs after led_pixel's, signs off
+the cell on signoff's extraction with wiring resistance and the generator on its merged extraction,
+and `make check` also runs dc, settle and rz on the schematic.
+
+rz_pixel is drawn by the layout writer (module rz). Subpixel B sits right of the cell's centre line and
+A is its mirror image, both placed by the one placement routine, each with sw and t1b ahead of t1 in
+the t1 row, its own guard ring and a kit sky130_fd_sc_hd__a211o_2 read from PDK_ROOT at build time. The
+4.04 µm strip between them holds one half of the level shifter for each subpixel (the two lsp share
+their VDDA stripe on the centre line) and the FORCE_A and FORCE_B buses on met4. VSOURCE, VCASC,
+VBOOST, ROW and ROW_PREV run across the cell on met3, and the supplies, COL and the FORCE lines run
+up it on met4. The cell is 64.28 µm by 37.27 µm (2395.7 µm²). `make guard-ring` checks the ring of
+each subpixel (`--anode ANODE_A --anode ANODE_B`).
 
 rz_bias is drawn by led_bias's writer (scout_pixel/layout_bias.py), grown by the boost branch with
 every finger drawn. mnboost is placed in the mirror row, gateb and holdb in the two EN_HV rows, and the
 replica repb, in t1b's own 7.8/0.5 µm fingers, shares one more p-row with decb on their gate VBOOST.
-BSINK and VBOOST get their own met3 trunks, and VBOOST is labelled as the eighth port. The GDS measures
-331.5 µm by 186.96 µm (61977 µm², against 57675 µm² for led_bias). `python3 -m scout_pixel extract`
-writes its merged netlist, 23 instances, into build/merged/rz_bias.spice. signoff/rz_pixel.toml does
-not name this layout yet. With a scratch copy that names the GDS and the merged netlist, `signoff run
---only drc,lvs` found no DRC violation on the kit's KLayout deck or Magic's rules and matched the
-schematic with sizes, and `--only pex` accepted the merged netlist with 6972.7 fF of wiring, as much as
-Magic's own extraction.
+The GDS measures 331.5 µm by 186.96 µm (61977 µm², against 57675 µm² for led_bias). `python3 -m
+scout_pixel extract` writes its merged netlist, 23 instances, into build/merged/rz_bias.spice.
 
 | Bench   | Stimulus                                                                        | Figures                        |
 |---------|---------------------------------------------------------------------------------|--------------------------------|

@@ -311,7 +311,7 @@ test that covers it now, or says plainly that none does yet.
        the same symbol of the sequence run without the droop and the neighbours' currents.
      - rz_pixel: the supply bench (benches/rz_pixel/supply.sp) runs the sequence twice and compares
        symbol with symbol, with the figure code tested in tests/test_rz_figures.py; signoff run of
-       signoff/rz_pixel.toml at commit 055fe57 gives 2.11 % to 2.83 % on the schematic, listed as unmet.
+       signoff/rz_pixel.toml at commit 0f841ed gives 1.96 % to 2.44 % after extraction, listed as unmet.
        The tile has no bench yet.
    * - 27
      - One tile figure cannot serve the ON and mismatch rows, because the pixel nearest a limit changes

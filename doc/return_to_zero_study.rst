@@ -13,74 +13,86 @@ PMOS) ties t1b's source to VDDA while the subpixel is forced OFF. Its gate SEL c
 cross-coupled pair that lifts the complementary FORCE_A and FORCE_B to VDDA, so no t1 gate moves and
 no line of the cell swings with the pattern. The generator rz_bias is led_bias with one more output,
 VBOOST, from two diode replicas of t1b that carry IREF / 2 each, held at VDDA by the power-up hold.
-The cell keeps led_pixel's devices except Ccomp, which is 2 × 10 µm / 10.5 µm in place of 11.5 µm
+The cell keeps led_pixel's devices except Ccomp, which is 2 × 10 µm / 11.0 µm in place of 11.5 µm
 because the boost leaves node A higher at the end of the forced-OFF symbol.
 
-On the schematic the cell meets every binding row at tt, ss_cold and ff_hot except supply and
-power_up. The table gives the worst of the cell alone and at a row edge, from
-``signoff run -j 2 signoff/rz_pixel.toml`` at commit 055fe57 (no layout yet, so the rows hold the
-schematic).
+The cell is drawn whole (64.28 µm by 37.27 µm, 2395.7 µm²) and signed off on signoff's extraction
+with wiring resistance, the generator on its merged extraction. After extraction it meets every
+binding row at tt, ss_cold and ff_hot except supply and power_up. The table gives the worst of the
+cell alone and at a row edge, extracted and on the schematic, from ``signoff run -j 2
+signoff/rz_pixel.toml`` and ``signoff sim -j 4 signoff/rz_pixel.toml dc settle rz supply powerup
+--schematic``, both at commit 0f841ed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 16 16 16 24
+   :widths: 28 18 18 18 18
 
    * - Row (figure)
      - tt
      - ss_cold
      - ff_hot
      - Limit
-   * - on_current (dc.ion_ua)
-     - 404.77
-     - 403.98
-     - 405.73
+   * - on_current (dc.ion_ua), extracted / schematic
+     - 393.73 / 404.77
+     - 374.18 / 403.98
+     - 395.21 / 405.73
      - 345.6 to 422.4 µA
    * - off_current (dc.ioff_na)
-     - 199.95
-     - 199.95
-     - 199.94
+     - 199.94 / 199.95
+     - 199.94 / 199.95
+     - 199.93 / 199.94
      - at most 200 nA
    * - settling (settle.err_3ns_pct)
-     - 3.22
-     - 3.83
-     - 4.79
+     - 3.02 / 1.72
+     - 4.36 / 3.77
+     - 5.21 / 4.29
      - at most 10 %
    * - overshoot (settle.overshoot_pct)
-     - 1.74
-     - 3.83
-     - 1.81
+     - 1.01 / 1.72
+     - 4.36 / 4.14
+     - 1.43 / 1.81
      - at most 10 %
    * - alternation_on (rz.on_err_pct)
-     - 2.84
-     - 3.83
-     - 5.39
+     - 4.74 / 1.11
+     - 8.04 / 5.95
+     - 7.73 / 3.67
      - at most 10 %
    * - alternation_off (rz.off_residue_pct)
-     - 0.099
-     - 0.099
-     - 0.099
+     - 0.103 / 0.099
+     - 0.114 / 0.099
+     - 0.103 / 0.099
      - at most 10 %
    * - supply (supply.ion_shift_pct)
-     - 2.11
-     - 2.25
-     - 2.83
+     - 1.96 / 2.17
+     - 2.44 / 2.29
+     - 2.04 / 2.96
      - at most 2 %
+   * - power_up (powerup.junction_max_na)
+     - no figure / 297.57
+     - no figure / 200.13
+     - no figure / 326.18
+     - at most 200 nA
    * - isi_step (rz.step_err_pct), stretch
-     - -44.81
-     - -44.58
-     - -45.04
+     - -58.38 / -41.49
+     - -59.06 / -41.64
+     - -57.66 / -41.65
      - none
    * - isi_hold (rz.hold_err_pct), stretch
-     - -32.41
-     - -22.25
-     - -34.75
+     - -43.91 / -28.91
+     - -32.78 / -18.99
+     - -45.65 / -30.99
      - none
 
-The ON symbol means are far below the final current (isi_step about -45 %) because the mean is taken
+The mismatch row gives a sigma/mean of 1.05 % extracted and 1.23 % on the schematic over 30 samples
+at tt (at most 2 %). The powerup bench gives no figure after extraction, because its dc sweep of
+VDDA with VCORE absent overflows the extracted cell's xhigh_po resistor model and ngspice's stepping
+fails (section 5).
+
+The ON symbol means are far below the final current (isi_step about -42 % on the schematic) because the mean is taken
 over the whole 3 ns symbol from the logic edge, and the junction current needs about 1.5 ns to rise
 (ss_cold). The
 same means of led_pixel's isi bench (extracted) read -57.3 % to -54.8 % for a 01 step, and an 11 hold
-there differed from a step by about 56 points, against 10 to 22 points here, because every ON symbol of
+there differed from a step by about 56 points, against 12 to 26 points here after extraction, because every ON symbol of
 the cell starts from a forced-OFF symbol.
 
 2. Benches
@@ -148,7 +160,7 @@ The settings of each run are listed below. Entries not named are those of the co
    * - 2e
      - 2c with three times the generator's long-channel decoupling on VSOURCE, VCASC and VBOOST
    * - 3a
-     - scheme 3, switch at t1b's source, as 2c (the committed point, commit 055fe57)
+     - scheme 3, switch at t1b's source, as 2c (commit 055fe57)
    * - 3b
      - 3a with led_pixel's Ccomp (11.5 µm)
    * - 3c
@@ -157,6 +169,8 @@ The settings of each run are listed below. Entries not named are those of the co
    * - 3d
      - 3a with four times the current and the devices of the generator's VCASC diode (mn_casc and
        mp_casc at 32 copies)
+   * - 3e
+     - 3a with Ccomp 11.0 µm (the committed point, commit 0f841ed)
 
 The figures of each run follow; a dash marks a bench not run at that corner. The scheme 2 figures of
 settle and rz are taken against the dc bench's ON current, because the operating point of that deck
@@ -211,7 +225,7 @@ are 1 to 1.8 points worse at tt and the same at ss_cold and ff_hot).
      - 3.22/1.74 · 3.83/3.83 · 4.79/1.81
      - 2.84 · 3.83 · 5.39
      - 2.11 · 2.25 · 2.83
-     - kept
+     - dropped after extraction
    * - 3b
      - 1.69/1.83 · 4.79/8.72 · 4.33/1.80
      - 2.63 · 8.09 · 2.03
@@ -227,6 +241,11 @@ are 1 to 1.8 points worse at tt and the same at ss_cold and ff_hot).
      - —
      - — · — · 2.71
      - dropped
+   * - 3e
+     - 1.72/1.72 · 3.77/4.14 · 4.29/1.81
+     - 1.11 · 5.95 · 3.67
+     - 2.17 · 2.29 · 2.96
+     - kept
 
 3.1 Scheme 2
 ------------
@@ -259,7 +278,7 @@ With the switch at t1b's source, t1b's drain stays on node A, the switch is full
 the charge left on the switched node no longer lands on node A when the switch opens. At ss_cold this
 halved the error left by the boost (3.83 % against 6.77 % for 2c) and met every transient row with at
 least 4.6 points of margin at the three corners. With led_pixel's Ccomp (3b) the overshoot at ss_cold
-rose to 8.7 %, so the shorter Ccomp stays. The switch node swings to VDDA every symbol in each cell, so
+rose to 8.7 % on the schematic. The switch node swings to VDDA every symbol in each cell, so
 VBOOST moves more than with the drain switch (150 mV peak to peak at ff_hot with 31 neighbours against
 51 mV for 2c at ss_cold), but t1b only conducts while its subpixel is forced OFF.
 
@@ -272,11 +291,22 @@ within the symbol is larger: up to 18 fC on VSOURCE, 34 fC on VCASC and 7 fC on 
 running value over a symbol (integral of the sensed current from the symbol edge, against the current
 just before it), and it is the same in kind as led_pixel's.
 
+3.5 After extraction
+--------------------
+
+Drawn and extracted, run 3a lost part of its kick at ff_hot, as led_pixel does through the extracted
+resistance of its kick path (study:pex_contacts in signoff/pending): settle.err_3ns_pct 8.25 % and
+rz.on_err_pct 10.64 % at ff_hot, against 4.04 % on_err and 2.30 % overshoot at ss_cold
+(``signoff run -j 2 signoff/rz_pixel.toml`` at commit cd64326, whose supply and powerup runs did not
+finish). Ccomp was therefore lengthened again. At 11.5 µm the drawing left an n-well of VDDA
+unconnected and LVS failed, and at 11.0 µm (3e) it matched, and every transient row is met after
+extraction with 1.96 points of margin at worst (alternation_on at ss_cold, section 1).
+
 4. Supply row
 =============
 
-The supply row is not met, with 2.83 % at ff_hot as the best figure of the kept scheme (3a) and 2.27 %
-as the best of any boost (scheme 2). The figure compares ON-symbol means, and those are set by the
+The supply row is not met: 2.44 % at ss_cold after extraction and 2.96 % at ff_hot on the schematic
+for the kept point (3e), with 2.27 % on the schematic as the best of any boost (scheme 2). The figure compares ON-symbol means, and those are set by the
 turn-on transient, so they move with anything that moves the kick, unlike the steady ON current that
 led_pixel's supply row holds (1.29 % at worst on the schematic). Split by the part of the supply run
 (3a):
@@ -316,15 +346,17 @@ signoff/pending with its best figure.
 5. Power-up
 ===========
 
-The powerup bench gives 297.5 nA at tt and 356.1 nA at ff_hot (2a), for the same reason as led_pixel's
-power_up row (bias-line study, section 8): the LED draws the 200 nA limit itself with its anode at VOFF.
-The cell adds no path of its own, since VBOOST is held at VDDA with the other lines, but it was not
-tried further.
+The powerup bench gives 297.57 nA at tt and 326.18 nA at ff_hot on the schematic (3e), for the same
+reason as led_pixel's power_up row (bias-line study, section 8): the LED draws the 200 nA limit itself
+with its anode at VOFF. The cell adds no path of its own, since VBOOST is held at VDDA with the other
+lines, and it was not tried further. After extraction the bench gives no figure: in its dc sweep of
+VDDA with VCORE absent, ngspice reports an argument out of range for the power in the body of the
+extracted xhigh_po resistor, and gmin and source stepping then fail.
 
 6. Runs
 =======
 
-Run 3a's figures in section 1 come from the sign-off of the committed point. The scheme 2 figures and
+The figures of section 1 come from the sign-off and the schematic run of the committed point. The scheme 2 figures and
 its line charge come from study/scheme2 (netlists and decks written by ``python3 -m
 study.scheme2.netlist``, configurations study/scheme2/signoff.toml and scheme3.toml). The other runs
 were scratch configurations that point signoff at variant netlists rendered from the product templates

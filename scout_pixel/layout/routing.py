@@ -271,9 +271,11 @@ class Routing:
 
         self.draw_pins()
 
+    pins_comment = "ROW, ROW_PREV and COL pins"
+
     def draw_pins(self):
         t = self.tcl
-        t.comment("ROW, ROW_PREV and COL pins")
+        t.comment(self.pins_comment)
         self.row_y = self.a21o(*self.pin_row)[1]
         self.row_prev_y = self.a21o(*self.pin_row_prev)[1]
         for pin in (self.pin_row, self.pin_row_prev):
@@ -281,6 +283,10 @@ class Routing:
             t.via(0, x, y)
             t.via(1, x, y)
             t.via(2, x, y)
+        self.draw_col_pin()
+
+    def draw_col_pin(self):
+        t = self.tcl
         x, y = self.a21o(*self.pin_col)
         t.via(0, x, y)
         t.via(1, x, y)

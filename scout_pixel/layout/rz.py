@@ -202,16 +202,10 @@ class RzPixel(Pixel):
         t.add(EPILOGUE.format(gds="$gds_path"))
         return t.text()
 
-    def draw_pins(self):
+    pins_comment = "ROW, ROW_PREV, COL and FORCE pins"
+
+    def draw_col_pin(self):
         t = self.tcl
-        t.comment("ROW, ROW_PREV, COL and FORCE pins")
-        self.row_y = self.a21o(*self.pin_row)[1]
-        self.row_prev_y = self.a21o(*self.pin_row_prev)[1]
-        for pin in (self.pin_row, self.pin_row_prev):
-            x, y = self.a21o(*pin)
-            t.via(0, x, y)
-            t.via(1, x, y)
-            t.via(2, x, y)
 
         # COL jogs on met1 to its bus, clear of the other pins
         x, y = self.a21o(*self.pin_col)

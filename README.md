@@ -192,8 +192,9 @@ The figure code is `python3 -m scout_pixel.figures rz_pixel.BENCH`. tests/cases/
 the rz bench's row edge with 32 real cells, and `make check-long` compares it symbol by symbol with the
 copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every symbol's mean and end).
 At commit 055fe57 the two agreed within 5.6e-5 points, and the test took 3 min 40 s.
-In the clean-clone `.ci/run` of commit e4741f9 (empty HOME, pinned to 2 cores with taskset), the
-sign-off of rz_pixel took 280 s of spec, against the cell's 15 minutes, and the whole run 12 min 52 s.
+`signoff run -j 2 signoff/rz_pixel.toml` of commit 0f841ed, in the working tree with no other run,
+took 14 min 36 s against the cell's 15 minutes: 807 s of spec, most of it the supply bench on two
+extracted cells, and 68 s of faults.
 
 ## 4. Results
 
@@ -204,6 +205,11 @@ doc/led_pixel.rst, gives every row over the corners before and after extraction,
 the faults and the waveforms, each from a named clean-clone run, and `make check` writes the same
 datasheet of its own run into build/datasheet.
 
+`signoff run signoff/rz_pixel.toml` ends in SIGNOFF OPEN as well. rz_pixel and rz_bias are DRC and
+LVS clean, and the cell meets every binding row after extraction at the three corners except supply
+and power_up, with 2395.7 µm² against the 2400 µm² of its area row. The return-to-zero study gives
+the figures before and after extraction.
+
 The items below are not met, and each stands in signoff/pending with its reason, which CI prints.
 
 | Item                    | Figure                                  | Limit               | Reason                                  |
@@ -213,9 +219,10 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | footprint_height        | 37.245 µm                               | 28.5 µm, stretch    | the published pixel's height            |
 | alternation_on          | 14.36 % at ff_hot                       | 10 %, stretch       | recharge of Ccomp in 3 ns (architecture section 3.3) |
 | fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
-| rz_pixel supply         | 2.83 % at ff_hot, schematic             | at most 2 %         | return-to-zero study, section 4         |
-| rz_pixel power_up       | 300.85 nA at ff_hot, schematic          | at most 200 nA      | as led_pixel's power_up                 |
-| rz_pixel rows and faults | met on the schematic, except the two above | drawn and extracted | no layout yet                       |
+| rz_pixel supply         | 2.44 % at ss_cold extracted             | at most 2 %         | return-to-zero study, section 4         |
+| rz_pixel power_up       | 326.18 nA at ff_hot, schematic; no figure extracted | at most 200 nA | return-to-zero study, section 5 |
+| rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
+| rz_pixel abutment       | not checked in an array                 | cells abut          | signoff/pending, study:rz_abutment      |
 
 power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no

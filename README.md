@@ -194,7 +194,10 @@ copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every sym
 At commit 055fe57 the two agreed within 5.6e-5 points, and the test took 3 min 40 s.
 `signoff run -j 2 signoff/rz_pixel.toml` of commit 0f841ed, in the working tree with no other run,
 took 14 min 36 s against the cell's 15 minutes: 807 s of spec, most of it the supply bench on two
-extracted cells, and 68 s of faults.
+extracted cells, and 68 s of faults. In the clean-clone `.ci/run` of commit a5be595 (empty HOME, pinned
+to 2 cores with taskset, while another sign-off ran on other cores of the machine) its spec took 1044 s
+and its faults 72 s, so about 19 minutes in all, over the share, and the whole run 31 min 31 s of its
+60 (signoff/pending, study:rz_ci_share).
 
 ## 4. Results
 

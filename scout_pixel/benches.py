@@ -36,11 +36,12 @@ T_STOP    = T_START + 93 * SYMBOL
 # the odd symbols and B the even ones, and one OFF symbol follows the
 # pattern. The supply bench repeats the pattern RZ_REPEATS times.
 
-RZ_PATTERN = "0110111001"
-RZ_T0      = 10.0
-RZ_SYMBOL  = 3.0
-RZ_REPEATS = 9
-RZ_STOP    = RZ_T0 + (len(RZ_PATTERN) + 1) * RZ_SYMBOL + 1.0
+RZ_PATTERN     = "0110111001"
+RZ_T0          = 10.0
+RZ_SYMBOL      = 3.0
+RZ_REPEATS     = 9
+RZ_STOP        = RZ_T0 + (len(RZ_PATTERN) + 1) * RZ_SYMBOL + 1.0
+RZ_SUPPLY_STOP = RZ_T0 + (len(RZ_PATTERN) * RZ_REPEATS + 1) * RZ_SYMBOL + 1.0
 
 # settle: A ON for the lead, forced OFF one symbol and held ON, then B ON
 # for the gap, forced OFF one symbol and held ON to the end

@@ -7,11 +7,10 @@ import re
 from scout_pixel import benches, design, netlist
 from scout_pixel.benches import (EDGE, RZ_PATTERN, RZ_REPEATS, RZ_SETTLE_GAP, RZ_SETTLE_HOLD,
                                  RZ_SETTLE_LEAD, RZ_SETTLE_OFF, RZ_SETTLE_STOP, RZ_STOP,
-                                 RZ_SYMBOL, RZ_T0)
+                                 RZ_SUPPLY_STOP, RZ_SYMBOL, RZ_T0)
 
 BENCHES = ("dc", "settle", "rz", "supply", "powerup")
 CASES   = {"rz_32": ("rz", {"real": 32})}
-
 
 
 def settle_force():
@@ -84,7 +83,7 @@ def values(point):
         "settle_stop":  f"{RZ_SETTLE_STOP:g}",
         "supply_row":   supply_row,
         "supply_force": supply_force,
-        "supply_stop":  f"{RZ_T0 + (len(RZ_PATTERN) * RZ_REPEATS + 1) * RZ_SYMBOL + 1.0:g}",
+        "supply_stop":  f"{RZ_SUPPLY_STOP:g}",
         "idle_col":     idle_levels(benches.aggressor_col()),
     })
     return found

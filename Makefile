@@ -1,15 +1,16 @@
 # ==========================================================================
-# Makefile : sizing, drawing and sign-off of led_pixel
+# Makefile : sizing, drawing and sign-off of the pixel blocks
 # ==========================================================================
 
-PYTHON     ?= python3
-KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-CONFIG     := signoff/led_pixel.toml
-RZ_CONFIG  := signoff/rz_pixel.toml
-PIXEL_GDS  := build/gds/led_pixel.gds
-RZ_GDS     := build/gds/rz_pixel.gds
-RUNS       ?=
-JOBS       ?= $(shell nproc)
+PYTHON      ?= python3
+KLAYOUT_PY  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CONFIG      := signoff/led_pixel.toml
+RZ_CONFIG   := signoff/rz_pixel.toml
+TILE_CONFIG := signoff/column_tile.toml
+PIXEL_GDS   := build/gds/led_pixel.gds
+RZ_GDS      := build/gds/rz_pixel.gds
+RUNS        ?=
+JOBS        ?= $(shell nproc)
 RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 
 # Benches whose rows are all met, judged on the schematic too. alternate
@@ -73,6 +74,7 @@ guard-ring: layout
 signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
 	signoff run -j $(JOBS) $(RZ_CONFIG)
+	signoff run -j $(JOBS) $(TILE_CONFIG)
 
 schematic: build
 	signoff sim -j $(JOBS) $(CONFIG) $(SCHEMATIC) --schematic --out build/signoff/schematic
@@ -84,6 +86,7 @@ test:
 check: test build guard-ring schematic
 	signoff run -j $(JOBS) $(CONFIG)
 	signoff run -j $(JOBS) $(RZ_CONFIG)
+	signoff run -j $(JOBS) $(TILE_CONFIG)
 	$(MAKE) contacts
 	$(MAKE) datasheet
 

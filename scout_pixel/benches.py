@@ -110,9 +110,10 @@ def write(point, folder="benches", cases="tests/cases"):
 
 
 def main(design_path=design.DESIGN, folder="benches", rz_path=design.RZ_DESIGN):
-    from scout_pixel import rz_benches
+    from scout_pixel import rz_benches, tile_benches
 
     written = write(design.load(design_path), folder)
     written += rz_benches.write(design.load_rz(rz_path, design_path), f"{folder}/rz_pixel")
+    written += tile_benches.write(design.load(design_path), f"{folder}/column_tile")
     for path in written:
         print(f"wrote {path}")

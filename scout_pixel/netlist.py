@@ -11,6 +11,7 @@ from scout_pixel import design
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS    = ("led_pixel", "led_bias")
 RZ_CELLS = ("rz_pixel", "rz_bias")
+TILE     = "column_tile"
 
 
 def environment():
@@ -35,8 +36,19 @@ def write(point, folder="cells", cells=CELLS):
     return written
 
 
+def write_tile(folder="cells", pixels=None):
+    from scout_pixel.layout import tile
+    pixels = pixels or tile.PIXELS
+    path = Path(folder) / f"{TILE}.spice"
+    text = environment().get_template(f"{TILE}.spice.j2").render(pixels=pixels,
+                                                                  ports=tile.ports(pixels))
+    path.write_text(text)
+    return path
+
+
 def main(design_path=design.DESIGN, folder="cells", rz_path=design.RZ_DESIGN):
     written = write(design.load(design_path), folder)
     written += write(design.load_rz(rz_path, design_path), folder, RZ_CELLS)
+    written.append(write_tile(folder))
     for path in written:
         print(f"wrote {path}")

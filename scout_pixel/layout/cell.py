@@ -287,5 +287,6 @@ def main(design_path=design.DESIGN):
     run_magic()
     print(f"wrote {GDS} ({pixel.width:.2f} x {pixel.height:.2f} um)")
 
-    from scout_pixel.layout import rz
+    from scout_pixel.layout import rz, tile
     rz.main()
+    tile.main(design_path)

@@ -355,9 +355,9 @@ class Routing:
         half = ANODE_PAD / 2
         cx = min(max(x, half + 0.8), self.width - half - 0.8)
         cy = min(max(y, half + 0.8), self.height - half - 0.8)
+        self.pad = (cx - half, cy - half, cx + half, cy + half)
         t.rect("m5", cx - half, cy - half, cx + half, cy + half)
         t.label("ANODE", "m5", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5, self.ports.index("ANODE") + 1)
-
 
     def draw_passives(self):
         t = self.tcl

@@ -5,7 +5,8 @@ generator at the edge of the matrix, and signs both off over corners, mismatch a
 pixel led_pixel drives six common-cathode GaN micro-LEDs from one anode at 384 µA, switched by
 CTRL = ROW + ROW_PREV·COL, with a compensation capacitor that kicks the LED capacitance at turn-on.
 The generator led_bias gives the gate voltages VSOURCE and VCASC to every pixel from one reference
-current.
+current. The return-to-zero cell rz_pixel pairs two such subpixels, and the column tile column_tile
+stacks 32 pixels with the supply straps that feed them.
 
 ## 1. Commands
 
@@ -23,8 +24,8 @@ committed design point.
 
 The project needs the sign-off command `signoff`, Magic, Netgen, ngspice and KLayout on PATH, the
 sky130A kit under PDK_ROOT, and a Python that imports klayout in PYTHON_EXE. Only a run of
-`signoff run signoff/led_pixel.toml` or `signoff run signoff/rz_pixel.toml` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means
+`signoff run signoff/led_pixel.toml`, `signoff run signoff/rz_pixel.toml` or `signoff run
+signoff/column_tile.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item stands in signoff/pending with its reason.
 
 The Python packages are numpy, scipy, jinja2, optuna, matplotlib and pytest, installed by
@@ -41,9 +42,9 @@ Each step of the tool writes a file that the next one reads.
 | refine       | `python3 -m scout_pixel refine`       | design/led_pixel.toml, design/led_pixel.refine.json        |
 | sweep        | `python3 -m scout_pixel sweep`        | benches/ccomp_sweep.sp, design/ccomp_sweep.json            |
 | benchmark    | `python3 -m scout_pixel benchmark`    | design/led_pixel.benchmark.json                            |
-| netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice |
-| benches      | `python3 -m scout_pixel benches`      | benches/*.sp, benches/rz_pixel/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp, tests/cases/rz_pixel/rz_32.sp |
-| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
+| netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice, cells/column_tile.spice |
+| benches      | `python3 -m scout_pixel benches`      | benches/*.sp, benches/rz_pixel/*.sp, benches/column_tile/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp, tests/cases/rz_pixel/rz_32.sp |
+| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/column_tile.gds (with fill, build/fill/column_tile.json), build/gds/led_bias.gds, build/gds/rz_bias.gds |
 | extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice, build/merged/rz_bias.spice    |
 | datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
 
@@ -199,6 +200,29 @@ to 2 cores with taskset, while another sign-off ran on other cores of the machin
 and its faults 72 s, so about 19 minutes in all, over the share, and the whole run 31 min 31 s of its
 60 (signoff/pending, study:rz_ci_share).
 
+### 3.2 Column tile
+
+column_tile stacks 32 led_pixel cells in a column, pixel 0 at the top edge, where the supplies and COL
+enter. Each pixel's ROW, ROW_PREV, VSOURCE and VCASC are ports at the tile's left side and its anode
+a port on its pad, so the tile has 165 ports (cells/column_tile.spice gives their order). The layout
+writer (module tile) places the pixels from led_pixel's GDS and draws two met5 straps: VDDA over the
+left of the column, 19.255 µm wide, with via4 arrays onto each pixel's VDDA met4, and VCORE as a 2.075
+µm strip right of the anode pads in a 1.3 µm margin beside the pixels, 4.4 µm wide between the pads,
+with via4 onto each pixel's VCORE bus. VSS, VOFF and COL run on the pixels' met4 buses. The tile is
+32.13 µm by 1191.84 µm (38,293.8 µm² against 38,400 µm²), with an abutment box over the margin.
+
+The fill tool (`python3 -m scout_pixel.fill`, run by the layout step) fills li, met1, met2 and met3 to
+the kit's least density of 35 % in each of 18 windows of at most 70 µm and fails the build when a
+window stays outside the kit's limits. signoff checks the tile with the kit's density deck
+(density = true). The column tile strap and fill study gives the hand calculation of
+the straps, the densities and the timed turn-on of the extracted tile; `python3 -m scout_pixel.straps`
+prints the strap resistances and drops from the drawing.
+
+`signoff run signoff/column_tile.toml`, which `make check` runs after rz_pixel's, checks DRC with
+density, LVS and extraction of the tile. Its benches are not built yet, so its rows stand in
+signoff/pending. benches/column_tile/settle.sp, all 32 pixels turning ON together from one generator,
+is the transient that was timed on the extracted tile and is not yet in the configuration.
+
 ## 4. Results
 
 `signoff run signoff/led_pixel.toml` (signoff 1.6c) ends in SIGNOFF OPEN. The pixel and the generator
@@ -213,6 +237,9 @@ LVS clean, and the cell meets every binding row after extraction at the three co
 and power_up, with 2395.7 µm² against the 2400 µm² of its area row. The return-to-zero study gives
 the figures before and after extraction.
 
+`signoff run signoff/column_tile.toml` ends in SIGNOFF OPEN. The tile is DRC clean with the kit's
+density rules and LVS clean, and meets its area row; every other row waits for the tile's benches.
+
 The items below are not met, and each stands in signoff/pending with its reason, which CI prints.
 
 | Item                    | Figure                                  | Limit               | Reason                                  |
@@ -226,6 +253,7 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | rz_pixel power_up       | 326.18 nA at ff_hot, schematic; no figure extracted | at most 200 nA | return-to-zero study, section 5 |
 | rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
 | rz_pixel abutment       | not checked in an array                 | cells abut          | signoff/pending, study:rz_abutment      |
+| column_tile rows        | not measured                            | column_tile limits  | the tile's benches are not built yet    |
 
 power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no

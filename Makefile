@@ -19,7 +19,7 @@ RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 SCHEMATIC    := dc settle isi supply
 RZ_SCHEMATIC := dc settle rz
 
-.PHONY: all design characterise refine sweep benchmark netlists benches layout merged build guard-ring signoff schematic datasheet test check check-long crossings contacts clean
+.PHONY: all design characterise refine sweep benchmark netlists benches layout tile merged build guard-ring signoff schematic datasheet test check check-long crossings contacts clean
 
 all: design build signoff
 
@@ -57,11 +57,16 @@ benches:
 layout: netlists
 	$(PYTHON) -m scout_pixel layout
 
+# the column tile from led_pixel's GDS, with its fill; apart from layout, so
+# that a pixel fault's build does not draw the tile
+tile: layout
+	$(PYTHON) -m scout_pixel tile
+
 # led_bias is signed off on this extraction, fingers merged; rz_bias has its own beside it
 merged: layout
 	$(PYTHON) -m scout_pixel extract
 
-build: netlists benches layout merged
+build: netlists benches layout tile merged
 
 # --------------------------------------------------------------------------
 # Checks

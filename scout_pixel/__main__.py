@@ -22,6 +22,14 @@ def run_layout(_):
         raise design.DesignError(f"layout: {error}") from error
 
 
+def run_tile(_):
+    from scout_pixel.layout import LayoutError, tile
+    try:
+        tile.main()
+    except LayoutError as error:
+        raise design.DesignError(f"tile: {error}") from error
+
+
 def run_extract(full):
     from scout_pixel import extract
     try:
@@ -84,6 +92,7 @@ STEPS = {
     "netlist":   lambda _: netlist.main(),
     "benches":   lambda _: benches.main(),
     "layout":    run_layout,
+    "tile":      run_tile,
     "extract":   lambda _: run_extract(False),
     "extract-full": lambda _: run_extract(True),
     "crossings": run_crossings,

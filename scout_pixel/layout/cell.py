@@ -287,6 +287,5 @@ def main(design_path=design.DESIGN):
     run_magic()
     print(f"wrote {GDS} ({pixel.width:.2f} x {pixel.height:.2f} um)")
 
-    from scout_pixel.layout import rz, tile
+    from scout_pixel.layout import rz
     rz.main()
-    tile.main(design_path)

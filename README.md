@@ -44,7 +44,8 @@ Each step of the tool writes a file that the next one reads.
 | benchmark    | `python3 -m scout_pixel benchmark`    | design/led_pixel.benchmark.json                            |
 | netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice, cells/column_tile.spice |
 | benches      | `python3 -m scout_pixel benches`      | benches/*.sp, benches/rz_pixel/*.sp, benches/column_tile/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp, tests/cases/rz_pixel/rz_32.sp |
-| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/column_tile.gds (with fill, build/fill/column_tile.json), build/gds/led_bias.gds, build/gds/rz_bias.gds |
+| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
+| tile         | `python3 -m scout_pixel tile`         | build/gds/column_tile.gds with its fill, build/fill/column_tile.json |
 | extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice, build/merged/rz_bias.spice    |
 | datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
 
@@ -211,7 +212,7 @@ left of the column, 19.255 µm wide, with via4 arrays onto each pixel's VDDA met
 with via4 onto each pixel's VCORE bus. VSS, VOFF and COL run on the pixels' met4 buses. The tile is
 32.13 µm by 1191.84 µm (38,293.8 µm² against 38,400 µm²), with an abutment box over the margin.
 
-The fill tool (`python3 -m scout_pixel.fill`, run by the layout step) fills li, met1, met2 and met3 to
+The fill tool (`python3 -m scout_pixel.fill`, run by the tile step) fills li, met1, met2 and met3 to
 the kit's least density of 35 % in each of 18 windows of at most 70 µm and fails the build when a
 window stays outside the kit's limits. signoff checks the tile with the kit's density deck
 (density = true). The column tile strap and fill study gives the hand calculation of

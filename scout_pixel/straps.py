@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from scout_pixel.layout.devices import COL_WIDTH, VCORE_WIDTH, VOFF_WIDTH, VSS_WIDTH
+from scout_pixel.layout.devices import COL_WIDTH, VCORE_WIDTH, VOFF_WIDTH
 
 # Magic's sky130A extraction, ohm per square
 SHEET = {"met4": 0.047, "met5": 0.029}
@@ -79,7 +79,7 @@ def pitch_ohms(tile):
     return {
         "VDDA":  parallel(vdda5, vdda4),
         "VCORE": vcore,
-        "VSS":   Piece("met4", VSS_WIDTH, pitch).ohms(),
+        "VSS":   Piece("met4", tile.vss_x[1] - tile.vss_x[0], pitch).ohms(),
         "VOFF":  Piece("met4", VOFF_WIDTH, pitch).ohms(),
         "COL":   Piece("met4", COL_WIDTH, pitch).ohms(),
     }

@@ -52,4 +52,6 @@ def test_tile_vdda_strap_by_hand():
     met5 = 0.029 * 37.245 / (20.055 - 0.8)
     assert met5 == pytest.approx(0.0561, abs=1e-4)
     assert 0.7 * met5 < ohms["VDDA"] < met5
-    assert ohms["VSS"] == pytest.approx(0.047 * 37.245 / 0.9)
+    # VSS: the pixel's bus from 29.87 um, widened to 0.45 um short of the
+    # tile's 32.13 um edge
+    assert ohms["VSS"] == pytest.approx(0.047 * 37.245 / (32.13 - 0.45 - 29.87))

@@ -133,3 +133,13 @@ def test_schematic_matches_ports(tmp_path):
     assert [int(index) for index, _ in instances] == [0, 1, 2]
     assert instances[2][1].split() == ["VDDA", "VCORE", "VSS", "VOFF", "VSOURCE_2", "VCASC_2",
                                        "ROW_2", "ROW_PREV_2", "COL", "ANODE_2"]
+
+
+def test_vss_bus_widened_into_the_margin(drawn):
+    column, text = drawn
+    found = [rect for rect in rects(text, "m4") if rect[0] == pytest.approx(column.pixel.vss_x[0])]
+    assert found, "no met4 over the pixel's VSS bus"
+    left, bottom, right, top = found[0]
+    assert (bottom, top) == (pytest.approx(0.0), pytest.approx(column.height, abs=1e-3))
+    assert right > column.pixel.width
+    assert column.width - right == pytest.approx(tile.VSS_EDGE)

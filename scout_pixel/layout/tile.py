@@ -28,6 +28,11 @@ VCORE_STRAP = 4.40          # between the pads; keeps the tile's met5 under the 
 MARGIN      = 1.30          # beside the pixels, for the VCORE strip past the pads
 VCORE_VIAS  = 4             # via4 landings on the VCORE bus in each segment
 
+# met4 beside the pixel's VSS bus, in the margin, 0.45 um short of the
+# tile's edge: the full margin took met4 to 60.7 % in 8 of the 18 density
+# windows, against the kit's 60 %
+VSS_EDGE    = 0.45
+
 
 def ports(pixels=PIXELS):
     """Port order of the tile: shared supplies, then each pixel's own lines."""
@@ -45,8 +50,9 @@ class ColumnTile:
     allow, with via4 arrays onto the pixel's VDDA met4 in every row. VCORE
     takes a met5 strip right of the pads for the whole column, in a margin
     beside the pixels, and widens between the pads of two pixels, where
-    via4 lands on the pixel's VCORE bus. VSS, VOFF and COL stay on the
-    pixel's met4 buses.
+    via4 lands on the pixel's VCORE bus. VSS widens the pixel's met4 bus
+    into the margin, under the strip; VOFF and COL stay on the pixel's met4
+    buses.
     """
 
     def __init__(self, point, pixels=PIXELS):
@@ -76,6 +82,7 @@ class ColumnTile:
         self.vdda_x = (M5_EDGE, snap(x0 - M5_SPACE))
         self.vcore_x = (snap(self.width - M5_EDGE - VCORE_STRAP), snap(self.width - M5_EDGE))
         self.strip_x = (snap(x1 + M5_SPACE), self.vcore_x[1])
+        self.vss_x = (p.vss_x[0], snap(self.width - VSS_EDGE))
         for name, (left, right) in (("VDDA", self.vdda_x), ("VCORE", self.vcore_x),
                                     ("VCORE strip", self.strip_x)):
             if right - left < M5_WIDTH:
@@ -139,6 +146,7 @@ class ColumnTile:
 
         self.draw_vdda()
         self.draw_vcore()
+        self.draw_vss()
         self.draw_labels()
 
         # the margin beside the pixels holds only the VCORE strip, so the
@@ -170,6 +178,12 @@ class ColumnTile:
             for k in range(VCORE_VIAS):
                 y = snap(bottom + margin + (top - bottom - 2 * margin) * k / (VCORE_VIAS - 1))
                 t.via(4, self.vcore_via_x, y)
+
+    def draw_vss(self):
+        # the pixel's VSS bus at its right edge, widened into the margin
+        t = self.tcl
+        t.comment("VSS bus widened on met4 into the margin")
+        t.rect("m4", self.vss_x[0], 0, self.vss_x[1], self.height)
 
     def draw_labels(self):
         t = self.tcl

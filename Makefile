@@ -15,9 +15,11 @@ RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 
 # Benches whose rows are all met, judged on the schematic too. alternate
 # waits for alternation_on (stretch, missed at ff_hot) and powerup for
-# power_up (signoff/pending); in rz_pixel, supply and powerup wait for theirs.
-SCHEMATIC    := dc settle isi supply
-RZ_SCHEMATIC := dc settle rz
+# power_up (signoff/pending); in rz_pixel, supply and powerup wait for theirs;
+# in column_tile, settle and supply wait for settling, overshoot and supply.
+SCHEMATIC      := dc settle isi supply
+RZ_SCHEMATIC   := dc settle rz
+TILE_SCHEMATIC := dc
 
 .PHONY: all design characterise refine sweep benchmark netlists benches layout tile merged build guard-ring signoff schematic datasheet test check check-long crossings contacts clean
 
@@ -84,6 +86,7 @@ signoff: build
 schematic: build
 	signoff sim -j $(JOBS) $(CONFIG) $(SCHEMATIC) --schematic --out build/signoff/schematic
 	signoff sim -j $(JOBS) $(RZ_CONFIG) $(RZ_SCHEMATIC) --schematic --out build/signoff/rz_schematic
+	signoff sim -j $(JOBS) $(TILE_CONFIG) $(TILE_SCHEMATIC) --schematic --out build/signoff/tile_schematic
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider -m "not long" tests

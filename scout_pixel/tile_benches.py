@@ -5,11 +5,44 @@
 from scout_pixel import benches, netlist
 from scout_pixel.layout import tile
 
-BENCHES = ("settle",)
+BENCHES = ("dc", "settle", "supply")
+
+# --------------------------------------------------------------------------
+# Supply bench timing, ns
+# --------------------------------------------------------------------------
+# The other pixels toggle every symbol from T_START and end ON; the droop
+# and recovery edges start 1 ns into a symbol. The sequence is short,
+# because the extracted tile runs at about 2.5 s of transient a nanosecond.
+
+SYMBOL    = benches.SYMBOL
+TOGGLES   = 6
+T_START   = 5.0
+T_DROOP   = T_START + (TOGGLES + 1) * SYMBOL + 1.0
+T_RECOVER = T_DROOP + 3 * SYMBOL
+T_STOP    = T_RECOVER - 1.0 + 3 * SYMBOL
+
+
+def toggles():
+    # ROW of the other pixels: ON (low) at first, then a change every symbol
+    points = [(0.0, "0"), (T_START, "0")]
+    level = "0"
+    for k in range(TOGGLES):
+        new = "{vcore}" if level == "0" else "0"
+        time = T_START + k * SYMBOL
+        points += [(time, level), (time + benches.EDGE, new)] if k else [(time + benches.EDGE, new)]
+        level = new
+    return " ".join(f"{time:g}n {value}" for time, value in points)
 
 
 def values(point, pixels=tile.PIXELS):
-    return benches.values(point) | {"pixels": pixels}
+    return benches.values(point) | {
+        "pixels":         pixels,
+        "tile_row":       toggles(),
+        "tile_start":     f"{T_START:g}",
+        "tile_droop":     f"{T_DROOP:g}",
+        "tile_recover":   f"{T_RECOVER:g}",
+        "tile_stop":      f"{T_STOP:g}",
+    }
 
 
 def render(point, bench, **overrides):

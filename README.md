@@ -209,7 +209,8 @@ a port on its pad, so the tile has 165 ports (cells/column_tile.spice gives thei
 writer (module tile) places the pixels from led_pixel's GDS and draws two met5 straps: VDDA over the
 left of the column, 19.255 µm wide, with via4 arrays onto each pixel's VDDA met4, and VCORE as a 2.075
 µm strip right of the anode pads in a 1.3 µm margin beside the pixels, 4.4 µm wide between the pads,
-with via4 onto each pixel's VCORE bus. VSS, VOFF and COL run on the pixels' met4 buses. The tile is
+with via4 onto each pixel's VCORE bus. VSS runs on the pixels' met4 bus, widened from 0.9 µm to 1.81
+µm into the margin, and VOFF and COL run on the pixels' own met4 buses. The tile is
 32.13 µm by 1191.84 µm (38,293.8 µm² against 38,400 µm²), with an abutment box over the margin.
 
 The fill tool (`python3 -m scout_pixel.fill`, run by the tile step) fills li, met1, met2 and met3 to
@@ -219,10 +220,23 @@ window stays outside the kit's limits. signoff checks the tile with the kit's de
 the straps, the densities and the timed turn-on of the extracted tile; `python3 -m scout_pixel.straps`
 prints the strap resistances and drops from the drawing.
 
-`signoff run signoff/column_tile.toml`, which `make check` runs after rz_pixel's, checks DRC with
-density, LVS and extraction of the tile. Its benches are not built yet, so its rows stand in
-signoff/pending. benches/column_tile/settle.sp, all 32 pixels turning ON together from one generator,
-is the transient that was timed on the extracted tile and is not yet in the configuration.
+`signoff run signoff/column_tile.toml`, which `make check` runs after rz_pixel's, signs off the tile
+on signoff's extraction with wiring resistance, and `make check` also runs dc on the schematic. One
+generator, led_bias on its merged extraction, feeds the row lines of every pixel from the tile's side,
+and the supplies enter at the top edge only. The benches come from templates in
+scout_pixel/templates/column_tile, and `python3 -m scout_pixel.figures column_tile.BENCH` gives their
+figures.
+
+| Bench  | Stimulus                                                                          | Figures |
+|--------|-----------------------------------------------------------------------------------|---------|
+| dc     | every pixel ON, then the last pixel OFF with the other 31 ON                      | ion_min_ua, ion_max_ua, ion_last_ua, spread_pct, vdda_drop_mv, ioff_na |
+| settle | all 32 pixels turning ON together, from their own CTRL edges                      | err_3ns_pct, overshoot_pct of the worst pixel |
+| supply | the last pixel held ON while the other 31 toggle every symbol, then the 5 % droop  | ion_shift_pct |
+
+dc also prints the generator's supply current beside the pixels' (10.64 mA against 11.96 mA at tt).
+vdda_drop_mv is the feed's VDDA less the mean VDDA at the last pixel's t1 sources, read from the
+operating point, and tests/test_tile_drop.py holds its growth from the first to the last pixel of one
+extracted run to the straps' ladder within 10 %.
 
 ## 4. Results
 
@@ -239,7 +253,11 @@ and power_up, with 2395.7 µm² against the 2400 µm² of its area row. The retu
 the figures before and after extraction.
 
 `signoff run signoff/column_tile.toml` ends in SIGNOFF OPEN. The tile is DRC clean with the kit's
-density rules and LVS clean, and meets its area row; every other row waits for the tile's benches.
+density rules and LVS clean, meets its area row, and meets on_current_low, on_current_high,
+off_current and mismatch after extraction at the three corners and on the schematic. Settling,
+overshoot and supply are missed, because the far pixels see VSS and VCORE move with their neighbours'
+switching, and the column tile strap and fill study (sections 5 and 6) gives the figures, the analysis
+and the four drawings tried.
 
 The items below are not met, and each stands in signoff/pending with its reason, which CI prints.
 
@@ -254,7 +272,12 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | rz_pixel power_up       | 326.18 nA at ff_hot, schematic; no figure extracted | at most 200 nA | return-to-zero study, section 5 |
 | rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
 | rz_pixel abutment       | not checked in an array                 | cells abut          | signoff/pending, study:rz_abutment      |
-| column_tile rows        | not measured                            | column_tile limits  | the tile's benches are not built yet    |
+| column_tile settling    | 15.95 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
+| column_tile overshoot   | 15.95 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
+| column_tile supply      | 3.94 % at ss_cold                       | at most 2 %         | column tile study, section 6            |
+| column_tile spread      | 5.43 % at ss_cold                       | 2 %, stretch        | the VDDA strap, column tile study, section 2 |
+| column_tile VDDA drop   | 15.09 mV at ff_hot                      | 5.3 mV, stretch     | the VDDA strap, column tile study, section 2 |
+| fault vdda_strap_halved | lowest pixel 350.43 µA at ss_cold       | must fail on_current_low | the row keeps its margin, supply already fails |
 
 power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no

@@ -172,6 +172,14 @@ def test_dc_missing_operating_point_fails(tmp_path):
         dc.figures(folder)
 
 
+def write_table(path, columns, drop=None):
+    # wrdata with wr_vecnames and wr_singlescale, less the vectors in drop
+    names = [name for name in columns if name not in (drop or ())]
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    path.write_text(text + "\n")
+
+
 # --------------------------------------------------------------------------
 # settle: synthetic turn-on of every pixel
 # --------------------------------------------------------------------------
@@ -200,12 +208,7 @@ def settle_folder(folder, shapes=None, finals=None, delays=None, drop=None):
         ramp = np.clip(0.5 - (time - start) / (50e-12), 0.0, 1.0)
         columns[f"v(xtile.xpixel_{index}.ctrl)"] = VCORE * ramp
     columns["v(vcore)"] = np.full_like(time, VCORE)
-    for name in drop or ():
-        columns.pop(name)
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
-    (folder / "settle.txt").write_text(text + "\n")
+    write_table(folder / "settle.txt", columns, drop)
     log = [f"ifinal_{index}_ua = {value * 1e6}" for index, value in enumerate(finals)]
     (folder / "run.log").write_text("\n".join(log) + "\n")
     return folder
@@ -299,12 +302,7 @@ def supply_folder(folder, bumps=(), stop=tile_benches.T_STOP * NS, drop=None, lo
         current[inside] *= 1 + fraction
     columns = {"time": time, "i(vjunction_31)": current, "v(vsource)": time * 0 + 1.9,
                "v(vcasc)": time * 0 + 1.4, "v(vdda)": time * 0 + 3.3, "v(row)": time * 0}
-    for name in drop or ():
-        columns.pop(name)
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
-    (folder / "supply.txt").write_text(text + "\n")
+    write_table(folder / "supply.txt", columns, drop)
     (folder / "run.log").write_text("ion_op_ua = 380\n" if log else "\n")
     return folder
 

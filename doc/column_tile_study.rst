@@ -221,6 +221,12 @@ the last pixel ON while the other 31 toggle every 3 ns symbol six times from 5 n
 droops VDDA by 5 % with 1 ns edges. Its figure is the largest shift of a symbol's mean from the last
 pixel's own operating point, as in led_pixel's supply bench.
 
+Because the one generator feeds the row lines of all 32 pixels, its VSOURCE and VCASC carry the
+charge of 32 pixels switching together in settle and of 31 in supply, as the line of a matrix does
+with its 31 neighbours. The tile's benches are therefore decks of 32 real pixels on one set of line
+nets, and copy no currents. At tt, VSOURCE moved from 1.895 V to 2.073 V and VCASC from 1.387 V to
+1.612 V during the supply run.
+
 vdda_drop_mv is the feed's VDDA less the mean VDDA at the sources of the last pixel's t1, from the
 operating point with every pixel ON. The drop at pixel 0 is 6.64 mV at tt, most of it inside the
 pixel and its via4 arrays, and the growth from pixel 0 to pixel 31, 8.34 mV, is the strap's alone.

@@ -68,9 +68,9 @@ signoff/rz_pixel.toml`` and ``signoff sim -j 4 signoff/rz_pixel.toml dc settle r
      - 2.04 / 2.96
      - at most 2 %
    * - power_up (powerup.junction_max_na)
-     - no figure / 297.57
-     - no figure / 200.13
-     - no figure / 326.18
+     - 302.28 / 297.57
+     - 349.34 / 200.13
+     - 305.47 / 326.18
      - at most 200 nA
    * - isi_step (rz.step_err_pct), stretch
      - -58.38 / -41.49
@@ -84,9 +84,9 @@ signoff/rz_pixel.toml`` and ``signoff sim -j 4 signoff/rz_pixel.toml dc settle r
      - none
 
 The mismatch row gives a sigma/mean of 1.05 % extracted and 1.23 % on the schematic over 30 samples
-at tt (at most 2 %). The powerup bench gives no figure after extraction, because its dc sweep of
-VDDA with VCORE absent overflows the extracted cell's xhigh_po resistor model and ngspice's stepping
-fails (section 5).
+at tt (at most 2 %). The extracted power_up figures come from ``signoff run -j 2
+signoff/rz_pixel.toml`` in the working tree of 23 December 2026 after commit 7cd5de3, whose powerup
+bench runs its dc sweeps on Sparse 1.3 (section 5).
 
 The ON symbol means are far below the final current (isi_step about -42 % on the schematic) because the mean is taken
 over the whole 3 ns symbol from the logic edge, and the junction current needs about 1.5 ns to rise
@@ -349,9 +349,12 @@ signoff/pending with its best figure.
 The powerup bench gives 297.57 nA at tt and 326.18 nA at ff_hot on the schematic (3e), for the same
 reason as led_pixel's power_up row (bias-line study, section 8): the LED draws the 200 nA limit itself
 with its anode at VOFF. The cell adds no path of its own, since VBOOST is held at VDDA with the other
-lines, and it was not tried further. After extraction the bench gives no figure: in its dc sweep of
-VDDA with VCORE absent, ngspice reports an argument out of range for the power in the body of the
-extracted xhigh_po resistor, and gmin and source stepping then fail.
+lines, and it was not tried further. With KLU, the dc sweep of VDDA with VCORE absent fell back to a
+transient operating point at 62 of 68 points on the extracted cell, and at ss_cold ngspice reported an
+argument out of range for the power in the body of the extracted xhigh_po resistor, after which gmin
+and source stepping failed. Since commit 629cb7c the sweeps run on Sparse 1.3, and the extracted cell
+gives 302.28 nA at tt, 349.34 nA at ss_cold and 305.47 nA at ff_hot, over the limit as on the
+schematic.
 
 6. Runs
 =======

@@ -269,7 +269,7 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | alternation_on          | 14.36 % at ff_hot                       | 10 %, stretch       | recharge of Ccomp in 3 ns (architecture section 3.3) |
 | fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
 | rz_pixel supply         | 2.44 % at ss_cold extracted             | at most 2 %         | return-to-zero study, section 4         |
-| rz_pixel power_up       | 326.18 nA at ff_hot, schematic; no figure extracted | at most 200 nA | return-to-zero study, section 5 |
+| rz_pixel power_up       | 349.34 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
 | rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
 | rz_pixel abutment       | not checked in an array                 | cells abut          | signoff/pending, study:rz_abutment      |
 | column_tile settling    | 15.95 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |

@@ -385,8 +385,14 @@ fails, so the fault is not caught and stands in signoff/pending with its figures
 The operating point of the whole tile does not converge by Newton from zero and ends in dynamic gmin
 stepping, so every bench sets noopiter and goes there at once. The tt dc run then took 24 s against 33 s
 with the same figures. settle starts its transient 2 ns before the edge in place of 10 ns and caps the
-step at 50 ps in place of 20 ps, which gave every figure within 0.01 points at the three corners
-(scratch runs). supply caps its step at 50 ps, as rz_pixel's supply bench does.
+step at 100 ps in place of 20 ps. At the three corners, the step of 50 ps with the earlier edge gave
+every figure of the first form within 0.01 points, and 100 ps those of 50 ps within 0.02 points
+(scratch runs on copies of the run folders of the straps of 093f039 and of the clean-clone CI of
+eb8c3f0). supply caps its step at 100 ps, which moved its figure by 0.0003 points at tt, 0.009 at
+ss_cold and 0.007 at ff_hot against 50 ps, in 72 s against 105 s for the tt run. The same runs
+of two extractions of one drawing differ by up to 0.05 points (section 1 against the CI of
+eb8c3f0). Both extractions of the same drawing hold 36,006 resistors of the same total and
+10,393 fF, but split into 14,193 and 14,314 capacitors and listed in another order.
 
 ``signoff run -j 2 signoff/column_tile.toml``, pinned to 2 cores with taskset, took 22 min 7 s before
 these changes and 14 min 39 s after them, in the working trees of section 1 with other runs on other

@@ -194,12 +194,9 @@ The figure code is `python3 -m scout_pixel.figures rz_pixel.BENCH`. tests/cases/
 the rz bench's row edge with 32 real cells, and `make check-long` compares it symbol by symbol with the
 copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every symbol's mean and end).
 At commit 055fe57 the two agreed within 5.6e-5 points, and the test took 3 min 40 s.
-`signoff run -j 2 signoff/rz_pixel.toml` of commit 0f841ed, in the working tree with no other run,
-took 14 min 36 s against the cell's 15 minutes: 807 s of spec, most of it the supply bench on two
-extracted cells, and 68 s of faults. In the clean-clone `.ci/run` of commit a5be595 (empty HOME, pinned
-to 2 cores with taskset, while another sign-off ran on other cores of the machine) its spec took 1044 s
-and its faults 72 s, so about 19 minutes in all, over the share, and the whole run 31 min 31 s of its
-60 (signoff/pending, study:rz_ci_share).
+In the clean-clone `.ci/run` of commit eb8c3f0 (empty HOME, pinned to 2 cores with taskset), the
+sign-off of rz_pixel took 8 min 52 s against the cell's 15 minutes, since the supply bench caps its
+step at 50 ps (commit 629cb7c), and its schematic runs 70 s.
 
 ### 3.2 Column tile
 
@@ -237,6 +234,12 @@ dc also prints the generator's supply current beside the pixels' (10.64 mA again
 vdda_drop_mv is the feed's VDDA less the mean VDDA at the last pixel's t1 sources, read from the
 operating point, and tests/test_tile_drop.py holds its growth from the first to the last pixel of one
 extracted run to the straps' ladder within 10 %.
+
+In the clean-clone `.ci/run` of commit eb8c3f0, the sign-off of column_tile took about 15 min 24 s
+(DRC 36 s, LVS 37 s, extraction 111 s, benches 783 s, fault 144 s) against its 15 minutes, and dc
+on the schematic with its 30 samples 3 min 37 s. The settle and supply benches have since capped
+their step at 100 ps in place of 50 ps, which took about 2 minutes of core time from the benches
+(column tile study, section 7). The whole `.ci/run` took 38 min 25 s of its 60.
 
 ## 4. Results
 

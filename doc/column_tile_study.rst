@@ -395,9 +395,13 @@ eb8c3f0). Both extractions of the same drawing hold 36,006 resistors of the same
 10,393 fF, but split into 14,193 and 14,314 capacitors and listed in another order.
 
 ``signoff run -j 2 signoff/column_tile.toml``, pinned to 2 cores with taskset, took 22 min 7 s before
-these changes and 14 min 39 s after them, in the working trees of section 1 with other runs on other
-cores. Of the second, DRC took 32 s, LVS 35 s, extraction 105 s, the benches 736 s and the fault 141 s.
-A dc run takes about 20 s, a settle run 43 s to 49 s and a supply run about 110 s, so the 30 Monte Carlo
-samples of dc take the largest share. The extracted tile holds 36,006 resistors, 18,082 of them on VSS,
-and 14,193 capacitors on 10,908 nodes. No node of it joins only two resistors, and no two resistors
-join the same pair of nodes, so the netlist offers no exact reduction.
+these changes and 14 min 39 s after them with the 50 ps cap, in the working trees of section 1 with
+other runs on other cores. In the second, signoff reported DRC 32 s, LVS 35 s, extraction 105 s, the
+benches 736 s and the fault 141 s, partly side by side. In the clean-clone CI the sign-off took about
+15 min 24 s at commit eb8c3f0 (50 ps) and about 13 min 50 s at commit a444c04 (100 ps), within the
+tile's 15 minutes (architecture section 10), with settling at 15.96 % and supply at 3.95 % at
+ss_cold. A dc run takes about 20 s, and with the 50 ps cap a settle run took 43 s to 49 s and a
+supply run about 110 s, so the 30 Monte Carlo samples of dc take the largest share. The extracted
+tile holds 36,006 resistors, 18,082 of them on VSS, and 14,193 capacitors on 10,908 nodes. No node of
+it joins only two resistors, and no two resistors join the same pair of nodes, so the netlist offers
+no exact reduction.

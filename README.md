@@ -194,9 +194,9 @@ The figure code is `python3 -m scout_pixel.figures rz_pixel.BENCH`. tests/cases/
 the rz bench's row edge with 32 real cells, and `make check-long` compares it symbol by symbol with the
 copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every symbol's mean and end).
 At commit 055fe57 the two agreed within 5.6e-5 points, and the test took 3 min 40 s.
-In the clean-clone `.ci/run` of commit eb8c3f0 (empty HOME, pinned to 2 cores with taskset), the
-sign-off of rz_pixel took 8 min 52 s against the cell's 15 minutes, since the supply bench caps its
-step at 50 ps (commit 629cb7c), and its schematic runs 70 s.
+In the clean-clone `.ci/run` of commit a444c04 (empty HOME, pinned to 2 cores with taskset), the
+sign-off of rz_pixel took 8 min 14 s against the cell's 15 minutes, since the supply bench caps its
+step at 50 ps (commit 629cb7c), and its schematic runs about 65 s.
 
 ### 3.2 Column tile
 
@@ -235,11 +235,12 @@ vdda_drop_mv is the feed's VDDA less the mean VDDA at the last pixel's t1 source
 operating point, and tests/test_tile_drop.py holds its growth from the first to the last pixel of one
 extracted run to the straps' ladder within 10 %.
 
-In the clean-clone `.ci/run` of commit eb8c3f0, the sign-off of column_tile took about 15 min 24 s
-(DRC 36 s, LVS 37 s, extraction 111 s, benches 783 s, fault 144 s) against its 15 minutes, and dc
-on the schematic with its 30 samples 3 min 37 s. The settle and supply benches have since capped
-their step at 100 ps in place of 50 ps, which took about 2 minutes of core time from the benches
-(column tile study, section 7). The whole `.ci/run` took 38 min 25 s of its 60.
+In the clean-clone `.ci/run` of commit a444c04, the sign-off of column_tile took about 13 min 50 s
+against its 15 minutes (signoff reports DRC 35 s, LVS 36 s, extraction 114 s, benches 678 s and the
+fault 149 s, partly side by side), and dc on the schematic with its 30 samples took about 4 minutes.
+In the same run led_pixel's sign-off took about 7 min 5 s. The whole `.ci/run` took 36 min 4 s of its
+60. The run of commit eb8c3f0, with the settle and supply steps still capped at 50 ps, took 38 min
+25 s, of which column_tile's sign-off was about 15 min 24 s (column tile study, section 7).
 
 ## 4. Results
 

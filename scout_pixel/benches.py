@@ -52,20 +52,31 @@ RZ_SETTLE_GAP  = 12.0
 RZ_SETTLE_STOP = RZ_SETTLE_LEAD + 2 * (RZ_SETTLE_OFF + RZ_SETTLE_HOLD) + RZ_SETTLE_GAP
 
 
-def aggressor_col():
-    points = [(0.0, "0"), (T_START, "0")]
+def toggling(start=T_START, toggles=TOGGLES):
+    """PWL points of a line ON (low) from 0, changing every symbol from
+    start, and its last level."""
+    points = [(0.0, "0"), (start, "0")]
     level = "0"
-    for k in range(TOGGLES):
+    for k in range(toggles):
         new = "{vcore}" if level == "0" else "0"
-        time = T_START + k * SYMBOL
+        time = start + k * SYMBOL
         points += [(time, level), (time + EDGE, new)] if k else [(time + EDGE, new)]
         level = new
+    return points, level
+
+
+def pwl(points):
+    return " ".join(f"{time:g}n {value}" for time, value in points)
+
+
+def aggressor_col():
+    points, level = toggling()
     hold = T_START + TOGGLES * SYMBOL
     if level != "0":
         raise ValueError("the toggling must end with the aggressors ON")
     points += [(hold, "0"), (hold + EDGE, "{vcore}"),
                (hold + HOLD, "{vcore}"), (hold + HOLD + EDGE, "0")]
-    return " ".join(f"{time:g}n {value}" for time, value in points)
+    return pwl(points)
 
 
 def values(point):

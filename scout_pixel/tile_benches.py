@@ -24,14 +24,8 @@ T_STOP    = T_RECOVER - 1.0 + 3 * SYMBOL
 
 def toggles():
     # ROW of the other pixels: ON (low) at first, then a change every symbol
-    points = [(0.0, "0"), (T_START, "0")]
-    level = "0"
-    for k in range(TOGGLES):
-        new = "{vcore}" if level == "0" else "0"
-        time = T_START + k * SYMBOL
-        points += [(time, level), (time + benches.EDGE, new)] if k else [(time + benches.EDGE, new)]
-        level = new
-    return " ".join(f"{time:g}n {value}" for time, value in points)
+    points, _ = benches.toggling(T_START, TOGGLES)
+    return benches.pwl(points)
 
 
 def values(point, pixels=tile.PIXELS):

@@ -12,6 +12,7 @@ TEMPLATES = Path(__file__).parent / "templates"
 CELLS    = ("led_pixel", "led_bias")
 RZ_CELLS = ("rz_pixel", "rz_bias")
 TILE     = "column_tile"
+RZ_ARRAY = "rz_array"
 
 
 def environment():
@@ -46,9 +47,21 @@ def write_tile(folder="cells", pixels=None):
     return path
 
 
+def write_rz_array(folder="cells"):
+    from scout_pixel.layout import rz, rz_array
+    path = Path(folder) / f"{RZ_ARRAY}.spice"
+    cells = [(row, col) for row in range(rz_array.ROWS) for col in range(rz_array.COLS)]
+    nets = {cell: [rz_array.net(pin, *cell) for pin in rz.PORTS] for cell in cells}
+    text = environment().get_template(f"{RZ_ARRAY}.spice.j2").render(
+        rows=rz_array.ROWS, cols=rz_array.COLS, ports=rz_array.ports(), nets=nets)
+    path.write_text(text)
+    return path
+
+
 def main(design_path=design.DESIGN, folder="cells", rz_path=design.RZ_DESIGN):
     written = write(design.load(design_path), folder)
     written += write(design.load_rz(rz_path, design_path), folder, RZ_CELLS)
     written.append(write_tile(folder))
+    written.append(write_rz_array(folder))
     for path in written:
         print(f"wrote {path}")

@@ -64,3 +64,34 @@ def test_a211o_from_kit(drawn):
     placed = [line.split() for line in text.splitlines() if line.startswith("place ")]
     assert sorted(words[2] for words in placed) == ["U_A", "U_B"]
     assert {words[1] for words in placed} == {rz.A211O_CELL}
+
+
+def rects(text, layer):
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["rect", layer]:
+            found.append(tuple(float(word) for word in words[2:6]))
+    return found
+
+
+def test_vss_buses_clear_of_the_edges(drawn):
+    # two abutted cells put their VSS buses side by side: met4.2 is 0.3 um
+    pixel, text = drawn
+    met4 = rects(text, "m4")
+    assert min(rect[0] for rect in met4) == pytest.approx(0.15)
+    assert max(rect[2] for rect in met4) == pytest.approx(pixel.total_width - 0.15)
+
+
+def test_col_join_below_the_ccomp_reach(drawn):
+    # met3 this low lies within capm.11 (1.34 um) of the Ccomp plates of
+    # the cell abutted below, so COL crosses on met2
+    pixel, text = drawn
+    top = max(cap.y + cap.w / 2 for cap in (pixel.pas["ccl"], pixel.pas["cn"]))
+    assert top == pytest.approx(36.77, abs=0.5)
+    reach = top + 1.34 - pixel.height
+    low = [rect for rect in rects(text, "m3") if rect[1] < reach and rect[2] - rect[0] > 2.0]
+    assert low == []
+    joins = [rect for rect in rects(text, "m2") if rect[1] < rz.COL_TRACK < rect[3]
+             and rect[2] - rect[0] > pixel.total_width / 2]
+    assert len(joins) == 1

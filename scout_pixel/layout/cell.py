@@ -113,6 +113,7 @@ class Pixel(Subpixel, Ring, Routing):
     pin_row      = PIN_B1
     pin_row_prev = PIN_A1
     pin_col      = PIN_A2
+    vss_edge     = 0.06
 
     def __init__(self, point):
         self.point = point
@@ -158,7 +159,7 @@ class Pixel(Subpixel, Ring, Routing):
             raise LayoutError("t1 and Ccomp do not overlap, so node A has no straight riser")
         self.a_rise_x = snap(min(t1.x + 0.62 * t1.width, hi))
         self.vcore_cx = snap(self.ax + A21O_HEIGHT)
-        self.vss_x = (snap(w - VSS_WIDTH - 0.06), snap(w - 0.06))
+        self.vss_x = (snap(w - VSS_WIDTH - 0.06), snap(w - self.vss_edge))
         m4 = M4_SPACE
 
         # COL at the a21o A2 pin, or the nearest free place left of the

@@ -65,6 +65,7 @@ class Tcl:
         x0, x1 = sorted((x0, x1))
         self.add(f"pin {name} {layer} {um(x0)} {um(y0)} {um(x1)} {um(y1)} "
                  f"{'' if port is None else port}".rstrip())
+        return x0, y0, x1, y1
 
     def text(self):
         return "\n".join(self.lines) + "\n"

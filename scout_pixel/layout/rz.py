@@ -38,8 +38,8 @@ COL_OFFSET  = 0.60           # COL bus from the a211o origin
 STACK_DROP  = 1.20           # COL and VCORE stacks below the a211o top
 BOOST_RISE  = 0.70           # VBOOST bus above VSOURCE, clear of its via pads
 JOIN_RISE   = 0.68           # VDDA join above the SEL line
-COL_TRACK   = 0.48           # met3 joins under the CL stack of t2's gate
-VCORE_TRACK = 1.88           # and between it and VCASC
+COL_TRACK   = 0.48           # met2 join under the CL stack of t2's gate
+VCORE_TRACK = 1.88           # met3 join between it and VCASC
 VOFF_DROP   = 2.00           # met5 join of VOFF, below the cell top
 BOOST = {"t1b": "t1b", "switch": "sw", "shift_n": "lsn", "shift_p": "lsp"}
 
@@ -61,6 +61,7 @@ class Labels(Tcl):
     def __init__(self):
         super().__init__()
         self.suffix = ""
+        self.pins = {}
 
     def label(self, name, layer, x0, y0, x1, y1, port=None):
         if name in OWN:
@@ -68,7 +69,9 @@ class Labels(Tcl):
         elif self.suffix == "A":
             return
         index = PORTS.index(name) + 1 if name in PORTS else None
-        super().label(name, layer, x0, y0, x1, y1, index)
+        box = super().label(name, layer, x0, y0, x1, y1, index)
+        if index is not None:
+            self.pins[name] = (layer, box)
 
 
 # --------------------------------------------------------------------------
@@ -89,6 +92,9 @@ class RzPixel(Pixel):
     pin_row_prev = PIN_A1
     pin_col      = PIN_A2
     pin_force    = PIN_C1
+    # half of met4.2 from the edge: subpixel A is mirrored, so both outer
+    # edges carry a VSS bus and abutted cells put two of them side by side
+    vss_edge     = 0.15
 
     def __init__(self, point):
         self.point = point
@@ -333,13 +339,21 @@ class RzPixel(Pixel):
         t.via(2, c - sel, high)
         t.rect("m3", c - sel - 0.19, high - 0.15, c + link + 0.19, high + 0.15)
 
-        t.comment("COL and VCORE of A joined to B on met3 below the cascode gate")
+        # COL takes met2, because met3 this low sits within capm.11 of the
+        # Ccomp plates of the cell abutted below
+        t.comment("COL of A joined to B on met2 below the cascode gate")
+        left, right = self.origins["A"][0] - self.col_cx, self.origins["B"][0] + self.col_cx
+        t.rect("m2", left - 0.19, COL_TRACK - 0.15, right + 0.19, COL_TRACK + 0.15)
+        t.stack(left, COL_TRACK, 2, 4)
+        t.stack(right, COL_TRACK, 2, 4)
+
         # the VCORE vias sit low on their track, clear of VCASC
-        for x, y, drop in ((self.col_cx, COL_TRACK, 0.0), (self.vcore_cx, VCORE_TRACK, 0.05)):
-            left, right = self.origins["A"][0] - x, self.origins["B"][0] + x
-            t.rect("m3", left - 0.21, y - 0.15, right + 0.21, y + 0.15)
-            t.via(3, left, y - drop)
-            t.via(3, right, y - drop)
+        t.comment("VCORE of A joined to B on met3")
+        left, right = self.origins["A"][0] - self.vcore_cx, self.origins["B"][0] + self.vcore_cx
+        y = VCORE_TRACK
+        t.rect("m3", left - 0.21, y - 0.15, right + 0.21, y + 0.15)
+        t.via(3, left, y - 0.05)
+        t.via(3, right, y - 0.05)
 
         t.comment("VOFF of A joined to B on met5 near the top")
         x = (self.voff_x[0] + self.voff_x[1]) / 2
@@ -369,3 +383,6 @@ def main():
     print(f"wrote {TCL}")
     run_magic(TCL, GDS)
     print(f"wrote {GDS} ({pixel.total_width:.2f} x {pixel.height:.2f} um)")
+
+    from scout_pixel.layout import rz_array
+    rz_array.main()

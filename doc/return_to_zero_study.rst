@@ -19,9 +19,9 @@ because the boost leaves node A higher at the end of the forced-OFF symbol.
 The cell is drawn whole (64.28 µm by 37.27 µm, 2395.7 µm²) and signed off on signoff's extraction
 with wiring resistance, the generator on its merged extraction. After extraction it meets every
 binding row at tt, ss_cold and ff_hot except supply and power_up. The table gives the worst of the
-cell alone and at a row edge, extracted and on the schematic, from ``signoff run -j 2
-signoff/rz_pixel.toml`` and ``signoff sim -j 4 signoff/rz_pixel.toml dc settle rz supply powerup
---schematic``, both at commit 0f841ed.
+cell alone and at a row edge, extracted from ``signoff run -j 2 signoff/rz_pixel.toml`` at commit
+ab85c5d, and on the schematic from ``signoff sim -j 4 signoff/rz_pixel.toml dc settle rz supply
+powerup --schematic`` at commit ab85c5d.
 
 .. list-table::
    :header-rows: 1
@@ -43,19 +43,19 @@ signoff/rz_pixel.toml`` and ``signoff sim -j 4 signoff/rz_pixel.toml dc settle r
      - 199.93 / 199.94
      - at most 200 nA
    * - settling (settle.err_3ns_pct)
-     - 3.02 / 1.72
-     - 4.36 / 3.77
-     - 5.21 / 4.29
+     - 3.04 / 1.72
+     - 4.38 / 3.77
+     - 5.22 / 4.29
      - at most 10 %
    * - overshoot (settle.overshoot_pct)
-     - 1.01 / 1.72
-     - 4.36 / 4.14
-     - 1.43 / 1.81
+     - 1.02 / 1.72
+     - 4.38 / 4.14
+     - 1.39 / 1.81
      - at most 10 %
    * - alternation_on (rz.on_err_pct)
-     - 4.74 / 1.11
-     - 8.04 / 5.95
-     - 7.73 / 3.67
+     - 4.73 / 1.11
+     - 8.09 / 5.95
+     - 7.68 / 3.67
      - at most 10 %
    * - alternation_off (rz.off_residue_pct)
      - 0.103 / 0.099
@@ -63,30 +63,36 @@ signoff/rz_pixel.toml`` and ``signoff sim -j 4 signoff/rz_pixel.toml dc settle r
      - 0.103 / 0.099
      - at most 10 %
    * - supply (supply.ion_shift_pct)
-     - 1.96 / 2.17
-     - 2.44 / 2.29
-     - 2.04 / 2.96
+     - 1.93 / 2.21
+     - 2.39 / 2.33
+     - 2.03 / 2.95
      - at most 2 %
    * - power_up (powerup.junction_max_na)
-     - 302.28 / 297.57
-     - 349.34 / 200.13
-     - 305.47 / 326.18
+     - 302.27 / 297.55
+     - 349.33 / 200.13
+     - 305.46 / 326.18
      - at most 200 nA
    * - isi_step (rz.step_err_pct), stretch
-     - -58.38 / -41.49
-     - -59.06 / -41.64
-     - -57.66 / -41.65
+     - -58.39 / -41.49
+     - -59.07 / -41.64
+     - -57.67 / -41.65
      - none
    * - isi_hold (rz.hold_err_pct), stretch
-     - -43.91 / -28.91
-     - -32.78 / -18.99
-     - -45.65 / -30.99
+     - -43.88 / -28.91
+     - -32.76 / -18.99
+     - -45.63 / -30.99
      - none
 
 The mismatch row gives a sigma/mean of 1.05 % extracted and 1.23 % on the schematic over 30 samples
-at tt (at most 2 %). The extracted power_up figures come from ``signoff run -j 2
-signoff/rz_pixel.toml`` in the working tree of 23 December 2026 after commit 7cd5de3, whose powerup
-bench runs its dc sweeps on Sparse 1.3 (section 5).
+at tt (at most 2 %). The supply row is met at tt after extraction (1.93 %) and missed at ss_cold and
+ff_hot. The powerup bench runs its dc sweeps on Sparse 1.3 (section 5).
+
+The cell abuts on every side. In the same run, rz_array, 2 by 2 cells at their pitch, is DRC clean
+on the kit's deck and Magic's rules and matches its schematic in LVS. Before commit fc284be a 2 by 2
+array failed Magic's rules twice: the outer VSS buses of two cells side by side came 0.12 µm apart
+(met4.2), and the met3 track that joined COL across the cell at 0.48 µm lay 0.82 µm above the MIM
+plates of the cell below (capm.11, 1.34 µm). The buses now keep 0.15 µm from the sides, and COL
+crosses on met2. Both changes moved the extracted figures by 0.06 points or less.
 
 The ON symbol means are far below the final current (isi_step about -42 % on the schematic) because the mean is taken
 over the whole 3 ns symbol from the logic edge, and the junction current needs about 1.5 ns to rise
@@ -305,7 +311,7 @@ extraction with 1.96 points of margin at worst (alternation_on at ss_cold, secti
 4. Supply row
 =============
 
-The supply row is not met: 2.44 % at ss_cold after extraction and 2.96 % at ff_hot on the schematic
+The supply row is not met: 2.39 % at ss_cold after extraction and 2.95 % at ff_hot on the schematic
 for the kept point (3e), with 2.27 % on the schematic as the best of any boost (scheme 2). The figure compares ON-symbol means, and those are set by the
 turn-on transient, so they move with anything that moves the kick, unlike the steady ON current that
 led_pixel's supply row holds (1.29 % at worst on the schematic). Split by the part of the supply run

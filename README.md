@@ -42,9 +42,9 @@ Each step of the tool writes a file that the next one reads.
 | refine       | `python3 -m scout_pixel refine`       | design/led_pixel.toml, design/led_pixel.refine.json        |
 | sweep        | `python3 -m scout_pixel sweep`        | benches/ccomp_sweep.sp, design/ccomp_sweep.json            |
 | benchmark    | `python3 -m scout_pixel benchmark`    | design/led_pixel.benchmark.json                            |
-| netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice, cells/column_tile.spice |
+| netlist      | `python3 -m scout_pixel netlist`      | cells/led_pixel.spice, cells/led_bias.spice, cells/rz_pixel.spice, cells/rz_bias.spice, cells/rz_array.spice, cells/column_tile.spice |
 | benches      | `python3 -m scout_pixel benches`      | benches/*.sp, benches/rz_pixel/*.sp, benches/column_tile/*.sp, tests/cases/supply_32.sp, tests/cases/settle_32.sp, tests/cases/rz_pixel/rz_32.sp |
-| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
+| layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/rz_array.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
 | tile         | `python3 -m scout_pixel tile`         | build/gds/column_tile.gds with its fill, build/fill/column_tile.json |
 | extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice, build/merged/rz_bias.spice    |
 | datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
@@ -176,6 +176,14 @@ VBOOST, ROW and ROW_PREV run across the cell on met3, and the supplies, COL and 
 up it on met4. The cell is 64.28 µm by 37.27 µm (2395.7 µm²). `make guard-ring` checks the ring of
 each subpixel (`--anode ANODE_A --anode ANODE_B`).
 
+The cells abut into a matrix. The outer VSS buses keep 0.15 µm from the cell's sides, so two cells side
+by side hold met4.2, and COL crosses from one subpixel to the other on met2, because met3 that low
+would sit within capm.11 of the MIM plates of the cell abutted below. rz_array (module rz_array,
+schematic cells/rz_array.spice) places 2 by 2 cells at their pitch, with the lines across a row, the
+lines down a column and VSS common, and signoff checks it for DRC and LVS beside the cell. The columns'
+VSS meet only through the substrate in the array, as they will meet at the matrix edge, so VSS is
+labelled once a column.
+
 rz_bias is drawn by led_bias's writer (scout_pixel/layout_bias.py), grown by the boost branch with
 every finger drawn. mnboost is placed in the mirror row, gateb and holdb in the two EN_HV rows, and the
 replica repb, in t1b's own 7.8/0.5 µm fingers, shares one more p-row with decb on their gate VBOOST.
@@ -251,8 +259,8 @@ doc/led_pixel.rst, gives every row over the corners before and after extraction,
 the faults and the waveforms, each from a named clean-clone run, and `make check` writes the same
 datasheet of its own run into build/datasheet.
 
-`signoff run signoff/rz_pixel.toml` ends in SIGNOFF OPEN as well. rz_pixel and rz_bias are DRC and
-LVS clean, and the cell meets every binding row after extraction at the three corners except supply
+`signoff run signoff/rz_pixel.toml` ends in SIGNOFF OPEN as well. rz_pixel, rz_array and rz_bias are
+DRC and LVS clean, and the cell meets every binding row after extraction at the three corners except supply
 and power_up, with 2395.7 µm² against the 2400 µm² of its area row. The return-to-zero study gives
 the figures before and after extraction.
 
@@ -272,10 +280,9 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | footprint_height        | 37.245 µm                               | 28.5 µm, stretch    | the published pixel's height            |
 | alternation_on          | 14.36 % at ff_hot                       | 10 %, stretch       | recharge of Ccomp in 3 ns (architecture section 3.3) |
 | fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
-| rz_pixel supply         | 2.44 % at ss_cold extracted             | at most 2 %         | return-to-zero study, section 4         |
-| rz_pixel power_up       | 349.34 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
+| rz_pixel supply         | 2.39 % at ss_cold extracted             | at most 2 %         | return-to-zero study, section 4         |
+| rz_pixel power_up       | 349.33 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
 | rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
-| rz_pixel abutment       | not checked in an array                 | cells abut          | signoff/pending, study:rz_abutment      |
 | column_tile settling    | 15.95 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
 | column_tile overshoot   | 15.95 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
 | column_tile supply      | 3.94 % at ss_cold                       | at most 2 %         | column tile study, section 6            |

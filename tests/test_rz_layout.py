@@ -6,6 +6,7 @@ import pytest
 
 from scout_pixel import design
 from scout_pixel.layout import rz
+from test_tile_layout import rects
 
 
 @pytest.fixture(scope="module")
@@ -64,15 +65,6 @@ def test_a211o_from_kit(drawn):
     placed = [line.split() for line in text.splitlines() if line.startswith("place ")]
     assert sorted(words[2] for words in placed) == ["U_A", "U_B"]
     assert {words[1] for words in placed} == {rz.A211O_CELL}
-
-
-def rects(text, layer):
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == ["rect", layer]:
-            found.append(tuple(float(word) for word in words[2:6]))
-    return found
 
 
 def test_vss_buses_clear_of_the_edges(drawn):

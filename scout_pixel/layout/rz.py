@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from scout_pixel import design
-from scout_pixel.layout.cell import EPILOGUE, PROLOGUE, Pixel, run_magic
+from scout_pixel.layout.cell import EPILOGUE, PROLOGUE, Pixel, run_magic, write_tcl
 from scout_pixel.layout.devices import (BAR, DEVICE_GAP, MV_TAP_DIFF, POLY_PAD, RES_SPACE,
                                         RES_URPM_X, RING_BOTTOM_INSET, RING_CONTACT, RING_INSET,
                                         RING_TAP, RING_WIDTH, TAP_WIDTH, VDDA_BAR, WELL_MV,
@@ -368,18 +368,8 @@ class RzPixel(Pixel):
 # Entry point
 # --------------------------------------------------------------------------
 
-def write_tcl(point, path=TCL, gds=GDS):
-    drawing = RzPixel(point)
-    text = drawing.draw().replace("$gds_path", str(Path(gds).resolve()))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return drawing
-
-
 def main():
-    point = design.load_rz()
-    pixel = write_tcl(point)
+    pixel = write_tcl(design.load_rz(), TCL, GDS, cell=RzPixel)
     print(f"wrote {TCL}")
     run_magic(TCL, GDS)
     print(f"wrote {GDS} ({pixel.total_width:.2f} x {pixel.height:.2f} um)")

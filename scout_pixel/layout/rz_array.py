@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from scout_pixel import design
-from scout_pixel.layout.cell import EPILOGUE, PROLOGUE, run_magic
+from scout_pixel.layout.cell import EPILOGUE, PROLOGUE, run_magic, write_tcl
 from scout_pixel.layout.devices import LayoutError, snap
 from scout_pixel.layout.routing import Tcl
 from scout_pixel.layout.rz import GDS as CELL_GDS, RzPixel
@@ -110,17 +110,8 @@ class RzArray:
 # Entry point
 # --------------------------------------------------------------------------
 
-def write_tcl(point, path=TCL, gds=GDS):
-    drawing = RzArray(point)
-    text = drawing.draw().replace("$gds_path", str(Path(gds).resolve()))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return drawing
-
-
 def main():
-    array = write_tcl(design.load_rz())
+    array = write_tcl(design.load_rz(), TCL, GDS, cell=RzArray)
     print(f"wrote {TCL}")
     run_magic(TCL, GDS)
     print(f"wrote {GDS} ({array.width:.2f} x {array.height:.2f} um)")

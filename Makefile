@@ -98,10 +98,11 @@ check: test build guard-ring schematic
 	$(MAKE) contacts
 	$(MAKE) datasheet
 
-# reads the last sign-off and schematic runs; DATASHEET=doc for the committed one
+# led_pixel, rz_pixel and column_tile from the last sign-off and schematic runs
+# in build; DATASHEET=doc for the committed ones
 DATASHEET ?= build/datasheet
 datasheet:
-	$(PYTHON) -m scout_pixel datasheet --out $(DATASHEET)
+	$(PYTHON) -m scout_pixel datasheet --build build --out $(DATASHEET)
 
 # The 32-pixel supply and settle decks take many minutes on one thread.
 check-long: build

@@ -102,7 +102,8 @@ STEPS = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="scout_pixel")
+    # No abbreviations: the datasheet's --run would be taken for --runs.
+    parser = argparse.ArgumentParser(prog="scout_pixel", allow_abbrev=False)
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("--runs", default=None,
                         help="folder for the ngspice run folders (characterise, refine, sweep, benchmark)")

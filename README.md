@@ -15,7 +15,7 @@ Two commands cover the work.
 | Command      | What it does                                                                      |
 |--------------|-----------------------------------------------------------------------------------|
 | `make`       | writes the first sizes from the equations, then netlists, benches and layouts of the committed design point, runs signoff |
-| `make check` | runs the tests, rebuilds every view from the committed design point, runs the benches whose rows are met on the schematic, runs signoff |
+| `make check` | runs the tests, rebuilds every view from the committed design point, runs the benches whose rows are met on the schematic, runs signoff, writes the datasheets of led_pixel, rz_pixel and column_tile into build/datasheet |
 
 `make check` is what CI runs (.ci/run), and it does not rerun the equations, so it judges the
 committed design point.
@@ -47,7 +47,7 @@ Each step of the tool writes a file that the next one reads.
 | layout       | `python3 -m scout_pixel layout`       | build/magic/*.tcl, build/gds/led_pixel.gds, build/gds/rz_pixel.gds, build/gds/led_bias.gds, build/gds/rz_bias.gds |
 | tile         | `python3 -m scout_pixel tile`         | build/gds/column_tile.gds with its fill, build/fill/column_tile.json |
 | extract      | `python3 -m scout_pixel extract`      | build/merged/led_bias.spice, build/merged/rz_bias.spice    |
-| datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst and its plots (`--out doc` for the committed one) |
+| datasheet    | `python3 -m scout_pixel datasheet`    | build/datasheet/led_pixel.rst, rz_pixel.rst and column_tile.rst with their plots (`--out doc` for the committed ones) |
 
 The design point, the netlists and the benches are generated and committed. The sizing steps between
 the equations and the netlists take minutes to an hour of ngspice and are run by `make characterise`,
@@ -249,19 +249,21 @@ are DRC clean on the kit's KLayout deck and Magic's rules, match their schematic
 binding row before and after extraction at the three corners except power_up. The datasheet,
 doc/led_pixel.rst, gives every row over the corners before and after extraction, the Monte Carlo figure,
 the faults and the waveforms, each from a named clean-clone run, and `make check` writes the same
-datasheet of its own run into build/datasheet.
+datasheet of its own run into build/datasheet, beside those of rz_pixel and column_tile.
 
 `signoff run signoff/rz_pixel.toml` ends in SIGNOFF OPEN as well. rz_pixel and rz_bias are DRC and
 LVS clean, and the cell meets every binding row after extraction at the three corners except supply
 and power_up, with 2395.7 µm² against the 2400 µm² of its area row. The return-to-zero study gives
-the figures before and after extraction.
+the figures before and after extraction, and the datasheet "rz_pixel and rz_bias: datasheet" gives
+the rows, the faults and the rz waveforms of a named clean-clone run.
 
 `signoff run signoff/column_tile.toml` ends in SIGNOFF OPEN. The tile is DRC clean with the kit's
 density rules and LVS clean, meets its area row, and meets on_current_low, on_current_high,
 off_current and mismatch after extraction at the three corners and on the schematic. Settling,
 overshoot and supply are missed, because the far pixels see VSS and VCORE move with their neighbours'
 switching, and the column tile strap and fill study (sections 5 and 6) gives the figures, the analysis
-and the four drawings tried.
+and the four drawings tried. The datasheet "column_tile: datasheet" gives the rows, the fault
+and the settle waveforms of a named clean-clone run.
 
 The items below are not met, and each stands in signoff/pending with its reason, which CI prints.
 

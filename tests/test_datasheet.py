@@ -11,7 +11,7 @@ import pytest
 from scout_pixel import datasheet
 from scout_pixel.datasheet import DatasheetError
 
-LIMITS = """\
+CORNERS = """\
 [[corner]]
 name = "tt"
 process = "tt"
@@ -28,6 +28,9 @@ res = "high"
 cap = "high"
 params = {vcore = 1.71}
 
+"""
+
+LIMITS = CORNERS + """\
 [[spec]]
 name = "on_current"
 figure = "dc.ion_ua"
@@ -259,23 +262,7 @@ def test_garbled_contacts_check_fails(run):
 # rz_pixel and column_tile
 # --------------------------------------------------------------------------
 
-BLOCK_LIMITS = """\
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-params = {vcore = 1.8}
-
-[[corner]]
-name = "ss_cold"
-process = "ss"
-vdd = 3.3
-temp = -40
-res = "high"
-cap = "high"
-params = {vcore = 1.71}
-
+BLOCK_LIMITS = CORNERS + """\
 [[spec]]
 name = "on_current"
 figure = "dc.ion_ua"

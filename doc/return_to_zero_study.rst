@@ -346,15 +346,337 @@ signoff/pending with its best figure.
 5. Power-up
 ===========
 
-The powerup bench gives 297.57 nA at tt and 326.18 nA at ff_hot on the schematic (3e), for the same
-reason as led_pixel's power_up row (bias-line study, section 8): the LED draws the 200 nA limit itself
-with its anode at VOFF. The cell adds no path of its own, since VBOOST is held at VDDA with the other
-lines, and it was not tried further. With KLU, the dc sweep of VDDA with VCORE absent fell back to a
-transient operating point at 62 of 68 points on the extracted cell, and at ss_cold ngspice reported an
-argument out of range for the power in the body of the extracted xhigh_po resistor, after which gmin
-and source stepping failed. Since commit 629cb7c the sweeps run on Sparse 1.3, and the extracted cell
-gives 302.28 nA at tt, 349.34 nA at ss_cold and 305.47 nA at ff_hot, over the limit as on the
-schematic.
+The power_up row asks that the junction current of either anode stays at or under 200 nA whenever EN
+is low or a supply is out of range. The LED draws the 200 nA limit itself with its anode at VOFF, and
+in the OFF state t4 holds the anode 70 µV to 80 µV below VOFF, so the cell has about 0.05 nA of margin
+in the dark (bias-line study, section 8.1). The committed cell gives the figures below on the
+schematic, the largest of both anodes in each supply order of the powerup bench. The dc sweeps stay
+under the limit (56.3 nA to 74.9 nA with VCORE absent, 199.95 nA with VCORE valid).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - junction_max_na
+     - tt
+     - ss_cold
+     - ff_hot
+   * - order a (VDDA first)
+     - 297.5544
+     - 200.1322
+     - 202.2246
+   * - order b (VCORE first)
+     - 200.0996
+     - 200.1003
+     - 326.1815
+
+These come from ``signoff sim signoff/rz_pixel.toml powerup --schematic --corner
+tt,ss_cold,ff_hot -j 2`` at commits a630de7 and 5534c50, which hold the same cell. The figure of
+section 1 at tt (297.57 nA at commit 0f841ed) is 0.02 nA higher. The extracted cell gives 302.28 nA
+at tt, 349.34 nA at ss_cold and 305.47 nA at ff_hot (section 1).
+
+5.1 Paths into the anodes
+-------------------------
+
+The paths were traced on copies of the run decks in which every terminal of t1, t2, t3, t4, t7,
+Ccomp, t1b, the switch, t5, t6, rc, ccl and cn reaches its net through a 0 V source (``python3 -m
+study.rz_power_up.trace RUN_FOLDER OUT`` at commit 5534c50). The copies read up to 0.14 nA apart
+from the bench, because the added sources change the time steps. They are the paths of led_pixel
+(bias-line study, section 8.2), one for each order and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Corner
+     - Order
+     - Path at the largest figure
+   * - tt
+     - a
+     - Node D, at 121.2 ns with VDDA at 3.3 V and VCORE absent. While CL follows VCASC up, t2 puts
+       about 1.8 µA into node D through its gate overlap and drain junction, and t3 passes about
+       2.0 µA into the anode during the ramp and 346 nA at the peak. CTRL sits at 0.54 V to 0.60 V, so
+       t4 sinks only 45 nA to 97 nA and the anode rises to 118 mV.
+   * - tt, ss_cold
+     - b
+     - t3's drain junction on its VDDA well, at 140.8 ns as VDDA starts its ramp (25 mV). It drives
+       584 nA (tt) and 620 nA (ss_cold) into the anode, t4 takes 394 nA and 431 nA, and the anode
+       rises to +151 µV.
+   * - ss_cold
+     - a
+     - The VCORE ramp, at 215.2 ns with VCORE at 1.29 V. While CTRL is below t4's threshold, t4 cannot
+       supply the LED's current and the anode falls to -31.6 mV. t4 then recharges it (5.7 µA at
+       212.8 ns) and still puts 50 nA into the anode at the peak while CTRL rises, so the anode
+       overshoots VOFF by 0.2 mV.
+   * - ff_hot
+     - a
+     - t3's drain junction on its VDDA well and its channel from node D (0.76 V), at the end of the
+       VDDA ramp: 305 nA into the anode, of which t4 at a CTRL of 0.62 V sinks 105 nA.
+   * - ff_hot
+     - b
+     - Ccomp emptied at power-down, at 677 ns with both supplies at 0 V. Node A holds 2.65 V when
+       VDDA starts to fall, t2 conducts as CL falls with VCASC, and t3 carries up to 3.3 µA into the
+       floating anode (CTRL at -0.46 V). Anode A reaches 326.18 nA and anode B 286.57 nA.
+
+The boost parts add no path of their own. At the peaks t1b carries at most 155 nA of junction and
+overlap current into node A, and the switch and the level shifter connect to neither node D nor an
+anode. A copy
+of the cell without t1b, the switch and the level shifter (variant noboost below) gives the same
+figures within 0.011 nA, except at ff_hot in order b, where it gives 348.06 nA against 326.18 nA.
+t1b's drain junction on its VDDA well takes part of Ccomp's charge into the falling VDDA, so the boost
+slightly reduces the power-down path. Since VBOOST, VSOURCE and VCASC are all held at VDDA together,
+the trace showed no part of the cell that could hold the anodes where led_pixel cannot, and the third
+attempt goes after the two paths that led_pixel's best attempt leaves.
+
+5.2 Attempts
+------------
+
+Each attempt brings the generator's hold node HOLD to the cell as a new port of rz_bias and rz_pixel,
+on thick-oxide NMOS clamps (w 1 µm, l 0.5 µm). HOLD sits at VDDA while EN is low or VCORE is absent.
+The powerup bench of every attempt loads HOLD with the clamp gates of 31 more cells (124 clamps). The
+attempts and the steps taken towards attempt 3 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Variant
+     - Change
+   * - noboost
+     - the committed cell without t1b, the switch and the level shifter (trace only)
+   * - 1
+     - clamps from node D and node A to VSS in each subpixel (led_pixel's attempt 2)
+   * - 2
+     - attempt 1, with t3 in an n-well of its own on node D (its junction to the substrate as a kit
+       n-well diode of 180 µm² and 56 µm on node D) and t7 at eight fingers in place of two
+       (led_pixel's attempt 6)
+   * - 3a
+     - attempt 2, with t4 at one finger in place of two
+   * - 3b
+     - 3a, with t4 2.5 µm wide
+   * - 3c
+     - attempt 2, with a third clamp from each anode to VOFF (186 clamps on the hold line)
+   * - 3d
+     - attempt 1, with t4 at one finger
+   * - 3e
+     - attempt 2 with t7 at two fingers and t4 at one
+   * - 3f
+     - attempt 2 with t7 at sixteen fingers
+   * - 3g
+     - attempt 2 with t7 at sixteen fingers and t4 at one
+   * - 3
+     - attempt 2 with t7 at twelve fingers and t4 at one
+
+The table below gives junction_max_na of each order at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Variant
+     - tt, a
+     - tt, b
+     - ss_cold, a
+     - ss_cold, b
+     - ff_hot, a
+     - ff_hot, b
+   * - committed
+     - 297.5544
+     - 200.0996
+     - 200.1322
+     - 200.1003
+     - 202.2246
+     - 326.1815
+   * - noboost
+     - 297.5439
+     - 200.0996
+     - 200.1322
+     - 200.1003
+     - 202.2238
+     - 348.0610
+   * - 1
+     - 199.9839
+     - 200.0996
+     - 200.0081
+     - 200.1003
+     - 201.8540
+     - 200.0980
+   * - 2
+     - 199.9840
+     - 200.0046
+     - 200.0387
+     - 200.0442
+     - 199.9839
+     - 199.9932
+   * - 3a
+     - 199.9322
+     - 200.0096
+     - 199.9370
+     - 200.0243
+     - 199.9297
+     - 199.9881
+   * - 3b
+     - 199.8226
+     - 200.0048
+     - 199.8328
+     - 200.0251
+     - 199.8173
+     - 199.9685
+   * - 3c
+     - 200.2166
+     - 200.0049
+     - 200.4726
+     - 200.0442
+     - 200.0505
+     - 199.9959
+   * - 3d
+     - 199.9323
+     - 200.1933
+     - 199.9371
+     - 200.1925
+     - 199.9298
+     - 200.1902
+   * - 3e
+     - 199.9322
+     - 200.3848
+     - 199.9371
+     - 200.4177
+     - 199.9298
+     - 200.2740
+   * - 3f
+     - 199.9974
+     - 200.0008
+     - 200.0743
+     - 200.0801
+     - 199.9839
+     - 199.9839
+   * - 3g
+     - 199.9321
+     - 199.9523
+     - 199.9370
+     - 199.9637
+     - 199.9297
+     - 199.9419
+   * - 3
+     - 199.9321
+     - 199.9713
+     - 199.9370
+     - 199.9838
+     - 199.9297
+     - 199.9574
+
+The costs of the three attempts are given below at tt, ss_cold and ff_hot, against the committed
+cell. The areas are estimates for the whole cell, because no attempt was drawn. They take a
+thick-oxide finger of 0.79 µm pitch at l 0.5 µm (as the layout writer places it) and w + 0.5 µm high,
+3 µm² a clamp, and 35 µm² of well spacing and tap a subpixel for t3's own well (bias-line study,
+section 8.3). The committed drawing leaves 4.3 µm² under the 2400 µm² area row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 13 12 12 12 12 12 10 7
+
+   * - Variant
+     - ion_ua
+     - ioff_na
+     - err_3ns_pct
+     - overshoot_pct
+     - on_err_pct
+     - off_residue_pct
+     - ion_shift_pct
+     - Area added
+   * - committed
+     - 404.77, 403.98, 405.73
+     - 199.95, 199.95, 199.94
+     - 1.72, 3.77, 4.29
+     - 1.72, 4.14, 1.81
+     - 1.11, 5.95, 3.67
+     - 0.099, 0.099, 0.099
+     - 2.21, 2.33, 2.95
+     -
+   * - 1
+     - 404.77, 403.98, 405.72
+     - 199.95, 199.95, 199.94
+     - 1.71, 3.76, 4.29
+     - 1.71, 4.09, 1.80
+     - 1.13, 5.93, 3.69
+     - 0.099, 0.099, 0.099
+     - 2.21, 2.33, 2.95
+     - 12 µm² and the HOLD track
+   * - 2
+     - 404.82, 404.03, 405.79
+     - 199.95, 199.95, 199.94
+     - 7.36, 6.99, 9.89
+     - 4.26, 6.99, 4.01
+     - 4.21, 2.02, 7.34
+     - 0.099, 0.099, 0.099
+     - 1.90, 1.69, 2.76
+     - about 135 µm²
+   * - 3
+     - 404.82, 404.03, 405.79
+     - 199.90, 199.90, 199.89
+     - 7.65, 8.38, 17.70
+     - 5.46, 8.38, 5.05
+     - 3.95, 3.85, 7.90
+     - 0.104, 0.125, 0.102
+     - 1.86, 1.71, 2.66
+     - about 160 µm²
+
+What each attempt showed:
+
+1. The clamps remove the node-D path of order a at tt and ss_cold, and the clamp on node A empties
+   Ccomp while the hold is on, so the power-down dump at ff_hot falls from 326.18 nA to 200.10 nA. The
+   VDDA-ramp path of order b (200.10 nA at tt and ss_cold) is unchanged, because HOLD is low while VDDA
+   ramps with EN high, and order a at ff_hot keeps 201.85 nA through t3's drain junction at the end of
+   the VDDA ramp. The cost is nil on every row measured here.
+2. t3's well on node D removes the VDDA-ramp path, and the power-up figure falls to 200.044 nA at worst.
+   The trace of ss_cold puts both orders on the VCORE ramp, at VCORE of 1.32 V (order a) and 1.36 V
+   (order b): t4, recovering the anode from below VOFF, puts 207 nA into it at the peak, and the
+   anode overshoots to +61 µV. The extra t7 loads node D, and settling rises to 9.89 % at ff_hot
+   against the 10 % row, as led_pixel's attempt 6 did. The supply figure improves to 1.69 % at
+   ss_cold and 1.90 % at tt but stays at 2.76 % at ff_hot.
+3. t4 at one finger doubles its on-resistance, so the OFF point moves further below VOFF and the
+   OFF current of the dc bench falls from 199.95 nA to 199.90 nA. That margin absorbs the VCORE-ramp
+   overshoot in order a (3a: 199.94 nA at ss_cold). The narrower t4 alone is not enough (3d), and
+   neither is the anode clamp, which made order a worse at every corner (3c, not traced further).
+   In order b, EN is raised before VDDA, so the generator releases into the OFF subpixels while VDDA
+   is still at about 2.7 V. About 300 µA then reaches node D through t2 within 2 ns, node D steps by
+   30 mV to 40 mV through t7, and t3's drain junction, now on the well of node D, carries 110 nA to
+   160 nA of that step into the anode (3a: 200.024 nA at ss_cold). With t7 at two fingers the step is
+   larger (3e: 200.42 nA). Twelve fingers keep it to 24 mV, and attempt 3 meets the row at every
+   corner on the schematic, 199.9838 nA at worst (ss_cold, order b, still at the release). The price
+   is the settling row at ff_hot (17.70 %, limit 10 %), because t7's drain adds capacitance on node D
+   that the kick must move, and about 160 µm² of area, far over the 4.3 µm² left.
+
+5.3 State
+---------
+
+Attempt 3 holds the power_up row on the schematic at tt, ss_cold and ff_hot, but it loses the settling
+row at ff_hot on the schematic and, by estimate, the area row, so it does not meet the condition for
+a change of the committed cell, and the cell is unchanged. Attempt 2, the best that keeps every row
+measured here, gives 200.044 nA at ss_cold and leaves 0.1 point of settling margin at ff_hot, and
+attempt 1 is the cheapest large gain (200.10 nA at tt and ss_cold, 201.85 nA at ff_hot, at no cost
+measured). A fix within the cell must hold node D still while the generator releases during the VDDA
+ramp, without load on node D, for example by keeping the release until VDDA is in range, which is a
+change of the generator or of the power-up rules (architecture, section 4.2), and was not tried.
+
+None of the attempts was drawn, extracted or run through the mismatch row, and the 32-cell
+comparison of section 2 was not run with the hold line. The hold line's load in the other benches is
+that of one cell. The well diode's size (180 µm², 56 µm) is an estimate. A scratch run of attempt 3g
+with 120 µm² and 44 µm at commit a630de7 moved no figure in the fourth decimal.
+
+The variants are written by ``python3 -m study.rz_power_up.variants`` (netlists and benches under
+build/var, scratch configurations signoff/var_NAME.toml), and their figures come from ``signoff sim
+signoff/var_NAME.toml powerup --schematic --corner tt,ss_cold,ff_hot -j 2`` and ``signoff sim
+signoff/var_NAME.toml dc settle rz supply --schematic --corner tt,ss_cold,ff_hot -j 2 --samples 0``,
+both at commit 5534c50. The costs of the committed cell come from ``signoff sim
+signoff/rz_pixel.toml dc settle rz supply --schematic --corner tt,ss_cold,ff_hot -j 2`` at commit
+a630de7, which holds the same cell. Its supply figures are 0.01 to 0.04 points from those of section
+1, which ran on an earlier bench.
+
+With KLU, the dc sweep of VDDA with VCORE absent fell back to a transient operating point at 62 of 68
+points on the extracted cell, and at ss_cold ngspice reported an argument out of range for the power
+in the body of the extracted xhigh_po resistor, after which gmin and source stepping failed. Since
+commit 629cb7c the sweeps run on Sparse 1.3.
 
 6. Runs
 =======

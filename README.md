@@ -285,7 +285,9 @@ The items below are not met, and each stands in signoff/pending with its reason,
 
 power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no
-closer than 200.04 nA while keeping the other rows. The history of the design point, the refined point
+closer than 200.04 nA while keeping the other rows. rz_pixel's third attempt meets the row on the
+schematic (199.98 nA at worst), but loses settling at ff_hot and, by estimate, the area row
+(return-to-zero study, section 5). The history of the design point, the refined point
 against the equation point and the kick after extraction are in the sizing study, and the remedy of the
 bias lines in the bias-line study.
 

@@ -652,12 +652,13 @@ What each attempt showed:
 
 Attempt 3 holds the power_up row on the schematic at tt, ss_cold and ff_hot, but it loses the settling
 row at ff_hot on the schematic and, by estimate, the area row, so it does not meet the condition for
-a change of the committed cell, and the cell is unchanged. Attempt 2, the best that keeps every row
-measured here, gives 200.044 nA at ss_cold and leaves 0.1 point of settling margin at ff_hot, and
-attempt 1 is the cheapest large gain (200.10 nA at tt and ss_cold, 201.85 nA at ff_hot, at no cost
-measured). A fix within the cell must hold node D still while the generator releases during the VDDA
-ramp, without load on node D, for example by keeping the release until VDDA is in range, which is a
-change of the generator or of the power-up rules (architecture, section 4.2), and was not tried.
+a change of the committed cell, and the cell is unchanged. Attempt 2, the best that loses no row
+the committed cell meets, gives 200.044 nA at ss_cold and leaves 0.1 point of settling margin at
+ff_hot. Attempt 1 is the cheapest large gain (200.10 nA at tt and ss_cold, 201.85 nA at ff_hot, at no
+cost measured). What is left after attempt 2 is the release of the generator into the OFF subpixels
+during the VDDA ramp of order b, with the VCORE-ramp overshoot at ss_cold. The release needs node D
+held still without load on it, or a release kept back until VDDA is in range, which is a change of
+the generator or of the power-up rules (architecture, section 4.2). Neither was tried.
 
 None of the attempts was drawn, extracted or run through the mismatch row, and the 32-cell
 comparison of section 2 was not run with the hold line. The hold line's load in the other benches is

@@ -47,6 +47,8 @@ def split(cells):
                 nets.append(f"s_{tag}")
             line = f"X{group}_{side}_{index} " + " ".join(nets + fields[count:])
         lines.append(line)
+    if not sources:
+        raise ValueError("no device of rz_pixel to split")
     return "\n".join(lines) + "\n", sorted(set(re.findall(r"^(vs_\S+)", "\n".join(sources), re.M)))
 
 
@@ -73,7 +75,7 @@ def run(run_folder, out):
                     f"wrdata trace_{order}_i.txt " + " ".join(currents)]
     (out / "trace.sp").write_text(head + "\n".join(control + [".endc"]) + rest.split(".endc", 1)[1])
     subprocess.run(["ngspice", "-b", "trace.sp"], cwd=out, stdout=subprocess.DEVNULL,
-                   stderr=subprocess.DEVNULL, check=False)
+                   stderr=subprocess.DEVNULL, check=True)
 
 
 # --------------------------------------------------------------------------

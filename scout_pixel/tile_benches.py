@@ -22,6 +22,16 @@ T_RECOVER = T_DROOP + 3 * SYMBOL
 T_STOP    = T_RECOVER - 1.0 + 3 * SYMBOL
 
 
+# --------------------------------------------------------------------------
+# Operating-point hints, V
+# --------------------------------------------------------------------------
+# The tile with every pixel ON at tt on the schematic (dc bench of the
+# clean-clone CI of a630de7): VSOURCE 2.063, VCASC 1.536, IREF 1.455 and
+# each anode 2.266. An OFF anode sits at VOFF.
+
+HINTS = {"vsource": 2.06, "vcasc": 1.54, "iref": 1.46, "anode": 2.27}
+
+
 def toggles():
     # ROW of the other pixels: ON (low) at first, then a change every symbol
     points, _ = benches.toggling(T_START, TOGGLES)
@@ -36,6 +46,7 @@ def values(point, pixels=tile.PIXELS):
         "tile_droop":     f"{T_DROOP:g}",
         "tile_recover":   f"{T_RECOVER:g}",
         "tile_stop":      f"{T_STOP:g}",
+        "op_hints":       HINTS,
     }
 
 

@@ -19,6 +19,20 @@ voff      voff      0         0
 iref      vdda      iref      {{ iref_ua }}u
 {%- endmacro %}
 
+{%- macro hints(pixels, off="", last_only=false) -%}
+* Newton from the zero state does not converge on the whole tile, and
+* without hints each operating point ends in gmin stepping. Nodesets at the
+* tt operating point let it converge at once.
+{%- if off %}
+* A pixel that {{ off }} turns OFF is hinted at VOFF instead.
+{%- endif %}
+.nodeset v(vsource)={{ op_hints.vsource }} v(vcasc)={{ op_hints.vcasc }} v(iref)={{ op_hints.iref }}
+{%- for index in range(pixels) %}
+{%- set level = "{" ~ op_hints.anode ~ "*(1-" ~ off ~ ")}" if off and (not last_only or loop.last) else op_hints.anode %}
+.nodeset v(anode_{{ index }})={{ level }} v(junction_{{ index }})={{ level }}
+{%- endfor %}
+{%- endmacro %}
+
 {%- macro row_pixel(n) %}
 xrow{{ n }}  vdda vcore vss voff vsource vcasc row row_prev col anode{{ n }} led_pixel
 vcathode{{ n }}  cathode{{ n }}  0  -2.75

@@ -383,8 +383,19 @@ fails, so the fault is not caught and stands in signoff/pending with its figures
 =======
 
 The operating point of the whole tile does not converge by Newton from zero and ends in dynamic gmin
-stepping, so every bench sets noopiter and goes there at once. The tt dc run then took 24 s against 33 s
-with the same figures. settle starts its transient 2 ns before the edge in place of 10 ns and caps the
+stepping. Up to commit dd9fd80 every bench set noopiter and went there at once, and the tt dc run took
+24 s against 33 s with the same figures. Since commit 7a7a3f3 every bench instead sets nodesets at the
+tt operating point with every pixel ON (VSOURCE 2.06 V, VCASC 1.54 V, IREF 1.46 V and each anode and
+junction at 2.27 V, from the schematic dc run of the clean-clone CI of a630de7), with a pixel that the
+bench turns OFF hinted at VOFF, and Newton converges at once. On copies of the run folders of that CI,
+the extracted tt dc run took 13.5 s against 21.0 s, its operating point 1.4 s against 5.1 s, the settle
+run at tt 26.5 s against 33.8 s and the supply run 68 s against 72 s, one run on one core each. Without
+the hints on VSOURCE, VCASC and IREF the operating point took longer than with noopiter (10.6 s). On
+the same netlists the hints moved ion by at most 0.012 µA (ion_31_ua at ff_hot and in one Monte Carlo
+sample), err_3ns_pct by 0.005 points at tt and the droop shift of the supply run by 0.002 points,
+because the two operating points stop at different places within ngspice's tolerances. The figures of
+``signoff run -j 2 signoff/column_tile.toml`` at commit 7a7a3f3 are within 0.003 points and 0.012 µA
+of those of the clean-clone CI of dd9fd80, whose drawing is the same. settle starts its transient 2 ns before the edge in place of 10 ns and caps the
 step at 100 ps in place of 20 ps. At the three corners, the step of 50 ps with the earlier edge gave
 every figure of the first form within 0.01 points, and 100 ps those of 50 ps within 0.02 points
 (scratch runs on copies of the run folders of the straps of 093f039 and of the clean-clone CI of

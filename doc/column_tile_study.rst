@@ -391,7 +391,7 @@ bench turns OFF hinted at VOFF, and Newton converges at once. On copies of the r
 the extracted tt dc run took 13.5 s against 21.0 s, its operating point 1.4 s against 5.1 s, the settle
 run at tt 26.5 s against 33.8 s and the supply run 68 s against 72 s, one run on one core each. Without
 the hints on VSOURCE, VCASC and IREF the operating point took longer than with noopiter (10.6 s). On
-the same netlists the hints moved ion by at most 0.012 µA (ion_31_ua at ff_hot and in one Monte Carlo
+the same netlists the hints moved ion by at most 0.012 µA (ion_31_ua at ff_hot, 0.001 µA in one Monte Carlo
 sample), err_3ns_pct by 0.005 points at tt and the droop shift of the supply run by 0.002 points,
 because the two operating points stop at different places within ngspice's tolerances. The figures of
 ``signoff run -j 2 signoff/column_tile.toml`` at commit 7a7a3f3 are within 0.003 points and 0.012 µA

@@ -409,9 +409,19 @@ eb8c3f0). Both extractions of the same drawing hold 36,006 resistors of the same
 these changes and 14 min 39 s after them with the 50 ps cap, in the working trees of section 1 with
 other runs on other cores. In the second, signoff reported DRC 32 s, LVS 35 s, extraction 105 s, the
 benches 736 s and the fault 141 s, partly side by side. In the clean-clone CI the sign-off took about
-15 min 24 s at commit eb8c3f0 (50 ps) and about 13 min 50 s at commit a444c04 (100 ps), within the
-tile's 15 minutes (architecture section 10), with settling at 15.96 % and supply at 3.95 % at
-ss_cold. A dc run takes about 20 s, and with the 50 ps cap a settle run took 43 s to 49 s and a
+15 min 24 s at commit eb8c3f0 (50 ps), about 13 min 50 s at commit a444c04 (100 ps), 13 min 39 s at
+commit dd9fd80 and 13 min 27 s with the hints at commit 79728d4, with settling at 15.95 % to 16.00 %
+and supply at 3.95 % at ss_cold. With the dc bench on the schematic, which the tile's 15 minutes
+(architecture section 10) also hold, the tile took 17 min 18 s at dd9fd80 and 15 min 46 s at 79728d4.
+The second run was slower than the first in every step that did not change (extraction 139 s against
+100 s), and the same two runs of 7a7a3f3 in the working tree, with no other run on their 2 cores, took
+13 min 39 s in all. The tile's share therefore stands open in signoff/pending (study:tile_ci_share).
+
+Reading the extracted tile takes ngspice 8 s to 12 s before any analysis, against about 1.4 s for
+each operating point with the hints. On copies of the tt dc run folder, the reading took 4.1 s without
+the 2112 kit device instances, 5.7 s without the 36,006 resistors and 7.2 s without the 14,250
+capacitors, against 8.3 s for the whole netlist in the same session, so the devices of the pixel and
+its wiring resistors set most of each run's cost. A dc run takes about 20 s, and with the 50 ps cap a settle run took 43 s to 49 s and a
 supply run about 110 s, so the 30 Monte Carlo samples of dc take the largest share. The extracted
 tile holds 36,006 resistors, 18,082 of them on VSS, and 14,193 capacitors on 10,908 nodes. No node of
 it joins only two resistors, and no two resistors join the same pair of nodes, so the netlist offers

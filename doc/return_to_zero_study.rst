@@ -92,7 +92,10 @@ on the kit's deck and Magic's rules and matches its schematic in LVS. Before com
 array failed Magic's rules twice: the outer VSS buses of two cells side by side came 0.12 µm apart
 (met4.2), and the met3 track that joined COL across the cell at 0.48 µm lay 0.82 µm above the MIM
 plates of the cell below (capm.11, 1.34 µm). The buses now keep 0.15 µm from the sides, and COL
-crosses on met2. Both changes moved the extracted figures by 0.06 points or less.
+crosses on met2. Three runs of the new drawing (the run above and the clean-clone CI of dd9fd80 and
+of 79728d4) gave supply from 2.39 % to 2.45 % at ss_cold, against 2.41 % to 2.45 % in three runs of the
+earlier one, and the other rows moved by less, so the change lies within the spread between two
+extractions of one drawing.
 
 The ON symbol means are far below the final current (isi_step about -42 % on the schematic) because the mean is taken
 over the whole 3 ns symbol from the logic edge, and the junction current needs about 1.5 ns to rise

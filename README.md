@@ -202,9 +202,10 @@ The figure code is `python3 -m scout_pixel.figures rz_pixel.BENCH`. tests/cases/
 the rz bench's row edge with 32 real cells, and `make check-long` compares it symbol by symbol with the
 copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every symbol's mean and end).
 At commit 055fe57 the two agreed within 5.6e-5 points, and the test took 3 min 40 s.
-In the clean-clone `.ci/run` of commit a444c04 (empty HOME, pinned to 2 cores with taskset), the
-sign-off of rz_pixel took 8 min 14 s against the cell's 15 minutes, since the supply bench caps its
-step at 50 ps (commit 629cb7c), and its schematic runs about 65 s.
+In the clean-clone `.ci/run` of commit 79728d4 (empty HOME, pinned to 2 cores with taskset), the
+sign-off of rz_pixel, rz_array included, took 9 min 53 s and its schematic runs 76 s, 11 min 9 s in all
+against the cell's 15 minutes (8 min 5 s and 71 s in that of dd9fd80). The supply bench caps its step
+at 50 ps since commit 629cb7c.
 
 ### 3.2 Column tile
 
@@ -243,12 +244,17 @@ vdda_drop_mv is the feed's VDDA less the mean VDDA at the last pixel's t1 source
 operating point, and tests/test_tile_drop.py holds its growth from the first to the last pixel of one
 extracted run to the straps' ladder within 10 %.
 
-In the clean-clone `.ci/run` of commit a444c04, the sign-off of column_tile took about 13 min 50 s
-against its 15 minutes (signoff reports DRC 35 s, LVS 36 s, extraction 114 s, benches 678 s and the
-fault 149 s, partly side by side), and dc on the schematic with its 30 samples took about 4 minutes.
-In the same run led_pixel's sign-off took about 7 min 5 s. The whole `.ci/run` took 36 min 4 s of its
-60. The run of commit eb8c3f0, with the settle and supply steps still capped at 50 ps, took 38 min
-25 s, of which column_tile's sign-off was about 15 min 24 s (column tile study, section 7).
+In the clean-clone `.ci/run` of commit 79728d4, the sign-off of column_tile took 13 min 27 s (signoff
+reports DRC 40 s, LVS 40 s, extraction 139 s, benches 640 s and the fault 167 s, partly side by side),
+and dc on the schematic with its 30 samples 2 min 19 s, 15 min 46 s in all against the tile's 15
+minutes. The same run took longer than that of dd9fd80 in every step that did not change (extraction
+139 s against 100 s, rz_pixel 9 min 53 s against 8 min 5 s). In the clean-clone run of dd9fd80, before
+the tile's benches took operating-point hints (column tile study, section 7), the tile took 13 min 39 s
+and 3 min 39 s, 17 min 18 s in all, and `signoff run -j 2` and `signoff sim -j 2 ... dc --schematic`
+of 7a7a3f3 in the working tree, with no other run on their 2 cores, 11 min 33 s and 2 min 6 s. The
+tile's share stands in signoff/pending as study:tile_ci_share. In the run of 79728d4 led_pixel's
+sign-off took 7 min 51 s and its schematic runs 66 s, and the whole `.ci/run` 37 min 3 s of its 60
+(36 min 2 s for dd9fd80).
 
 ## 4. Results
 
@@ -285,12 +291,13 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | rz_pixel supply         | 2.39 % at ss_cold extracted             | at most 2 %         | return-to-zero study, section 4         |
 | rz_pixel power_up       | 349.33 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
 | rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
-| column_tile settling    | 15.95 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
-| column_tile overshoot   | 15.95 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
-| column_tile supply      | 3.94 % at ss_cold                       | at most 2 %         | column tile study, section 6            |
+| column_tile settling    | 16.00 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
+| column_tile overshoot   | 16.00 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
+| column_tile supply      | 3.95 % at ss_cold                       | at most 2 %         | column tile study, section 6            |
 | column_tile spread      | 5.43 % at ss_cold                       | 2 %, stretch        | the VDDA strap, column tile study, section 2 |
 | column_tile VDDA drop   | 15.09 mV at ff_hot                      | 5.3 mV, stretch     | the VDDA strap, column tile study, section 2 |
 | fault vdda_strap_halved | lowest pixel 350.43 µA at ss_cold       | must fail on_current_low | the row keeps its margin, supply already fails |
+| column_tile CI share    | 15 min 46 s in the CI of 79728d4        | 15 min              | architecture section 10, column tile study, section 7 |
 
 power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no

@@ -12,6 +12,7 @@ import tomllib
 from pathlib import Path
 
 from scout_pixel import netlist
+from scout_pixel.crossings import margin
 from scout_pixel.waves import MeasureError, figure, read_log, read_table, vector
 
 BUILD    = Path("build")
@@ -371,23 +372,13 @@ def spread(values):
     return f"{number(min(corners))} / {typical} / {number(max(corners))}"
 
 
-def margin(row, value):
-    # distance inside the nearer bound, negative past it
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins)
-
-
 def worst(row, values):
     """(where, value) with the least margin to the row's limit, None for a printed row."""
     if "min" not in row and "max" not in row:
         return None
     if not values:
         raise DatasheetError(f"row {row['name']} has no figure to judge")
-    return min(values.items(), key=lambda item: margin(row, item[1]))
+    return min(values.items(), key=lambda item: margin(item[1], row))
 
 
 def limit_text(row):
@@ -408,7 +399,7 @@ def state_text(block, row, status, pending, found):
     # signoff's state must agree with the figures it was given
     word = status.split()[0] if status.split() else ""
     if found is not None and word in ("met", "missed"):
-        met = margin(row, found[1]) >= 0
+        met = margin(found[1], row) >= 0
         if met != (word == "met"):
             raise DatasheetError(f"row {row['name']} is {status} in the run, but its worst "
                                  f"figure {number(found[1])} at {found[0]} is "

@@ -30,6 +30,14 @@ of drop. These figures come from ``signoff run -j 2 signoff/column_tile.toml`` i
 165 ports) and met the area row, and ended in SIGNOFF FAIL only because signoff/pending still listed
 the rows that it met.
 
+Up to commit ee9e810 the tile's configuration named no led_bias cell, so signoff fed every bench of
+the tile the generator's schematic, and every figure of this study before that commit comes from such
+runs, although section 5 said that the generator was on its merged extraction. Since ee9e810 it is.
+In ``signoff run -j 2 signoff/column_tile.toml`` of ee9e810 in the working tree, the dc figures stayed
+the same to the last digit printed, the Monte Carlo sigma went from 1.013 % to 1.023 %, settling at
+ss_cold from 16.00 % to 15.88 % (15.88 %, 6.25 % and 2.14 % at ss_cold, tt and ff_hot) and supply from
+3.95 % to 3.91 % (3.19 %, 3.91 % and 2.10 %), against the clean-clone CI of 79728d4.
+
 2. Straps
 =========
 

@@ -423,7 +423,11 @@ and supply at 3.95 % at ss_cold. With the dc bench on the schematic, which the t
 (architecture section 10) also hold, the tile took 17 min 18 s at dd9fd80 and 15 min 46 s at 79728d4.
 The second run was slower than the first in every step that did not change (extraction 139 s against
 100 s), and the same two runs of 7a7a3f3 in the working tree, with no other run on their 2 cores, took
-13 min 39 s in all. The tile's share therefore stands open in signoff/pending (study:tile_ci_share).
+13 min 39 s in all. From commit ee9e810 the tile's configuration also checks and extracts led_bias, so
+that the benches take its merged extraction, which added about a minute in the working tree (14 min
+11 s for the sign-off). The clean-clone CI of ee9e810 then took 15 min 53 s and 2 min 33 s, 18 min
+26 s in all, in a run that was 20 % to 55 % slower than that of dd9fd80 in the blocks that did not
+change. The tile's share therefore stands open in signoff/pending (study:tile_ci_share).
 
 Reading the extracted tile takes ngspice 8 s to 12 s before any analysis, against about 1.4 s for
 each operating point with the hints. On copies of the tt dc run folder, the reading took 4.1 s without

@@ -202,9 +202,9 @@ The figure code is `python3 -m scout_pixel.figures rz_pixel.BENCH`. tests/cases/
 the rz bench's row edge with 32 real cells, and `make check-long` compares it symbol by symbol with the
 copied row edge at tt (tests/test_rz_row_edge.py, within 0.5 points on every symbol's mean and end).
 At commit 055fe57 the two agreed within 5.6e-5 points, and the test took 3 min 40 s.
-In the clean-clone `.ci/run` of commit 79728d4 (empty HOME, pinned to 2 cores with taskset), the
-sign-off of rz_pixel, rz_array included, took 9 min 53 s and its schematic runs 76 s, 11 min 9 s in all
-against the cell's 15 minutes (8 min 5 s and 71 s in that of dd9fd80). The supply bench caps its step
+In the clean-clone `.ci/run` of commit ee9e810 (empty HOME, pinned to 2 cores with taskset), the
+sign-off of rz_pixel, rz_array included, took 12 min 22 s and its schematic runs 84 s, 13 min 46 s in
+all against the cell's 15 minutes (8 min 5 s and 71 s in that of dd9fd80, on the same drawing). The supply bench caps its step
 at 50 ps since commit 629cb7c.
 
 ### 3.2 Column tile
@@ -244,17 +244,16 @@ vdda_drop_mv is the feed's VDDA less the mean VDDA at the last pixel's t1 source
 operating point, and tests/test_tile_drop.py holds its growth from the first to the last pixel of one
 extracted run to the straps' ladder within 10 %.
 
-In the clean-clone `.ci/run` of commit 79728d4, the sign-off of column_tile took 13 min 27 s (signoff
-reports DRC 40 s, LVS 40 s, extraction 139 s, benches 640 s and the fault 167 s, partly side by side),
-and dc on the schematic with its 30 samples 2 min 19 s, 15 min 46 s in all against the tile's 15
-minutes. The same run took longer than that of dd9fd80 in every step that did not change (extraction
-139 s against 100 s, rz_pixel 9 min 53 s against 8 min 5 s). In the clean-clone run of dd9fd80, before
-the tile's benches took operating-point hints (column tile study, section 7), the tile took 13 min 39 s
-and 3 min 39 s, 17 min 18 s in all, and `signoff run -j 2` and `signoff sim -j 2 ... dc --schematic`
-of 7a7a3f3 in the working tree, with no other run on their 2 cores, 11 min 33 s and 2 min 6 s. The
-tile's share stands in signoff/pending as study:tile_ci_share. In the run of 79728d4 led_pixel's
-sign-off took 7 min 51 s and its schematic runs 66 s, and the whole `.ci/run` 37 min 3 s of its 60
-(36 min 2 s for dd9fd80).
+In the clean-clone `.ci/run` of commit ee9e810, the first whose tile benches take the generator's
+merged extraction (led_bias is now a cell of the tile's configuration, checked and extracted there),
+the sign-off of column_tile took 15 min 53 s (signoff reports DRC 101 s, LVS 57 s, extraction 171 s,
+benches 776 s and the fault 177 s, partly side by side), and dc on the schematic with its 30 samples
+2 min 33 s, 18 min 26 s in all against the tile's 15 minutes. That run was slow throughout: led_pixel's
+sign-off took 8 min 52 s against 7 min 20 s in the run of dd9fd80, and the whole `.ci/run` 43 min 46 s
+of its 60 (36 min 2 s for dd9fd80, 37 min 3 s for 79728d4). In the run of 79728d4, with the
+operating-point hints and before the generator's extraction, the tile took 13 min 27 s and 2 min 19 s,
+and in that of dd9fd80, before the hints (column tile study, section 7), 13 min 39 s and 3 min 39 s.
+The tile's share stands in signoff/pending as study:tile_ci_share.
 
 ## 4. Results
 
@@ -288,16 +287,16 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | footprint_height        | 37.245 µm                               | 28.5 µm, stretch    | the published pixel's height            |
 | alternation_on          | 14.36 % at ff_hot                       | 10 %, stretch       | recharge of Ccomp in 3 ns (architecture section 3.3) |
 | fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
-| rz_pixel supply         | 2.39 % at ss_cold extracted             | at most 2 %         | return-to-zero study, section 4         |
-| rz_pixel power_up       | 349.33 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
+| rz_pixel supply         | 2.39 % to 2.45 % at ss_cold extracted   | at most 2 %         | return-to-zero study, section 4         |
+| rz_pixel power_up       | 349.36 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
 | rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
-| column_tile settling    | 16.00 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
-| column_tile overshoot   | 16.00 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
-| column_tile supply      | 3.95 % at ss_cold                       | at most 2 %         | column tile study, section 6            |
+| column_tile settling    | 15.88 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
+| column_tile overshoot   | 15.88 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
+| column_tile supply      | 3.91 % at ss_cold                       | at most 2 %         | column tile study, section 6            |
 | column_tile spread      | 5.43 % at ss_cold                       | 2 %, stretch        | the VDDA strap, column tile study, section 2 |
 | column_tile VDDA drop   | 15.09 mV at ff_hot                      | 5.3 mV, stretch     | the VDDA strap, column tile study, section 2 |
 | fault vdda_strap_halved | lowest pixel 350.43 µA at ss_cold       | must fail on_current_low | the row keeps its margin, supply already fails |
-| column_tile CI share    | 15 min 46 s in the CI of 79728d4        | 15 min              | architecture section 10, column tile study, section 7 |
+| column_tile CI share    | 18 min 26 s in the CI of ee9e810        | 15 min              | architecture section 10, column tile study, section 7 |
 
 power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no

@@ -733,7 +733,8 @@ the size of t4. A wider t4 lowers Ron4 and moves the OFF point up towards VOFF b
 loses margin rather than gaining it.
 
 The design point misses the row after extraction at every corner (293.07 nA at ff_hot, 298.71 nA at tt and
-357.47 nA at ss_cold, clean-clone CI run of commit ff4b162). The runs below are on the schematic netlists of
+357.47 nA at ss_cold, clean-clone CI run of commit ff4b162). These figures hold for a power-up from rest,
+and a power-up soon after a power-down misses the row by more. The runs below are on the schematic netlists of
 commit 84be248, which differ from the design point only in how the generator's fingers are written
 (``signoff sim signoff/led_pixel.toml powerup --schematic --corner tt,ss_cold,ff_hot -j 2`` and ``signoff
 sim ... dc settle --schematic --samples 0``, on copies of the project, one per attempt).

@@ -346,8 +346,16 @@ runner agrees with signoff on both benches at this point.
 The under-kick at ff with VCORE at 1.71 V is gone: ff_hot_rclow_3135_1710 reads 8.69 % against 13.49 %,
 and no ff or fs crossing exceeds it. The miss has moved to the other side. At ss_cold_rchigh_3300_1890
 (ss devices at -40 °C, resistors and capacitors high, VDDA 3.3 V, VCORE 1.89 V) the kick overshoots
-by 11.21 % at the row edge, where the refinement's batch deck gave 5.39 % for the same point. The
-extracted pixel overshoots more than the batch deck at every ss crossing: at ss_cold, 9.23 % against
+by 11.21 % at the row edge, where the refinement's batch deck gave 5.39 % for the same point.
+
+The committed settle bench on the schematic pixel and generator misses the overshoot row at this
+crossing too, and by more than after extraction: overshoot 11.65 % alone and 12.37 % at the row edge,
+with settling at 3.69 % and 4.12 % (``signoff sim signoff/led_pixel.toml settle --corner ss_cold --at
+vcore=1.89 --schematic`` at commit 3aa3ab8). The same command on the extracted cells gave overshoot
+10.68 % and 11.22 % and settling 10.06 % and 10.57 %. The over-kick at ss
+devices with VCORE at 1.89 V therefore belongs to the circuit, and the extraction does not cause it.
+
+The extracted pixel overshoots more than the batch deck at every ss crossing: at ss_cold, 9.23 % against
 3.17 %. The batch decks carry the diffusion areas of the drawing but not its wiring, and a scratch run of
 the ss_cold batch deck with the 17 largest wiring capacitances of the extracted pixel between its nodes
 gave 1.91 %, less than without them, so the wiring capacitance alone does not explain the shift. The

@@ -14,10 +14,11 @@ JOBS        ?= $(shell nproc)
 RUNS_FLAG   = $(if $(RUNS),--runs $(RUNS)/$@)
 
 # Benches whose rows are all met, judged on the schematic too. alternate
-# waits for alternation_on (stretch, missed at ff_hot) and powerup for
-# power_up (signoff/pending); in rz_pixel, supply and powerup wait for theirs;
-# in column_tile, settle and supply wait for settling, overshoot and supply.
-SCHEMATIC      := dc settle isi supply
+# waits for alternation_on (stretch, missed at ff_hot), powerup for power_up
+# and supply for supply (signoff/pending); in rz_pixel, supply and powerup
+# wait for theirs; in column_tile, settle and supply wait for settling,
+# overshoot and supply.
+SCHEMATIC      := dc settle isi
 RZ_SCHEMATIC   := dc settle rz
 TILE_SCHEMATIC := dc
 

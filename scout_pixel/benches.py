@@ -17,7 +17,11 @@ CASES   = {"supply_32": ("supply", {"real": 31}),
 # Supply bench timing, ns
 # --------------------------------------------------------------------------
 # The droop and recovery edges start 1 ns into a symbol, so that each edge
-# lies inside one symbol of the grid.
+# lies inside one symbol of the grid. A second run keeps the aggressors
+# toggling from T_START to the end, with the droop in a symbol in which
+# they turn ON and the recovery one symbol later than in the first run, in
+# a symbol in which they turn OFF, so that each edge meets the line step
+# that adds to it.
 
 SYMBOL    = 3.0
 EDGE      = 0.05
@@ -28,6 +32,8 @@ HOLD      = 60.0
 T_DROOP   = T_START + 53 * SYMBOL + 1.0
 T_RECOVER = T_START + 73 * SYMBOL + 1.0
 T_STOP    = T_START + 93 * SYMBOL
+
+T_RECOVER_TOGGLING = T_RECOVER + SYMBOL
 
 # --------------------------------------------------------------------------
 # Return-to-zero cell timing, ns
@@ -93,6 +99,7 @@ def values(point):
         "t_start":       f"{T_START:g}",
         "t_droop":       f"{T_DROOP:g}",
         "t_recover":     f"{T_RECOVER:g}",
+        "t_recover_toggling": f"{T_RECOVER_TOGGLING:g}",
         "t_stop":        f"{T_STOP:g}",
         "aggressor_col": aggressor_col(),
     }

@@ -11,8 +11,10 @@ BENCHES = ("dc", "settle", "supply")
 # Supply bench timing, ns
 # --------------------------------------------------------------------------
 # The other pixels toggle every symbol from T_START and end ON; the droop
-# and recovery edges start 1 ns into a symbol. The sequence is short,
-# because the extracted tile runs at about 2.5 s of transient a nanosecond.
+# and recovery edges start 1 ns into a symbol. In a second run they toggle
+# to the end, so that they turn ON in the symbol of the droop and OFF in
+# that of the recovery. The sequence is short, because the extracted tile
+# runs at about 2.5 s of transient a nanosecond.
 
 SYMBOL    = benches.SYMBOL
 TOGGLES   = 6

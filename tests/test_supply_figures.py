@@ -2,6 +2,8 @@
 # test_supply_figures.py : ion_shift_pct on synthetic waveforms
 # ==========================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -12,7 +14,7 @@ from scout_pixel.waves import MeasureError
 REFERENCE_UA = 400.0
 
 
-def write_run(folder, shifts, reference=REFERENCE_UA, log=None):
+def write_table(path, shifts, reference):
     # piecewise constant current, one value a symbol, 1 ps ramps between
     starts = supply.grid()
     symbol = benches.SYMBOL * 1e-9
@@ -23,7 +25,13 @@ def write_run(folder, shifts, reference=REFERENCE_UA, log=None):
     rows.append((benches.T_STOP * 1e-9, reference))
     lines = [" time i(vjunc_dut) v(vsource) v(vcasc)"]
     lines += [f" {t:.6e} {i * 1e-6:.9e} 2.2 1.5" for t, i in rows]
-    (folder / "supply.txt").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, shifts, reference=REFERENCE_UA, log=None, toggling=None):
+    # the held run with shifts, the toggling run with its own or none
+    write_table(folder / "supply.txt", shifts, reference)
+    write_table(folder / "supply_toggling.txt", toggling or {}, reference)
     (folder / "run.log").write_text(log if log is not None else f"ion_op_ua = {reference}\n")
 
 
@@ -60,9 +68,47 @@ def test_parts_are_told_apart(tmp_path):
 
 
 def test_droop_and_recovery_edges_fall_in_their_parts():
-    parts = supply.parts()
-    assert parts["droop"][0] <= benches.T_DROOP < parts["droop"][0] + benches.SYMBOL - 1.0
-    assert parts["recovery"][0] <= benches.T_RECOVER < parts["recovery"][0] + benches.SYMBOL - 1.0
+    for recover in (benches.T_RECOVER, benches.T_RECOVER_TOGGLING):
+        parts = supply.parts(recover)
+        assert parts["droop"][0] <= benches.T_DROOP < parts["droop"][0] + benches.SYMBOL - 1.0
+        assert parts["recovery"][0] <= recover < parts["recovery"][0] + benches.SYMBOL - 1.0
+
+
+@pytest.mark.parametrize("held, toggling", [(1.8, -2.1), (-2.1, 1.8)])
+def test_worse_run_in_both_orders(tmp_path, held, toggling):
+    write_run(tmp_path, {symbol(53): held}, toggling={symbol(53): toggling})
+    found = supply.figures(tmp_path)
+    assert found["ion_shift_pct"] == pytest.approx(2.1, abs=1e-3)
+    assert found["shift_droop_pct"] == pytest.approx(held, abs=1e-3)
+    assert found["shift_droop_toggling_pct"] == pytest.approx(toggling, abs=1e-3)
+
+
+def test_toggling_run_recovers_one_symbol_later(tmp_path):
+    # symbol 73 is still the droop in the toggling run, 74 its recovery
+    write_run(tmp_path, {}, toggling={symbol(73): -1.0, symbol(74): 1.5})
+    found = supply.figures(tmp_path)
+    assert found["shift_droop_toggling_pct"] == pytest.approx(-1.0, abs=1e-3)
+    assert found["shift_recovery_toggling_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_toggling_run_turns_on_at_the_droop_and_off_at_the_recovery():
+    # the pulse starts OFF (high) at T_START and changes every symbol, so
+    # the aggressors are ON in odd symbols and OFF in even ones
+    def index(edge):
+        return round((supply.symbol_start(edge) - benches.T_START) / benches.SYMBOL)
+
+    assert index(benches.T_DROOP) % 2 == 1
+    assert index(benches.T_RECOVER_TOGGLING) % 2 == 0
+    deck = (Path(__file__).resolve().parent.parent / "benches/supply.sp").read_text()
+    assert "pulse(0 {vcore*toggling} {t_start} 50p 50p 2.95n 6n)" in deck
+    assert "alterparam toggling = 1" in deck and "supply_toggling.txt" in deck
+
+
+def test_missing_toggling_run_fails(tmp_path):
+    write_run(tmp_path, {})
+    (tmp_path / "supply_toggling.txt").unlink()
+    with pytest.raises(MeasureError, match="no waveform"):
+        supply.figures(tmp_path)
 
 
 def test_window_mean_against_hand_average(tmp_path):

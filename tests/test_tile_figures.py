@@ -292,7 +292,7 @@ def test_settle_garbled_row_fails(tmp_path):
 # supply: the last pixel's symbol means against its operating point
 # --------------------------------------------------------------------------
 
-def supply_folder(folder, bumps=(), stop=tile_benches.T_STOP * NS, drop=None, log=True):
+def supply_table(path, bumps, stop, drop):
     # 380 uA steady, each bump (symbol index, fraction) lifting one symbol
     time = np.linspace(0, stop, int(round(stop / (10e-12))) + 1)
     current = np.full_like(time, 380e-6)
@@ -302,7 +302,12 @@ def supply_folder(folder, bumps=(), stop=tile_benches.T_STOP * NS, drop=None, lo
         current[inside] *= 1 + fraction
     columns = {"time": time, "i(vjunction_31)": current, "v(vsource)": time * 0 + 1.9,
                "v(vcasc)": time * 0 + 1.4, "v(vdda)": time * 0 + 3.3, "v(row)": time * 0}
-    write_table(folder / "supply.txt", columns, drop)
+    write_table(path, columns, drop)
+
+
+def supply_folder(folder, bumps=(), stop=tile_benches.T_STOP * NS, drop=None, log=True, toggling=()):
+    supply_table(folder / "supply.txt", bumps, stop, drop)
+    supply_table(folder / "supply_toggling.txt", toggling, tile_benches.T_STOP * NS, None)
     (folder / "run.log").write_text("ion_op_ua = 380\n" if log else "\n")
     return folder
 
@@ -321,9 +326,35 @@ def test_supply_largest_shift_in_both_orders(tmp_path, first, second):
 
 
 def test_supply_droop_and_switching_parts(tmp_path):
-    found = supply.figures(supply_folder(tmp_path, bumps=[(1, 0.01), (10, -0.015)]))
+    found = supply.figures(supply_folder(tmp_path, bumps=[(1, 0.01), (10, -0.015)],
+                                         toggling=[(2, 0.005), (7, -0.012)]))
     assert found["shift_switching_pct"] == pytest.approx(1.0, rel=2e-3)
     assert found["shift_droop_pct"] == pytest.approx(-1.5, rel=2e-3)
+    assert found["shift_switching_toggling_pct"] == pytest.approx(0.5, rel=2e-3)
+    assert found["shift_droop_toggling_pct"] == pytest.approx(-1.2, rel=2e-3)
+
+
+@pytest.mark.parametrize("held, toggling", [(0.018, -0.021), (-0.021, 0.018)])
+def test_supply_worse_run_in_both_orders(tmp_path, held, toggling):
+    found = supply.figures(supply_folder(tmp_path, bumps=[(7, held)], toggling=[(7, toggling)]))
+    assert found["ion_shift_pct"] == pytest.approx(2.1, rel=2e-3)
+
+
+def test_supply_toggling_run_turns_on_at_the_droop_and_off_at_the_recovery():
+    # ROW of the others starts OFF (high) at T_START and changes every
+    # symbol in the toggling run, so they are ON in odd symbols
+    def index(edge):
+        return int((edge - tile_benches.T_START) // tile_benches.SYMBOL)
+
+    assert index(tile_benches.T_DROOP) % 2 == 1
+    assert index(tile_benches.T_RECOVER) % 2 == 0
+
+
+def test_supply_missing_toggling_run_fails(tmp_path):
+    folder = supply_folder(tmp_path)
+    (folder / "supply_toggling.txt").unlink()
+    with pytest.raises(MeasureError):
+        supply.figures(folder)
 
 
 def test_supply_run_ending_early_fails(tmp_path):

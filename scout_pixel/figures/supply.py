@@ -19,12 +19,17 @@ def symbol_start(time):
     return benches.T_START + ((time - benches.T_START) // benches.SYMBOL) * benches.SYMBOL
 
 
-def parts():
+def parts(recover=benches.T_RECOVER):
     # each part starts with the symbol that holds its first edge
     droop = symbol_start(benches.T_DROOP)
-    recover = symbol_start(benches.T_RECOVER)
-    return {"aggressors": (benches.T_START, droop), "droop": (droop, recover),
-            "recovery": (recover, benches.T_STOP)}
+    recovery = symbol_start(recover)
+    return {"aggressors": (benches.T_START, droop), "droop": (droop, recovery),
+            "recovery": (recovery, benches.T_STOP)}
+
+
+# run: its waveform file, the recovery edge and the suffix of its parts
+RUNS = {"held":     ("supply.txt", benches.T_RECOVER, ""),
+        "toggling": ("supply_toggling.txt", benches.T_RECOVER_TOGGLING, "_toggling")}
 
 
 def shifts(time, current, reference):
@@ -38,16 +43,19 @@ def shifts(time, current, reference):
 def figures(folder):
     folder = Path(folder)
     reference = figure(read_log(folder / "run.log"), "ion_op_ua") * 1e-6
-    table = read_table(folder / "supply.txt")
-    time = vector(table, "time")
-    starts, shift = shifts(time, vector(table, "i(vjunc_dut)"), reference)
-    found = {"ion_shift_pct": abs(extreme(shift))}
-    for name, (begin, end) in parts().items():
-        inside = [value for start, value in zip(starts, shift) if begin * 1e-9 <= start < end * 1e-9]
-        found[f"shift_{name}_pct"] = extreme(inside)
-    for name in ("vsource", "vcasc"):
-        wave = vector(table, f"v({name})")
-        after = time >= benches.T_START * 1e-9
-        found[f"{name}_min_v"] = float(wave[after].min())
-        found[f"{name}_max_v"] = float(wave[after].max())
-    return found
+    found = {}
+    worst = []
+    for name, (waves, recover, suffix) in RUNS.items():
+        table = read_table(folder / waves)
+        time = vector(table, "time")
+        starts, shift = shifts(time, vector(table, "i(vjunc_dut)"), reference)
+        worst.append(abs(extreme(shift)))
+        for part, (begin, end) in parts(recover).items():
+            inside = [value for start, value in zip(starts, shift) if begin * 1e-9 <= start < end * 1e-9]
+            found[f"shift_{part}{suffix}_pct"] = extreme(inside)
+        for line in ("vsource", "vcasc"):
+            wave = vector(table, f"v({line})")
+            after = time >= benches.T_START * 1e-9
+            found[f"{line}_min{suffix}_v"] = float(wave[after].min())
+            found[f"{line}_max{suffix}_v"] = float(wave[after].max())
+    return {"ion_shift_pct": max(worst)} | found

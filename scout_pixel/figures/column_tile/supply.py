@@ -16,26 +16,42 @@ def grid():
     return [(timing.T_START + k * timing.SYMBOL) * 1e-9 for k in range(count)]
 
 
+def run_figures(folder, waves, pixels, reference):
+    table = read_table(folder / waves)
+    time = vector(table, "time")
+    current = vector(table, f"i(vjunction_{pixels - 1})")
+    starts = grid()
+    if time[-1] < starts[-1] + SYMBOL * (1 - 1e-9):
+        raise MeasureError(f"{waves}: run ends at {time[-1]:g} s, before the last symbol ends")
+    shift = (window_means(time, current, starts, SYMBOL) - reference) / reference * 100.0
+    droop = timing.T_START + ((timing.T_DROOP - timing.T_START) // timing.SYMBOL) * timing.SYMBOL
+    switching = [value for start, value in zip(starts, shift) if start < droop * 1e-9]
+    drooped = [value for start, value in zip(starts, shift) if start >= droop * 1e-9]
+    found = {"shift": float(abs(extreme(shift))),
+             "shift_switching": float(extreme(switching)),
+             "shift_droop": float(extreme(drooped))}
+    for name in ("vsource", "vcasc"):
+        wave = vector(table, f"v({name})")
+        found[f"{name}_min"] = float(wave.min())
+        found[f"{name}_max"] = float(wave.max())
+    return found
+
+
+# run: its waveform file and the suffix of its figures
+RUNS = {"held": ("supply.txt", ""), "toggling": ("supply_toggling.txt", "_toggling")}
+UNITS = {"shift": "pct", "shift_switching": "pct", "shift_droop": "pct",
+         "vsource_min": "v", "vsource_max": "v", "vcasc_min": "v", "vcasc_max": "v"}
+
+
 def figures(folder, pixels=PIXELS):
     folder = Path(folder)
     reference = figure(read_log(folder / "run.log"), "ion_op_ua") * 1e-6
     if reference <= 0:
         raise MeasureError(f"the operating-point ON current is not positive: {reference}")
-    table = read_table(folder / "supply.txt")
-    time = vector(table, "time")
-    current = vector(table, f"i(vjunction_{pixels - 1})")
-    starts = grid()
-    if time[-1] < starts[-1] + SYMBOL * (1 - 1e-9):
-        raise MeasureError(f"run ends at {time[-1]:g} s, before the last symbol ends")
-    shift = (window_means(time, current, starts, SYMBOL) - reference) / reference * 100.0
-    droop = timing.T_START + ((timing.T_DROOP - timing.T_START) // timing.SYMBOL) * timing.SYMBOL
-    switching = [value for start, value in zip(starts, shift) if start < droop * 1e-9]
-    drooped = [value for start, value in zip(starts, shift) if start >= droop * 1e-9]
-    found = {"ion_shift_pct":       float(abs(extreme(shift))),
-             "shift_switching_pct": float(extreme(switching)),
-             "shift_droop_pct":     float(extreme(drooped))}
-    for name in ("vsource", "vcasc"):
-        wave = vector(table, f"v({name})")
-        found[f"{name}_min_v"] = float(wave.min())
-        found[f"{name}_max_v"] = float(wave.max())
-    return found
+    found = {}
+    worst = []
+    for waves, suffix in RUNS.values():
+        run = run_figures(folder, waves, pixels, reference)
+        worst.append(run.pop("shift"))
+        found |= {f"{name}{suffix}_{UNITS[name]}": value for name, value in run.items()}
+    return {"ion_shift_pct": max(worst)} | found

@@ -84,9 +84,9 @@ merged netlist with Magic's full one on the dc and supply benches at tt: at comm
 full, against the limits of 0.1 % and 0.05 points.
 
 `make check` also runs `signoff sim` on the schematics of the benches whose rows are all met (dc,
-settle, isi and supply) at the three corners, with the 30 Monte Carlo samples of dc, because `signoff
+settle and isi) at the three corners, with the 30 Monte Carlo samples of dc, because `signoff
 run` judges only the extracted netlists once a layout exists. alternate waits for alternation_on, a
-stretch row missed at ff_hot, and powerup for the power_up row.
+stretch row missed at ff_hot, powerup for the power_up row and supply for the supply row.
 
 Each bench prints its raw figures, and `python3 -m scout_pixel.figures BENCH`, which signoff runs
 after every run of the deck, computes the figures of the specification from the waveforms that the
@@ -99,10 +99,14 @@ deck writes into its run folder.
 | alternate | CTRL alternating every 3 ns, alone and at a row edge                  | on_err_pct, off_residue_pct    |
 | isi       | symbols 0 1 1 0 0, alone and at a row edge                            | step_err_pct, hold_err_pct     |
 | powerup   | both power-up and both power-down orders under the rules of section 5 | junction_max_na                |
-| supply    | steady pixel, 31 line aggressors, 5 % VDDA droop with 1 ns edges      | ion_shift_pct                  |
+| supply    | steady pixel, 31 line aggressors held, then toggling, through a 5 % VDDA droop with 1 ns edges | ion_shift_pct |
 
 The supply bench holds one real aggressor pixel and copies its currents into VSOURCE and VCASC 30 more
-times with current-controlled current sources. The same stimulus with 31 real aggressors,
+times with current-controlled current sources. It runs twice. In the first run the aggressors toggle,
+hold OFF and ON for 60 ns each, and stay ON through the droop and the recovery. In the second they
+toggle every symbol to the end, so that they turn ON in the symbol of the droop edge, and VDDA
+recovers one symbol later than in the first run, in a symbol in which they turn OFF. ion_shift_pct is
+the larger of the two runs. The same stimulus with 31 real aggressors,
 tests/cases/supply_32.sp, is compared with it symbol by symbol by `make check-long`, which is not part
 of `make check` because the 32-pixel deck runs for about 40 minutes on one thread. On the equation
 point at tt (schematic, 93 symbols) the two agreed within 0.001 percentage points.
@@ -237,7 +241,7 @@ figures.
 |--------|-----------------------------------------------------------------------------------|---------|
 | dc     | every pixel ON, then the last pixel OFF with the other 31 ON                      | ion_min_ua, ion_max_ua, ion_last_ua, spread_pct, vdda_drop_mv, ioff_na |
 | settle | all 32 pixels turning ON together, from their own CTRL edges                      | err_3ns_pct, overshoot_pct of the worst pixel |
-| supply | the last pixel held ON while the other 31 toggle every symbol, then the 5 % droop  | ion_shift_pct |
+| supply | the last pixel held ON, the other 31 toggling then held ON through the 5 % droop, and in a second run toggling through it | ion_shift_pct |
 
 dc also prints the generator's supply current beside the pixels' (10.64 mA against 11.96 mA at tt).
 vdda_drop_mv is the feed's VDDA less the mean VDDA at the last pixel's t1 sources, read from the
@@ -259,7 +263,7 @@ The tile's share stands in signoff/pending as study:tile_ci_share.
 
 `signoff run signoff/led_pixel.toml` (signoff 1.6c) ends in SIGNOFF OPEN. The pixel and the generator
 are DRC clean on the kit's KLayout deck and Magic's rules, match their schematics in LVS, and meet every
-binding row before and after extraction at the three corners except power_up. The datasheet,
+binding row before and after extraction at the three corners except power_up and supply. The datasheet,
 doc/led_pixel.rst, gives every row over the corners before and after extraction, the Monte Carlo figure,
 the faults and the waveforms, each from a named clean-clone run, and `make check` writes the same
 datasheet of its own run into build/datasheet, beside those of rz_pixel and column_tile.
@@ -282,10 +286,12 @@ The items below are not met, and each stands in signoff/pending with its reason,
 
 | Item                    | Figure                                  | Limit               | Reason                                  |
 |-------------------------|-----------------------------------------|---------------------|-----------------------------------------|
-| power_up                | 357.47 nA at ss_cold                    | at most 200 nA      | bias-line study, section 8              |
+| power_up                | 357.47 nA at ss_cold, from rest         | at most 200 nA      | bias-line study, section 8              |
+| settling, overshoot at ss, -40 °C, VCORE 1.89 V | settling 10.57 %, overshoot 11.21 % extracted | at most 10 % | crossings study, section 7 |
 | footprint_width         | 30.83 µm                                | 19 µm, stretch      | the published pixel's width             |
 | footprint_height        | 37.245 µm                               | 28.5 µm, stretch    | the published pixel's height            |
 | alternation_on          | 14.36 % at ff_hot                       | 10 %, stretch       | recharge of Ccomp in 3 ns (architecture section 3.3) |
+| supply                  | 2.53 % at ss_cold extracted             | at most 2 %         | the droop edge meets the line's turn-on, bias-line study |
 | fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
 | rz_pixel supply         | 2.39 % to 2.45 % at ss_cold extracted   | at most 2 %         | return-to-zero study, section 4         |
 | rz_pixel power_up       | 349.36 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
@@ -298,7 +304,8 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | fault vdda_strap_halved | lowest pixel 350.43 µA at ss_cold       | must fail on_current_low | the row keeps its margin, supply already fails |
 | column_tile CI share    | 18 min 26 s in the CI of ee9e810        | 15 min              | architecture section 10, column tile study, section 7 |
 
-power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
+The power_up figures hold for a power-up from rest, and a power-up soon after a power-down misses the
+row by more. power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge
 that the supply ramps push into the anode lifts it past the limit. Six attempts on the schematic came no
 closer than 200.04 nA while keeping the other rows. rz_pixel's third attempt meets the row on the
 schematic (199.98 nA at worst), but loses settling at ff_hot and, by estimate, the area row

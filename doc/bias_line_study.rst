@@ -944,3 +944,276 @@ ramp. The best schematic figure that keeps every other row measured here is atte
 ss_cold. Attempt 2 is the cheapest large gain: it removes order a at tt and ss_cold and the power-down
 dump at ff_hot, and leaves 201.70 nA at worst. The row stays open in signoff/pending with the extracted figure of the design point. The supply
 and alternate benches and the extracted views were not run for any attempt.
+
+9. Droop with the line toggling
+===============================
+
+9.1 Stimulus
+------------
+
+The supply bench of commit 3aa3ab8 stops its aggressors 130 ns before the droop. The runs of this
+section keep the aggressors' COL toggling every 3 ns symbol through the droop and the recovery
+(``pulse(0 {vcore} DELAY 50p 50p 2.95n 6n)`` in place of its PWL). Two phases are run. With a delay of
+10 ns the 31 neighbours turn ON in the symbol that holds the droop edge (169 ns) and in the one that
+holds the recovery edge (229 ns), and with 13 ns they turn OFF in both. Every 60 ns holds ten periods, so
+no phase puts a turn-ON at one edge and a turn-OFF at the other. study/supply_droop/decks.py writes the
+two decks from benches/supply.sp, and study/supply_droop/signoff.toml runs them with the product's
+figure code (``signoff sim study/supply_droop/signoff.toml supply -D supply_deck=...``). Every run of
+this section was made on the views of commit 3aa3ab8 with the study's scripts beside them. The extracted
+runs take signoff's extraction of the pixel and the merged extraction of led_bias from ``make build``.
+
+The committed circuit gives the figures below (ion_shift_pct, turn-ON phase / turn-OFF phase). Each
+extracted run took 74 s to 87 s from its deck to its log, three at a time on this machine, and each
+schematic run about 30 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Netlists at 3aa3ab8
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+   * - schematic
+     - 1.32 / 1.68
+     - 1.35 / 1.35
+     - 1.75 / 2.22
+   * - extracted
+     - 2.16 / 1.61
+     - 2.53 / 2.01
+     - 1.86 / 1.84
+
+The row is missed after extraction at tt and ss_cold, and on the schematic at ff_hot in the turn-OFF
+phase. There the worst symbol is the one after the recovery (232 ns to 235 ns, a neighbour turn-ON),
+at -2.22 %.
+
+9.2 Causes at ss_cold
+---------------------
+
+The split below comes from plain ngspice copies of the extracted ss_cold run in the turn-ON phase
+(``python3 -m study.supply_droop.causes``). An ideal line is a behavioural source at VDDA minus its
+operating-point offset, which feeds the victim and the real aggressor. The table gives the 3 ns means
+of the victim's junction current against its operating point, in the droop symbol and in the next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Extracted deck at ss_cold
+     - 169 ns (%)
+     - 172 ns (%)
+   * - toggling through the droop (the issue's case)
+     - -2.53
+     - +0.51
+   * - toggling, no droop
+     - -0.65
+     - +0.72
+   * - droop, neighbours held OFF
+     - -1.96
+     - -0.19
+   * - VSOURCE ideal
+     - -1.46
+     - -1.57
+   * - VCASC ideal
+     - -2.53
+     - +1.02
+   * - both lines ideal
+     - -1.38
+     - +0.96
+   * - ccl to VDDA in place of VSS
+     - +0.03
+     - +1.79
+   * - ccl split, half to VDDA
+     - -1.26
+     - +1.17
+
+The means of the line and node voltages over the droop symbol, against their steady offsets to VDDA,
+are given below. The extracted run and the schematic run agree on CL and node A within 1 mV, while
+their current dips differ by 1.4 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Symbol 169 ns, ss_cold
+     - VSOURCE - VDDA
+     - VCASC - VDDA
+     - CL - VDDA
+     - A - VDDA
+   * - extracted, toggling through the droop
+     - +2.9 mV
+     - +1.6 mV
+     - +55.1 mV
+     - +45.7 mV
+   * - extracted, droop alone
+     - +0.4 mV
+     - +19.0 mV
+     - +56.4 mV
+     - +47.2 mV
+   * - extracted, toggling alone
+     - +2.4 mV
+     - -17.1 mV
+     - -1.3 mV
+     - -1.5 mV
+   * - schematic, toggling through the droop
+     - +0.9 mV
+     - +11.2 mV
+     - +55.5 mV
+     - +46.5 mV
+
+The droop alone (-1.96 %) and the toggling alone (-0.65 %) add to about the dip of both (-2.53 %).
+Three parts make up the dip.
+
+1. t1's source-gate voltage. VSOURCE stays within 8 mV of its offset to VDDA from 169 ns to 172 ns
+   (``python3 -m study.supply_droop.trace``). Its symbol mean lags by 2.9 mV, of which the neighbours'
+   turn-ON gives 2.4 mV and the droop 0.4 mV. An ideal VSOURCE gains 1.07 points in the droop symbol,
+   but the dip then moves to the next symbols (-2.18 % at 175 ns).
+2. VCASC. The neighbours' turn-ON pulls VCASC 17 mV below its offset in the symbol, and the droop leaves
+   it 19 mV to 58 mV high over four symbols, because its diode branch follows VDDA with a time constant
+   of nanoseconds. An ideal VCASC alone leaves the droop symbol at -2.53 %. Both lines ideal remove the
+   toggling (±0.06 %) and leave -1.38 %.
+3. The pixel's own CL and Ccomp. ccl holds CL against VSS, so CL and node A lag the VDDA edge by 55 mV
+   and 46 mV over the symbol, and stay 46 mV to 83 mV high for the next three symbols with VCASC.
+   Ccomp then passes less charge at the edge and takes it back later. With ccl on VDDA the droop symbol
+   moves by 2.56 points to +0.03 %, and the next symbol reads +1.79 %. The extraction adds 1.4 points at
+   the same node voltages. The extracted pixel carries junction areas and wiring capacitance from nodes
+   A, D and the anode to the VDDA well and wiring, which the schematic netlist (no junction areas) does
+   not, and section 7.3 found 0.45 points of the droop symbol in the wiring capacitance alone.
+
+The generator can therefore remove parts 1 and 2 only, down to 1.47 % at ss_cold (-1.38 % in the droop
+symbol). On the schematic at ff_hot in the turn-OFF phase both lines ideal give 2.32 %, so there no
+change of the generator alone meets the row.
+
+9.3 Attempts
+------------
+
+Each attempt was first estimated from the scratch runs of section 9.2 and then run on the schematic
+at the three corners in both phases, with dc (30 Monte Carlo samples at tt), settle, alternate and isi
+on the schematic beside it. The extracted figures come from copies of the extracted runs of section 9.1
+with the attempt's devices edited into the netlists (the decoupling's m= in the merged led_bias, the
+split ccl and the longer rc in the extracted pixel), so the wiring of the new parts is missing. Each
+extracted copy took 72 s to 89 s, three at a time. None was drawn.
+
+1. Generator decoupling. The MOS capacitors from VSOURCE and from VCASC to VDDA (thick-oxide PMOS,
+   10 × 10 µm) go from 16 to 128 units each, about 37 pF on each line. This adds 22,400 µm² of gate,
+   about 29,000 µm² drawn by estimate, half the generator's area again. Both lines ideal give 1.47 % at
+   ss_cold, and ×4 gave 2.36 % there, so ×8 was expected near 2 %. VSOURCE is held by the replica's
+   conductance (about 13 Ω by hand) far more than by its capacitors, so the decoupling acts mostly on
+   VCASC. rz_bias shares the decoupling entries and would grow with it.
+2. ccl split. ccl becomes two MIM squares of 6.96 µm, one to VSS and one to VDDA, the same plate area,
+   so that node A follows part of the edge and Ccomp gives its charge within the droop symbol. The
+   estimate was the midpoint between ccl on VSS (-2.53 %) and on VDDA (+1.79 % in the next symbol). The
+   split takes no device area but was not placed. Shares of 0.2 and 0.3 to VDDA were run on the schematic
+   as variants.
+3. Longer rc with a smaller split. rc goes from 0.71 µm to 1.42 µm, and ccl to squares of 8.22 µm to VSS
+   and 5.33 µm to VDDA (0.3 of the plate to VDDA). On the schematic the longer rc alone took ff_hot to
+   1.59 % and ss_cold to 2.53 %, and the split was added to win back ss_cold.
+
+The attempts give the figures below (ion_shift_pct, turn-ON phase / turn-OFF phase).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Attempt and netlists
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+   * - 1, schematic
+     - 1.51 / 2.05
+     - 1.38 / 1.39
+     - 2.00 / 2.55
+   * - 1, extracted copy
+     - 1.97 / 1.95
+     - 2.12 / 1.52
+     - 1.81 / 2.44
+   * - 2, schematic
+     - 2.38 / 1.89
+     - 2.16 / 1.61
+     - 2.77 / 2.37
+   * - 2, extracted copy
+     - 1.49 / 1.99
+     - 1.38 / 1.64
+     - 1.58 / 2.13
+   * - 2 at share 0.2, schematic
+     - 1.67 / 1.76
+     - 1.35 / 1.36
+     - 2.16 / 2.29
+   * - 2 at share 0.3, schematic
+     - 1.91 / 1.81
+     - 1.62 / 1.38
+     - 2.36 / 2.32
+   * - 3, schematic
+     - 1.62 / 1.58
+     - 2.03 / 1.90
+     - 1.77 / 1.61
+   * - 3, extracted copy
+     - 2.17 / 1.66
+     - 2.21 / 1.75
+     - 2.03 / 1.66
+
+The other rows run on the schematic held at every corner for every attempt. The table gives the figure
+at the worst corner, and mismatch as sigma/mean of the 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16 16 12
+
+   * - Row, schematic
+     - 3aa3ab8
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+     - Limit
+   * - on_current
+     - 403.98 to 405.73 µA
+     - 403.98 to 405.73 µA
+     - 403.98 to 405.73 µA
+     - 403.98 to 405.73 µA
+     - 345.6 to 422.4 µA
+   * - off_current
+     - 199.95 nA
+     - 199.95 nA
+     - 199.95 nA
+     - 199.95 nA
+     - 200 nA
+   * - mismatch
+     - 0.92 %
+     - 0.92 %
+     - 0.92 %
+     - 0.92 %
+     - 2 %
+   * - settling
+     - 4.69 %
+     - 4.58 %
+     - 4.69 %
+     - 5.74 %
+     - 10 %
+   * - overshoot
+     - 8.40 %
+     - 8.11 %
+     - 8.38 %
+     - 9.82 %
+     - 10 %
+   * - alternation_on (stretch)
+     - 9.09 %
+     - 8.72 %
+     - 9.08 %
+     - 9.23 %
+     - 10 %
+
+9.4 State
+---------
+
+No attempt meets the row at every corner in both phases on both views, so none was drawn and the
+generator and the pixel stay as committed. Taken over both views, the best is attempt 3 at 2.21 %
+(extracted copy, ss_cold, turn-ON phase; 2.03 % on the schematic), against 2.53 % for the committed
+circuit. It takes the schematic overshoot at ss_cold to 9.82 %, which the extracted kick path
+(study:pex_contacts) would likely push past 10 %. Attempt 1 moves the extracted ss_cold figure to
+2.12 % at half the generator's area again and loses ff_hot on the schematic (2.55 %). Attempt 2 meets
+the row on the extracted copy in the turn-ON phase at every corner (1.58 % at worst) but misses ff_hot
+in the turn-OFF phase (2.13 %) and every corner on the schematic (2.77 % at ff_hot). Its best share
+differs between the schematic and the extraction by more than the row allows, because the schematic
+netlist carries no junction capacitance. The knobs act in opposite directions at ss_cold and ff_hot (a longer rc gains
+ff_hot and loses ss_cold), so a mend needs the rc length, the ccl split and the generator's VCASC
+branch refined together at the three corners, on the extracted pixel and in both phases.

@@ -1077,8 +1077,10 @@ Three parts make up the dip.
    Ccomp then passes less charge at the edge and takes it back later. With ccl on VDDA the droop symbol
    moves by 2.56 points to +0.03 %, and the next symbol reads +1.79 %. The extraction adds 1.4 points at
    the same node voltages. The extracted pixel carries junction areas and wiring capacitance from nodes
-   A, D and the anode to the VDDA well and wiring, which the schematic netlist (no junction areas) does
-   not, and section 7.3 found 0.45 points of the droop symbol in the wiring capacitance alone.
+   A, D and the anode to the VDDA well and wiring, which the schematic netlist does not. Junction areas
+   alone, written into a copy of the schematic as the extraction gives them (0.145 µm of diffusion a
+   side a finger), take the schematic's ss_cold figure in the turn-ON phase from 1.35 % to 1.66 %, and
+   section 7.3 found 0.45 points of the droop symbol in the wiring capacitance.
 
 The generator can therefore remove parts 1 and 2 only, down to 1.47 % at ss_cold (-1.38 % in the droop
 symbol). On the schematic at ff_hot in the turn-OFF phase both lines ideal give 2.32 %, so there no
@@ -1214,6 +1216,7 @@ circuit. It takes the schematic overshoot at ss_cold to 9.82 %, which the extrac
 the row on the extracted copy in the turn-ON phase at every corner (1.58 % at worst) but misses ff_hot
 in the turn-OFF phase (2.13 %) and every corner on the schematic (2.77 % at ff_hot). Its best share
 differs between the schematic and the extraction by more than the row allows, because the schematic
-netlist carries no junction capacitance. The knobs act in opposite directions at ss_cold and ff_hot (a longer rc gains
+netlist carries neither junction areas nor wiring capacitance. With junction areas in the schematic copy
+it still gives 2.18 % and 2.27 % at ff_hot in the two phases. The knobs act in opposite directions at ss_cold and ff_hot (a longer rc gains
 ff_hot and loses ss_cold), so a mend needs the rc length, the ccl split and the generator's VCASC
 branch refined together at the three corners, on the extracted pixel and in both phases.

@@ -36,6 +36,17 @@ def resistor(text, length):
     return re.sub(r"^(Xrc_0 VCASC CL VSS \S+) l=0\.71$", rf"\1 l={length}", text, flags=re.M)
 
 
+def junctions(text):
+    # junction areas and perimeters on every MOS finger, half of a shared
+    # 0.29 um diffusion a side as the extraction gives, which cells/ leaves out
+    def areas(match):
+        width = float(match.group(2))
+        area, perimeter = round(width * 0.145, 4), round(width + 0.29, 4)
+        return f"{match.group(0)} ad={area} as={area} pd={perimeter} ps={perimeter}"
+    return re.sub(r"^(X\S+ .* sky130_fd_pr__[pn]fet_\w+) w=([\d.]+) l=[\d.]+$", areas, text,
+                  flags=re.M)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     bias = Path("cells/led_bias.spice").read_text()
@@ -48,6 +59,8 @@ def main():
     for name in ("ccl30", "ccl50"):
         netlists[f"led_pixel_rc_double_{name}"] = split_ccl(resistor(pixel, RC["rc_double"]),
                                                             SPLITS[name])
+    for name in ("", "_ccl_half"):
+        netlists[f"led_pixel{name}_junctions"] = junctions(netlists.get(f"led_pixel{name}", pixel))
     for name, text in netlists.items():
         (OUT / f"{name}.spice").write_text(banner(text, name))
 

@@ -957,8 +957,8 @@ section keep the aggressors' COL toggling every 3 ns symbol through the droop an
 (``pulse(0 {vcore} DELAY 50p 50p 2.95n 6n)`` in place of its PWL). Two phases are run. With a delay of
 10 ns the 31 neighbours turn ON in the symbol that holds the droop edge (169 ns) and in the one that
 holds the recovery edge (229 ns), and with 13 ns they turn OFF in both. Every 60 ns holds ten periods, so
-no phase puts a turn-ON at one edge and a turn-OFF at the other. study/supply_droop/decks.py writes the
-two decks from benches/supply.sp, and study/supply_droop/signoff.toml runs them with the product's
+no phase puts a turn-ON at one edge and a turn-OFF at the other. study/supply_droop/decks.py wrote the
+two decks from benches/supply.sp of that commit, and study/supply_droop/signoff.toml runs them with the product's
 figure code (``signoff sim study/supply_droop/signoff.toml supply -D supply_deck=...``). Every run of
 this section was made on the views of commit 3aa3ab8 with the study's scripts beside them. The extracted
 runs take signoff's extraction of the pixel and the merged extraction of led_bias from ``make build``.
@@ -987,6 +987,12 @@ schematic run about 30 s.
 The row is missed after extraction at tt and ss_cold, and on the schematic at ff_hot in the turn-OFF
 phase. There the worst symbol is the one after the recovery (232 ns to 235 ns, a neighbour turn-ON),
 at -2.22 %.
+
+The supply bench now runs the turn-ON phase as its second run, with the recovery one symbol later,
+at 233 ns, so that it meets a neighbour turn-OFF. That run gave 2.16 % at tt, 2.53 % at ss_cold and
+1.97 % at ff_hot extracted and 1.67 %, 1.35 % and 2.22 % on the schematic (``signoff sim`` of the supply
+bench in the tree committed as 228db7a). The attempts below were run in the two phases above and not in
+that one.
 
 9.2 Causes at ss_cold
 ---------------------

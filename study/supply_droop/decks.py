@@ -27,8 +27,12 @@ def deck(text, name, delay):
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
+    # the decks were written from the bench of 3aa3ab8, which has one run;
+    # the bench since then holds its own toggling run
     text = SOURCE.read_text()
+    if "alterparam toggling" in text:
+        raise SystemExit(f"{SOURCE} already runs the line toggling; check out its 3aa3ab8 version")
+    OUT.mkdir(parents=True, exist_ok=True)
     for name, delay in PHASES.items():
         (OUT / f"{name}.sp").write_text(deck(text, name, delay))
 

@@ -338,3 +338,31 @@ test that covers it now, or says plainly that none does yet.
      - return-to-zero study, sections 3.1 and 3.4: scheme 2 built and run at the three corners, 11 fC a
        cell on each line at every edge (0.38 pC a row), against a net charge under 0.1 fC for the
        kept scheme 3, which leaves every t1 gate still
+
+6. Findings after sign-off
+==========================
+
+These cases were found on the signed-off blocks by runs outside the committed benches. Each row gives
+the case, the fix or the reason for none, and the run or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - The supply bench held the line still at the droop. A droop edge meeting the line's turn-on
+       gives 2.53 % at ss_cold.
+     - high
+     - A second run toggles through it. Three attempts, row open.
+     - supply bench, bias-line study, section 9
+   * - 31
+     - The over-kick at ss, -40 °C, VCORE 1.89 V was put on the extraction, but the schematic
+       overshoots more (12.37 %).
+     - low
+     - Attribution withdrawn and the miss listed. DATA switches with FORCE. Power-up figures hold from rest.
+     - crossings study, section 7

@@ -342,7 +342,8 @@ test that covers it now, or says plainly that none does yet.
 6. Findings after sign-off
 ==========================
 
-These cases were found on the signed-off blocks by runs outside the committed benches. Each row gives
+These cases were found on the signed-off blocks by runs outside the committed benches, and they are
+numbered after the findings on the pixel sized for its column (30 to 34). Each row gives
 the case, the fix or the reason for none, and the run or test that covers it now.
 
 .. list-table::
@@ -354,13 +355,13 @@ the case, the fix or the reason for none, and the run or test that covers it now
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 30
+   * - 35
      - The supply bench held the line still at the droop. A droop edge meeting the line's turn-on
        gives 2.53 % at ss_cold.
      - high
      - A second run toggles through it. Three attempts, row open.
      - supply bench, bias-line study, section 9
-   * - 31
+   * - 37
      - The over-kick at ss, -40 °C, VCORE 1.89 V was put on the extraction, but the schematic
        overshoots more (12.37 %).
      - low

@@ -226,8 +226,12 @@ beside the pixels' (10.64 mA against 11.96 mA at tt). settle starts from the ope
 high on every pixel and turns all 32 ON together. Each pixel's error and overshoot are taken from its
 own CTRL edge, so that the row line's delay along the tile does not count as settling. supply holds
 the last pixel ON while the other 31 toggle every 3 ns symbol six times from 5 ns and end ON, and then
-droops VDDA by 5 % with 1 ns edges. Its figure is the largest shift of a symbol's mean from the last
-pixel's own operating point, as in led_pixel's supply bench.
+droops VDDA by 5 % with 1 ns edges. A second run keeps the other 31 toggling to the end, so that they
+turn ON in the symbol of the droop edge and OFF in that of the recovery edge. The figure is the largest
+shift of a symbol's mean from the last pixel's own operating point over both runs, as in led_pixel's
+supply bench. The second run gave 1.63 % at tt, 3.45 % at ss_cold and 1.99 % at ff_hot, below the
+first run's 3.19 %, 3.91 % and 2.10 % (``signoff sim`` of the supply bench in the tree committed as
+228db7a), so the listed figure is still the first run's.
 
 Because the one generator feeds the row lines of all 32 pixels, its VSOURCE and VCASC carry the
 charge of 32 pixels switching together in settle and of 31 in supply, as the line of a matrix does

@@ -338,3 +338,8 @@ test that covers it now, or says plainly that none does yet.
      - return-to-zero study, sections 3.1 and 3.4: scheme 2 built and run at the three corners, 11 fC a
        cell on each line at every edge (0.38 pC a row), against a net charge under 0.1 fC for the
        kept scheme 3, which leaves every t1 gate still
+   * - 30
+     - No locked corner pairs ff devices with VCORE at 1.71 V, where rz_pixel under-kicks (11.37 %).
+     - high
+     - None kept. Three drawn attempts, one meeting every row by redesigning rz_bias.
+     - three crossing rows of signoff/rz_pixel.toml, listed open

@@ -18,7 +18,8 @@ because the boost leaves node A higher at the end of the forced-OFF symbol.
 
 The cell is drawn whole (64.28 µm by 37.27 µm, 2395.7 µm²) and signed off on signoff's extraction
 with wiring resistance, the generator on its merged extraction. After extraction it meets every
-binding row at tt, ss_cold and ff_hot except supply and power_up. The table gives the worst of the
+binding row at tt, ss_cold and ff_hot except supply and power_up, and it misses alternation_on and
+settling at ff, 85 °C with VCORE at 1.71 V (sections 7 and 8). The table gives the worst of the
 cell alone and at a row edge, extracted from ``signoff run -j 2 signoff/rz_pixel.toml`` at commit
 ab85c5d, and on the schematic from ``signoff sim -j 4 signoff/rz_pixel.toml dc settle rz supply
 powerup --schematic`` at commit ab85c5d.
@@ -699,3 +700,183 @@ with the entries of section 3, and their decks were not kept. The 32-cell compar
 threads) passed: the copied and the real row edge agreed within 5.6e-5 points on every symbol's mean
 and within 2.3e-5 points on every symbol's end. Whether it would catch a miscounted copy was not
 tried.
+
+7. Crossings
+============
+
+The locked corners pair ff devices with VCORE at 1.89 V only, so the dc, settle and rz benches were run
+once on the extracted cell and generator at nine crossings of the operating range, which cover the
+cases that the specification names: ss at -40 °C with resistors and capacitors high at both VCORE
+ends, ff at 85 °C with VCORE at 1.71 V at both VDDA ends and both resistor and capacitor corners, and
+passives against transistors. Crossing names are those of the crossings study. The runs used a copy
+of signoff/rz_pixel.toml with one [[corner]] entry a crossing (signoff/var_*.toml, not committed),
+through ``signoff sim CONFIG dc settle rz --corner CROSSINGS --samples 0 -j 3`` on the cell of commit
+3aa3ab8 (run C0). The sign-off corners come from ``signoff run -j 3 signoff/rz_pixel.toml --only
+spec`` on the same cell (run S0).
+
+The table gives the worse of the cell alone and at a row edge. Currents are in µA and nA, the other
+figures in percent, and a figure past its limit is marked with an asterisk.
+
+===========================  ======  =======  =======  =========  =======  ===========
+Crossing                     ion_ua  ioff_na  err_3ns  overshoot  on_err   off_residue
+===========================  ======  =======  =======  =========  =======  ===========
+tt (S0)                      393.73   199.94     3.02       1.02     4.73        0.103
+ss_cold (S0)                 374.18   199.94     4.37       4.37     8.04        0.114
+ff_hot (S0)                  395.21   199.93     5.21       1.43     7.73        0.103
+ss_cold_rchigh_3135_1710     372.58   199.94     3.40       3.40     6.63        0.114
+ss_cold_rchigh_3135_1890     372.58   199.95     3.64       3.64     7.34        0.104
+ss_cold_rchigh_3300_1890     374.18   199.95     4.73       4.73     8.38        0.104
+ff_hot_rclow_3135_1710       392.99   199.93   12.04*       1.28   12.85*        0.105
+ff_hot_rclow_3300_1710       395.21   199.93   10.20*       1.21   11.38*        0.104
+ff_hot_rchigh_3135_1710      392.99   199.93     9.72       1.13   10.51*        0.105
+ff_hot_rchigh_3300_1710      395.21   199.93     7.93       1.08     9.12        0.105
+ss_cold_rclow_3300_1710      374.18   199.94     2.71       2.71     4.76        0.108
+ff_hot_rchigh_3300_1890      395.21   199.93     6.06       1.24     6.00        0.103
+===========================  ======  =======  =======  =========  =======  ===========
+
+Every miss has ff devices at 85 °C with VCORE at 1.71 V, and each is an under-kick, with the
+overshoot under 1.3 % while the error exceeds 10 %. The misses with resistors and
+capacitors low are rows of signoff/rz_pixel.toml, on the ff_hot corner with ``at`` for VDDA and
+VCORE, so that each runs its own bench at one point (alternation_on_ff_vcore_low,
+alternation_on_ff_supplies_low and settling_ff_vcore_low). ff_hot_rchigh_3135_1710 would need a
+corner of its own, which runs every locked row, and the row at VDDA 3.135 V with resistors and
+capacitors low holds the same case with a larger error. In S0 the rz run of the first row took 23 s
+and gave 10.78 % alone and 11.37 % at the row edge.
+
+8. Kick window at the crossings
+===============================
+
+The kick charge VCORE·Ccomp is smallest at VCORE 1.71 V, and ff devices at 85 °C need the most of
+it, while ss devices at -40 °C need the least. The window between these two ends decides the cell.
+Two runs on copies of extracted netlists located the levers before anything was drawn (W1 and W2,
+``signoff sim`` of a scratch configuration whose cell entry names the edited netlist as
+``extracted``):
+
+* W1, the cell of C0 with each of the eight t5 terminal resistors of 199 Ω to 221 Ω set to 41.8 Ω
+  (585 Ω a cut over 14 cuts). The error at ff_hot_rclow_3300_1710 grew from 11.38 % to 13.80 % on the
+  rz bench and at ff_hot_rclow_3135_1710 from 12.85 % to 15.14 %, while at ss_cold_rchigh_3300_1890
+  it fell from 8.38 % to 3.19 %. The extracted kick path therefore delays the kick and helps the fast
+  end, so it is not what fails the crossing. The gap to the schematic (4.69 % at
+  ff_hot_rclow_3300_1710, ``signoff sim --schematic`` at commit 4430ddd) lies elsewhere in the
+  extraction and was not traced.
+* W2, the drawing of attempt 1 with both Ccomp instances set to 11.1 µm, 10.7 µm and 10.85 µm wide.
+  At ff_hot_rclow_3135_1710 the rz error fell from 14.21 % to 8.06 %, 10.22 % and 9.40 %, and at
+  ss_cold it rose from 3.86 % to 12.25 %, 9.25 % and 10.38 %, so a faster kick with more charge has a
+  window of about 0.06 µm of Ccomp width, from 10.74 µm to 10.80 µm by interpolation.
+
+The attempts below were each drawn and run after extraction, and DRC and LVS passed on rz_pixel,
+rz_array and rz_bias (``signoff run -j 2 signoff/rz_pixel.toml --only drc,lvs``). Entries not named are those of commit 3aa3ab8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Attempt
+     - Change
+   * - 1
+     - t5 2 × 7 µm / 0.15 µm in place of 2 × 5 µm, the tallest that the a211o n-well holds without a
+       taller cell
+   * - 2
+     - attempt 1 with Ccomp 2 × 10.78 µm / 11.0 µm in place of 2 × 10 µm
+   * - 3
+     - attempt 2 with the generator's VCASC diode at four times the current and devices (mn_casc and
+       mp_casc at 32 copies, as run 3d of section 3)
+
+The figures of each attempt follow, the worse of alone and row edge, with the committed cell of runs
+S0 and C0 as the reference. Attempt 1 comes from ``signoff sim`` of dc, settle and rz at seven
+corners and crossings (run A1). Attempt 2 comes from ``signoff run -j 3 signoff/rz_pixel.toml``
+(run A2) and its crossings from ``signoff sim`` at twelve corners and crossings. Attempt 3 comes from
+``signoff run -j 3 signoff/rz_pixel.toml`` (run A3), with ss_cold_rchigh_3300_1890 from ``signoff
+sim`` at seven corners and crossings. The three crossing columns are
+ff_hot_rclow_3300_1710, ff_hot_rclow_3135_1710 and ss_cold_rchigh_3300_1890.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 14 18 18 20
+
+   * - Attempt
+     - err_3ns / overshoot, tt · ss_cold · ff_hot
+     - on_err, tt · ss_cold · ff_hot
+     - on_err at the three crossings
+     - err_3ns at the three crossings
+     - ion_shift, tt · ss_cold · ff_hot
+   * - committed
+     - 3.02/1.02 · 4.37/4.37 · 5.21/1.43
+     - 4.73 · 8.04 · 7.73
+     - 11.38 · 12.85 · 8.38
+     - 10.20 · 12.04 · 4.73
+     - 1.96 · 2.44 · 2.04
+   * - 1
+     - 5.77/0.97 · 1.98/1.98 · 7.19/1.33
+     - 7.12 · 3.86 · 9.26
+     - 12.82 · 14.21 · 4.08
+     - 11.96 · 13.70 · 1.18
+     - not run
+   * - 2
+     - 1.27/0.96 · 3.87/3.87 · 4.71/1.32
+     - 3.15 · 9.93 · 5.04
+     - 8.44 · 9.79 · 9.71
+     - 7.28 · 9.01 · 5.05
+     - 2.09 · 2.52 · 2.23
+   * - 3
+     - 1.45/0.98 · 3.87/3.87 · 4.66/1.34
+     - 3.15 · 9.93 · 5.17
+     - 8.56 · 9.90 · 9.65
+     - 7.51 · 9.22 · 5.04
+     - 1.91 · 2.01 · 2.24
+
+What each attempt showed:
+
+1. A wider t5 speeds node B, as W1 does. The extraction still puts about 208 Ω between the VCORE port
+   and each t5 branch at 7 µm, against 207 Ω at 5 µm, so the gain is the device's drive. The slow
+   end gained more than 4 points and the fast end lost 1.4 points, which leaves room for more charge.
+2. With the charge of a wider Ccomp added, every transient row holds at every corner and crossing
+   (worst 9.93 % at ss_cold and 9.79 % at ff_hot_rclow_3135_1710). The supply row, met at tt before,
+   rose to 2.09 % there. The ON-symbol means follow the kick (section 4), and the line swings were
+   not measured. It was not kept.
+3. The stiffer VCASC line brings the supply row at tt back under its limit (1.91 %), and every
+   transient row still holds, with margins under 0.1 point on alternation_on at ss_cold (9.93 %) and
+   at ff_hot_rclow_3135_1710 (9.90 %). The spread between extractions of one drawing was 0.04 point
+   on the rz figure (11.342 % to 11.382 % over four runs of the first crossing row). The generator is then no
+   longer led_bias with the boost outputs added, which tests/test_rz_views.py and
+   tests/test_rz_bias_layout.py hold, its bounding box grows from 61977 µm² to 138970 µm², and its
+   VCASC branch draws four times the current from VDDA. On the schematic every row holds, with 3.93 %,
+   4.46 % and 4.65 % on the three crossing rows (``signoff sim -j 3 signoff/rz_pixel.toml dc settle
+   rz --schematic``). It was not kept, and the choice is left open in signoff/pending.
+
+The cell is unchanged, and the three crossing rows stand in signoff/pending with these figures.
+Attempt 3 is written in design/rz_pixel.toml as [pixel.t5] with w 7.0, [pixel.ccomp] with w 10.78, and
+[bias.mn_casc] and [bias.mp_casc] with 32 copies each. Note that Ccomp grows in width here, because
+study:rz_layout_sizes found the drawing unable to take a longer one.
+
+The runs are listed below, all after extraction. S0 and C0 ran on the tree of commit 3aa3ab8 with
+the first crossing row added, and the others on that of commit 4430ddd with the design entries given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Cell
+   * - S0
+     - ``signoff run -j 3 signoff/rz_pixel.toml --only spec``
+     - committed (3aa3ab8), with the first crossing row
+   * - C0
+     - ``signoff sim`` of dc, settle and rz at the nine crossings
+     - committed
+   * - W1
+     - ``signoff sim`` of settle and rz at three crossings
+     - committed, t5 terminals at 41.8 Ω in a copy of the extracted netlist
+   * - W2
+     - ``signoff sim`` of settle and rz at seven corners and crossings, three runs
+     - attempt 1, Ccomp width set in a copy of the extracted netlist
+   * - A1
+     - ``signoff sim`` of dc, settle and rz at seven corners and crossings
+     - attempt 1
+   * - A2
+     - ``signoff run -j 3 signoff/rz_pixel.toml``, and ``signoff sim`` at twelve corners and crossings
+     - attempt 2
+   * - A3
+     - ``signoff run -j 3 signoff/rz_pixel.toml``, and ``signoff sim`` at seven corners and crossings
+     - attempt 3

@@ -361,6 +361,11 @@ the case, the fix or the reason for none, and the run or test that covers it now
      - high
      - A second run toggles through it. Three attempts, row open.
      - supply bench, bias-line study, section 9
+   * - 36
+     - No locked corner pairs ff devices with VCORE at 1.71 V, where rz_pixel under-kicks (11.37 %).
+     - high
+     - None kept. Three drawn attempts, one meeting every row by redesigning rz_bias.
+     - three crossing rows of signoff/rz_pixel.toml, listed open
    * - 37
      - The over-kick at ss, -40 °C, VCORE 1.89 V was put on the extraction, but the schematic
        overshoots more (12.37 %).

@@ -270,7 +270,9 @@ datasheet of its own run into build/datasheet, beside those of rz_pixel and colu
 
 `signoff run signoff/rz_pixel.toml` ends in SIGNOFF OPEN as well. rz_pixel, rz_array and rz_bias are
 DRC and LVS clean, and the cell meets every binding row after extraction at the three corners except supply
-and power_up, with 2395.7 µm² against the 2400 µm² of its area row. The return-to-zero study gives
+and power_up, with 2395.7 µm² against the 2400 µm² of its area row. Three rows of its configuration
+run the rz and settle benches at ff, 85 °C with VCORE at 1.71 V, a crossing that the corners never make,
+and the cell misses them after extraction. The return-to-zero study gives
 the figures before and after extraction, and the datasheet "rz_pixel and rz_bias: datasheet" gives
 the rows, the faults and the rz waveforms of a named clean-clone run.
 
@@ -295,6 +297,8 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | fault t2_min_length     | supply row unchanged                    | must fail supply    | t2 is already at its minimum length     |
 | rz_pixel supply         | 2.39 % to 2.45 % at ss_cold extracted   | at most 2 %         | return-to-zero study, section 4         |
 | rz_pixel power_up       | 349.36 nA at ss_cold extracted          | at most 200 nA      | return-to-zero study, section 5         |
+| rz_pixel alternation_on at ff, 85 °C, VCORE 1.71 V | 11.38 % at VDDA 3.3 V, 12.85 % at 3.135 V extracted | at most 10 % | return-to-zero study, sections 7 and 8 |
+| rz_pixel settling at ff, 85 °C, VCORE 1.71 V | 10.20 % at VDDA 3.3 V, 12.04 % at 3.135 V extracted | at most 10 % | return-to-zero study, sections 7 and 8 |
 | rz_pixel footprint      | 64.28 µm by 37.27 µm                    | 38 by 28.5 µm, stretch | the published double pixel's shape   |
 | column_tile settling    | 15.88 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |
 | column_tile overshoot   | 15.88 % at ss_cold, pixel 30            | at most 10 %        | column tile study, section 6            |

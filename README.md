@@ -284,6 +284,17 @@ switching, and the column tile strap and fill study (sections 5 and 6) gives the
 and the four drawings tried. The datasheet "column_tile: datasheet" gives the rows, the fault
 and the settle waveforms of a named clean-clone run.
 
+The clean-clone `.ci/run` of commit 8dc3833 (empty HOME, pinned to 2 cores with taskset) took 48 min
+44 s. The table gives each block's sign-off and its schematic runs against its share of CI
+(architecture section 10). led_pixel's and column_tile's supply benches run twice since commit
+228db7a, and rz_pixel runs three crossing rows since commit 4430ddd.
+
+| Block       | Sign-off    | Schematic runs | Total       | Share  |
+|-------------|-------------|----------------|-------------|--------|
+| led_pixel   | 14 min 37 s | 35 s           | 15 min 12 s | 20 min |
+| rz_pixel    | 12 min 3 s  | 1 min 43 s     | 13 min 46 s | 15 min |
+| column_tile | 15 min 55 s | 2 min 34 s     | 18 min 29 s | 15 min |
+
 The items below are not met, and each stands in signoff/pending with its reason, which CI prints.
 
 | Item                    | Figure                                  | Limit               | Reason                                  |
@@ -306,7 +317,7 @@ The items below are not met, and each stands in signoff/pending with its reason,
 | column_tile spread      | 5.43 % at ss_cold                       | 2 %, stretch        | the VDDA strap, column tile study, section 2 |
 | column_tile VDDA drop   | 15.09 mV at ff_hot                      | 5.3 mV, stretch     | the VDDA strap, column tile study, section 2 |
 | fault vdda_strap_halved | lowest pixel 350.43 µA at ss_cold       | must fail on_current_low | the row keeps its margin, supply already fails |
-| column_tile CI share    | 18 min 26 s in the CI of ee9e810        | 15 min              | architecture section 10, column tile study, section 7 |
+| column_tile CI share    | 18 min 29 s in the CI of 8dc3833        | 15 min              | architecture section 10, column tile study, section 7 |
 
 The power_up figures hold for a power-up from rest, and a power-up soon after a power-down misses the
 row by more. power_up stays open because the LED draws the 200 nA limit itself with its anode at VOFF, so any charge

@@ -40,22 +40,30 @@ def shifts(time, current, reference):
     return starts, (means - reference) / reference * 100.0
 
 
+def run_figures(folder, waves, reference, recover=benches.T_RECOVER, suffix=""):
+    # one run's largest shift and its parts, lines named with suffix
+    table = read_table(folder / waves)
+    time = vector(table, "time")
+    starts, shift = shifts(time, vector(table, "i(vjunc_dut)"), reference)
+    found = {}
+    for part, (begin, end) in parts(recover).items():
+        inside = [value for start, value in zip(starts, shift) if begin * 1e-9 <= start < end * 1e-9]
+        found[f"shift_{part}{suffix}_pct"] = extreme(inside)
+    for line in ("vsource", "vcasc"):
+        wave = vector(table, f"v({line})")
+        after = time >= benches.T_START * 1e-9
+        found[f"{line}_min{suffix}_v"] = float(wave[after].min())
+        found[f"{line}_max{suffix}_v"] = float(wave[after].max())
+    return abs(extreme(shift)), found
+
+
 def figures(folder):
     folder = Path(folder)
     reference = figure(read_log(folder / "run.log"), "ion_op_ua") * 1e-6
     found = {}
     worst = []
-    for name, (waves, recover, suffix) in RUNS.items():
-        table = read_table(folder / waves)
-        time = vector(table, "time")
-        starts, shift = shifts(time, vector(table, "i(vjunc_dut)"), reference)
-        worst.append(abs(extreme(shift)))
-        for part, (begin, end) in parts(recover).items():
-            inside = [value for start, value in zip(starts, shift) if begin * 1e-9 <= start < end * 1e-9]
-            found[f"shift_{part}{suffix}_pct"] = extreme(inside)
-        for line in ("vsource", "vcasc"):
-            wave = vector(table, f"v({line})")
-            after = time >= benches.T_START * 1e-9
-            found[f"{line}_min{suffix}_v"] = float(wave[after].min())
-            found[f"{line}_max{suffix}_v"] = float(wave[after].max())
+    for waves, recover, suffix in RUNS.values():
+        largest, run = run_figures(folder, waves, reference, recover, suffix)
+        worst.append(largest)
+        found |= run
     return {"ion_shift_pct": max(worst)} | found

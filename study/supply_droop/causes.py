@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from scout_pixel.figures import supply
-from scout_pixel.waves import extreme, figure, read_log, read_table, vector
+from scout_pixel.waves import figure, read_log, read_table, vector
 
 JOBS = 3
 
@@ -74,13 +74,8 @@ def decoupled(cells, scale):
 def figures(folder):
     # the study's decks hold one run, so the product's two-run figures do not apply
     reference = figure(read_log(folder / "run.log"), "ion_op_ua") * 1e-6
-    table = read_table(folder / "supply.txt")
-    starts, shift = supply.shifts(vector(table, "time"), vector(table, "i(vjunc_dut)"), reference)
-    found = {"ion_shift_pct": abs(extreme(shift))}
-    for part, (begin, end) in supply.parts().items():
-        inside = [value for start, value in zip(starts, shift) if begin * 1e-9 <= start < end * 1e-9]
-        found[f"shift_{part}_pct"] = extreme(inside)
-    return found
+    largest, found = supply.run_figures(folder, "supply.txt", reference)
+    return {"ion_shift_pct": largest} | found
 
 
 def run(folder):

@@ -16,7 +16,8 @@ def grid():
     return [(timing.T_START + k * timing.SYMBOL) * 1e-9 for k in range(count)]
 
 
-def run_figures(folder, waves, pixels, reference):
+def run_figures(folder, waves, pixels, reference, suffix=""):
+    # one run's largest shift and its parts, named with suffix
     table = read_table(folder / waves)
     time = vector(table, "time")
     current = vector(table, f"i(vjunction_{pixels - 1})")
@@ -27,20 +28,17 @@ def run_figures(folder, waves, pixels, reference):
     droop = timing.T_START + ((timing.T_DROOP - timing.T_START) // timing.SYMBOL) * timing.SYMBOL
     switching = [value for start, value in zip(starts, shift) if start < droop * 1e-9]
     drooped = [value for start, value in zip(starts, shift) if start >= droop * 1e-9]
-    found = {"shift": float(abs(extreme(shift))),
-             "shift_switching": float(extreme(switching)),
-             "shift_droop": float(extreme(drooped))}
+    found = {f"shift_switching{suffix}_pct": float(extreme(switching)),
+             f"shift_droop{suffix}_pct":     float(extreme(drooped))}
     for name in ("vsource", "vcasc"):
         wave = vector(table, f"v({name})")
-        found[f"{name}_min"] = float(wave.min())
-        found[f"{name}_max"] = float(wave.max())
-    return found
+        found[f"{name}_min{suffix}_v"] = float(wave.min())
+        found[f"{name}_max{suffix}_v"] = float(wave.max())
+    return float(abs(extreme(shift))), found
 
 
 # run: its waveform file and the suffix of its figures
 RUNS = {"held": ("supply.txt", ""), "toggling": ("supply_toggling.txt", "_toggling")}
-UNITS = {"shift": "pct", "shift_switching": "pct", "shift_droop": "pct",
-         "vsource_min": "v", "vsource_max": "v", "vcasc_min": "v", "vcasc_max": "v"}
 
 
 def figures(folder, pixels=PIXELS):
@@ -51,7 +49,7 @@ def figures(folder, pixels=PIXELS):
     found = {}
     worst = []
     for waves, suffix in RUNS.values():
-        run = run_figures(folder, waves, pixels, reference)
-        worst.append(run.pop("shift"))
-        found |= {f"{name}{suffix}_{UNITS[name]}": value for name, value in run.items()}
+        largest, run = run_figures(folder, waves, pixels, reference, suffix)
+        worst.append(largest)
+        found |= run
     return {"ion_shift_pct": max(worst)} | found

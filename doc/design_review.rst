@@ -372,3 +372,9 @@ the case, the fix or the reason for none, and the run or test that covers it now
      - low
      - Attribution withdrawn and the miss listed. DATA switches with FORCE. Power-up figures hold from rest.
      - crossings study, section 7
+   * - 40
+     - rz_pixel's datasheet gave settling and alternation_on as met and named none of its crossing
+       misses at ff, 85 °C, VCORE 1.71 V.
+     - low
+     - One sentence under its table gives the misses and their figures.
+     - rz_pixel datasheet, section 4
